@@ -1,6 +1,7 @@
 # sicmatch: matched layout primitives for SKY130, and the blocks built from them.
 #   make lib             draws every parameter point of lib/points.tcl into build/lib/
 #   make benches         netlists the xschem testbenches into build/benches/
+#   make examples        netlists the example parent cells' schematics into build/examples/
 #   make check-centroid  the centroid check on the matched cells of build/lib/
 #   make check-rings     the ring and shield rule script on the sic::guardring cells
 #   make signoff         signoff run signoff/sicmatch.toml
@@ -11,11 +12,12 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON   ?= python3
-XSCHEM   := xschem -n -s -q -x --rcfile benches/xschemrc
-LIBSRC   := $(wildcard lib/*.tcl) tools/make_lib.tcl
+LIBSRC   := $(wildcard lib/*.tcl) tools/make_lib.tcl $(wildcard examples/*/layout.tcl)
 BENCHES  := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/tb_*.sch))
+EXAMPLES := $(patsubst %.sch,build/examples/%.spice,$(notdir $(wildcard examples/*/*.sch)))
+SYMVIEWS := $(wildcard symbols/*.sym symbols/*.spice)
 
-.PHONY: lib benches check-centroid check-rings check-hand signoff test test-tcl test-py pending clean
+.PHONY: lib benches examples check-centroid check-rings check-hand signoff test test-tcl test-py pending clean
 
 lib: build/lib/.stamp
 
@@ -28,11 +30,16 @@ build/lib/.stamp: $(LIBSRC)
 
 benches: $(BENCHES)
 
-# xschem exits 1 with no netlist when HOME has no .xschem folder: make one first.
-build/benches/%.spice: benches/%.sch benches/xschemrc $(wildcard symbols/*.sym)
-	mkdir -p build/benches $(HOME)/.xschem
-	$(XSCHEM) -o build/benches -N $*.spice $<
-	test -s $@
+# tools/netlist.sh runs xschem and fails on a placed symbol whose subcircuit it cannot find.
+build/benches/%.spice: benches/%.sch benches/xschemrc tools/netlist.sh $(SYMVIEWS)
+	tools/netlist.sh benches/xschemrc build/benches $<
+
+examples: $(EXAMPLES)
+
+# The top level of an example is a .subckt (examples/xschemrc), the schematic of its LVS.
+.SECONDEXPANSION:
+build/examples/%.spice: examples/$$*/$$*.sch examples/xschemrc tools/netlist.sh $(SYMVIEWS)
+	tools/netlist.sh examples/xschemrc build/examples $<
 
 # The matched cells and the nets that name their sides: tools/centroid_cells.txt.
 CENTROID_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' tools/centroid_cells.txt)
@@ -69,14 +76,14 @@ test-tcl:
 test-py:
 	$(PYTHON) -m pytest -q tests/py
 
-signoff: lib benches
+signoff: lib benches examples
 	signoff run signoff/sicmatch.toml
 
 pending:
 	@echo "signoff/pending: what is open"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: test-tcl test-py lib benches check-centroid check-rings
+test: test-tcl test-py lib benches examples check-centroid check-rings
 	signoff run signoff/sicmatch.toml
 	$(MAKE) --no-print-directory check-hand
 	$(MAKE) --no-print-directory pending

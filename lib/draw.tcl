@@ -13,18 +13,22 @@ proc sic::draw::inmagic {} {
 # its metal, makes the pins ports in the order of PINS, and saves the cell to PATH.
 # USES maps a pin to its port use (power, ground); every other pin is a signal.
 # The plan's netlabels (optional) name inner nets without making them ports.
-# CHILD {NAME PATH}: a cell placed unmoved at the origin (sic::guardring).
-proc sic::draw::cell {name plan pins path {uses {}} {child {}}} {
+# CHILDREN {{NAME PATH ?ORIENT X Y?} ...}: cells placed in this one, each with its own
+# origin at X Y (um) and ORIENT N (as drawn), V (upside down), H (left-right) or R180;
+# default N at the origin (sic::guardring).
+proc sic::draw::cell {name plan pins path {uses {}} {children {}}} {
     # A fresh cell in memory, never one read from an older NAME.mag on the path.
     load sic_scratch -silent
     catch {cellname delete $name}
     cellname create $name
     load $name -silent
-    if {[llength $child]} {
-        lassign $child cname cpath
+    foreach child $children {
+        lassign $child cname cpath orient x y
+        if {$orient eq ""} { set orient N; set x 0; set y 0 }
+        set turn [dict get {N {} V v H h R180 180} $orient]
         addpath [file dirname [file normalize $cpath]]
         box values 0 0 0 0
-        getcell $cname child 0 0
+        getcell $cname {*}$turn child 0 0 parent ${x}um ${y}um
     }
     foreach s [dict get $plan shapes] {
         lassign $s layer x0 y0 x1 y1
@@ -57,8 +61,8 @@ proc sic::draw::cell {name plan pins path {uses {}} {child {}}} {
     select top cell
     property LEFclass BLOCK
     save $path
-    if {[llength $child]} {
-        # The child lies beside the parent: drop the folder Magic wrote on its use
+    if {[llength $children]} {
+        # The children lie beside the parent: drop the folder Magic wrote on its use
         # line, so the cells read the same from any copy of the folder.
         set f [open $path]; set text [read $f]; close $f
         regsub -all -line {^(use \S+ +\S+) \S+$} $text {\1} text

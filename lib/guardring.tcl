@@ -107,17 +107,22 @@ proc sic::guardring_plan {o mag} {
     }
     if {![llength $ports]} { error "sic::guardring: option -around $around: the cell has no ports" }
     set ports [lsort -integer -stride 2 -index 0 $ports]
+    # a pin may carry several labels (a row's body: its tap and its track)
     set inner {}
     set body ""
+    set bodyon {}
     foreach {i l} $ports {
-        lappend inner [lindex $l 5]
-        if {[lindex $l 5] eq [dict get $o body]} { set body $l }
+        if {[lindex $l 5] ni $inner} { lappend inner [lindex $l 5] }
+        if {[lindex $l 5] eq [dict get $o body]} {
+            lappend bodyon [lindex $l 0]
+            if {[lindex $l 0] eq "metal1" && $body eq ""} { set body $l }
+        }
     }
-    if {$body eq ""} {
+    if {![llength $bodyon]} {
         error "sic::guardring: option -body [dict get $o body]: no such pin on $around ($inner)"
     }
-    if {[lindex $body 0] ne "metal1"} {
-        error "sic::guardring: option -body [dict get $o body]: the pin is on [lindex $body 0], not metal1"
+    if {$body eq ""} {
+        error "sic::guardring: option -body [dict get $o body]: the pin is on [join $bodyon {, }], not metal1"
     }
 
     set tw 0.41
@@ -224,5 +229,5 @@ proc sic::guardring {args} {
         [list "X1 [join [dict get $plan inner] { }] $around"] $inner_sp]
     set uses [dict create B [expr {[dict get $o kind] eq "pdiff_nwell" ? "power" : "ground"}] \
         SUB ground NWELL power]
-    return [sic::emit sic::guardring $name $plan $sp $uses [list $around [file join $dir $around.mag]]]
+    return [sic::emit sic::guardring $name $plan $sp $uses [list [list $around [file join $dir $around.mag]]]]
 }

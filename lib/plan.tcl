@@ -395,13 +395,13 @@ proc sic::plan::mosrow {args} {
     }
 
     # Tracks on metal2 across the row; each pin's label at the left end of its track.
+    # The body pin has a second label on its track (when the row has one), so that a
+    # parent reaches every pin on metal2.
     dict for {net tc} $trackc {
         set y0 [expr {$tc - $track_w / 2}]; set y1 [expr {$tc + $track_w / 2}]
         R metal2 $x_left $y0 $x_right $y1
-        if {$net ne $body} {
-            lappend labels [list metal2 [sic::kit::snap $x_left] [sic::kit::snap $y0] \
-                [sic::kit::snap [expr {$x_left + 0.3}]] [sic::kit::snap $y1] $net]
-        }
+        lappend labels [list metal2 [sic::kit::snap $x_left] [sic::kit::snap $y0] \
+            [sic::kit::snap [expr {$x_left + 0.3}]] [sic::kit::snap $y1] $net]
     }
 
     # Well.

@@ -10,10 +10,10 @@ namespace eval sic {
     variable version 0.1
     variable libdir [file dirname [file normalize [info script]]]
     variable outdir .
-    namespace export pair mirror guardring resarray caparray pnparray outdir
+    namespace export pair mirror guardring resarray caparray pnparray outdir pins bbox parent
 }
 
-foreach f {kit options plan magfile draw views pair guardring resarray caparray pnparray} {
+foreach f {kit options plan magfile draw views place pair guardring resarray caparray pnparray} {
     source [file join $sic::libdir $f.tcl]
 }
 

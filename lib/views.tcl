@@ -19,16 +19,16 @@ proc sic::views::subckt {name pins call lines {tail ""}} {
     return $out
 }
 
-# sic::emit CMD NAME PLAN SPICE USES ?CHILD?: draws the planned cell in Magic and writes
-# NAME.mag, NAME.spice and NAME.sym into [sic::outdir]; outside Magic an error, and
-# no file. USES and CHILD as for sic::draw::cell.
-proc sic::emit {cmd name plan spice uses {child {}}} {
+# sic::emit CMD NAME PLAN SPICE USES ?CHILDREN?: draws the planned cell in Magic and
+# writes NAME.mag, NAME.spice and NAME.sym into [sic::outdir]; outside Magic an error,
+# and no file. USES and CHILDREN as for sic::draw::cell.
+proc sic::emit {cmd name plan spice uses {children {}}} {
     if {![sic::draw::inmagic]} {
         error "$cmd: drawing needs Magic (tclsh plans only)"
     }
     set dir [sic::outdir]
     file mkdir $dir
-    sic::draw::cell $name $plan [dict get $plan pins] [file join $dir $name.mag] $uses $child
+    sic::draw::cell $name $plan [dict get $plan pins] [file join $dir $name.mag] $uses $children
     sic::views::write [file join $dir $name.spice] $spice
     sic::views::write [file join $dir $name.sym] [sic::views::symbol $name [dict get $plan pins]]
     return $name
@@ -51,13 +51,17 @@ proc sic::views::spice {name pins devices model w l call} {
 
 # sic::views::symbol NAME PINS -> text of NAME.sym (xschem 3, type subcircuit).
 # Pins alternate left and right from the top, in the order given; @pinlist keeps it.
+# spice_sym_def makes xschem write the cell's own subcircuit, read from NAME.spice
+# beside the symbol (found on XSCHEM_LIBRARY_PATH as the symbol is), into the netlist
+# of any schematic that places the symbol: the netlist holds every drawn device.
 proc sic::views::symbol {name pins} {
     set n [llength $pins]
     set rows [expr {($n + 1) / 2}]
     set h [expr {$rows * 20 + 20}]
     set top [expr {-$h / 2}]
     set out "v {xschem version=3.4.5 file_version=1.2}\n"
-    append out "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append out "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
+    append out "spice_sym_def=\"tcleval(\[read_data_nonewline \[abs_sym_path $name.spice\]\])\"\n}\n"
     append out "V {}\nS {}\nE {}\n"
     append out "L 4 -130 $top 130 $top {}\nL 4 -130 [expr {-$top}] 130 [expr {-$top}] {}\n"
     append out "L 4 -130 $top -130 [expr {-$top}] {}\nL 4 130 $top 130 [expr {-$top}] {}\n"

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval([read_data_nonewline [abs_sym_path caparray_cap_mim_m3_1_10x10_C_4_D_2_r1.spice]])"
 }
 V {}
 S {}

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval([read_data_nonewline [abs_sym_path mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.spice]])"
 }
 V {}
 S {}

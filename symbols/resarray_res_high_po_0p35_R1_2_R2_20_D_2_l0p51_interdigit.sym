@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval([read_data_nonewline [abs_sym_path resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit.spice]])"
 }
 V {}
 S {}

@@ -187,6 +187,30 @@ proc sictest::mag_ports {text} {
     return $ports
 }
 
+# sictest::mag_port_labels TEXT: every port label of a .mag text, in file order, as
+# {text layer x0 y0 x1 y1 index} (a port may have several labels).
+proc sictest::mag_port_labels {text} {
+    set out {}
+    set inlabels 0
+    set last {}
+    foreach line [split $text \n] {
+        if {[string match "<< * >>" $line]} {
+            set inlabels [expr {$line eq "<< labels >>"}]
+            continue
+        }
+        if {!$inlabels} continue
+        set f [regexp -all -inline {\S+} $line]
+        switch -- [lindex $f 0] {
+            rlabel - flabel {
+                set i [expr {[lindex $f 2] eq "s" ? 3 : 2}]
+                set last [list [lindex $f end] [lindex $f 1] {*}[lrange $f $i [expr {$i + 3}]]]
+            }
+            port { lappend out [list {*}$last [lindex $f 1]] }
+        }
+    }
+    return $out
+}
+
 # sictest::mag_pins TEXT: the port texts ordered by port index.
 proc sictest::mag_pins {text} {
     set ports [sictest::mag_ports $text]

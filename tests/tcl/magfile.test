@@ -251,16 +251,17 @@ namespace eval sictest::magfiletest {
         set text [sictest::read $path]
         set u [sictest::mag_unit $text]
         set want {}
-        dict for {i p} [sictest::mag_ports $text] {
-            lassign $p t layer x0 y0 x1 y1
+        foreach p [sictest::mag_port_labels $text] {
+            lassign $p t layer x0 y0 x1 y1 i
             lappend want [label_um [list $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $u}}] $t $i]]
         }
         set got {}
         foreach l [dict get [sic::magfile::read $path] labels] {
             if {[lindex $l 6] > 0} { lappend got [label_um $l] }
         }
-        list [expr {[lsort -index 6 -integer $got] eq [lsort -index 6 -integer $want]}] [llength $got]
-    } -result {1 5}
+        # 5 pins; the body B labelled twice (its tap's metal1 and its metal2 track)
+        list [expr {[lsort $got] eq [lsort $want]}] [llength $got]
+    } -result {1 6}
 
     test magfile-magic-drawn-4 {gr_small: the reader's use list is the inner cell} -body {
         dict get [sic::magfile::read [file join [dict get [magic] drawn] gr_small.mag]] uses

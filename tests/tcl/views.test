@@ -74,10 +74,20 @@ namespace eval sictest::viewstest {
         list [regexp {K \{type=subcircuit\n} $sym] [regexp {format="@name @pinlist @symname"} $sym]
     } -result {1 1}
 
-    test views-plan-labels-1 {the plan labels each pin once} -body {
+    test views-symbol-spice-1 {.sym: spice_sym_def brings NAME.spice beside the symbol into a netlist} -body {
+        set sym [dict get [texts inp] sym]
+        regexp -line {^spice_sym_def="tcleval\(\[read_data_nonewline \[abs_sym_path inp\.spice\]\]\)"$} $sym
+    } -result 1
+
+    test views-plan-labels-1 {the plan labels each pin once, the body twice (tap metal1, metal2 track)} -body {
         set p [dict get [texts inp] plan]
         lsort [lmap l [dict get $p labels] {lindex $l end}]
-    } -result [lsort $pins]
+    } -result [lsort [concat $pins B]]
+
+    test views-plan-labels-2 {the body's second label is on metal2, as every other pin's} -body {
+        set p [dict get [texts inp] plan]
+        lsort [lmap l [dict get $p labels] {list [lindex $l end] [lindex $l 0]}]
+    } -result {{B metal1} {B metal2} {DA metal2} {DB metal2} {GA metal2} {GB metal2} {S metal2}}
 
     # --- device lines (tclsh) ---
 
@@ -156,14 +166,13 @@ namespace eval sictest::viewstest {
         foreach name {inp pair_small} {
             set text [drawn_text $name mag]
             set u [sictest::mag_unit $text]
-            set ports [dict create]
-            dict for {i p} [sictest::mag_ports $text] { dict set ports [lindex $p 0] $p }
+            set got [lsort [lmap p [sictest::mag_port_labels $text] {lrange $p 0 5}]]
+            set want {}
             foreach l [dict get [texts $name] plan labels] {
                 lassign $l layer x0 y0 x1 y1 net
-                set want [list $net $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {round($v / $u)}}]]
-                set got [lrange [dict get $ports $net] 0 5]
-                if {$got ne $want} { lappend bad "$name $net: $got, not $want" }
+                lappend want [list $net $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {round($v / $u)}}]]
             }
+            if {$got ne [lsort $want]} { lappend bad "$name: $got, not [lsort $want]" }
         }
         set bad
     } -result {}

@@ -1,0 +1,81 @@
+# pair_tail: a parent cell of placed primitives, drawn from library calls.
+# The reference pair (sic::pair, pfet, 8 fingers of 4 x 1 um a side, ABBA) in a
+# pdiff_nwell guard ring, its common source fed by the 2-unit output of a pfet 1:2
+# mirror (sic::mirror, centroid) placed upside down above the ring, so that the two
+# cells' metal2 tracks face each other and every link is a straight metal3 wire.
+# Pins: DA DB GA GB (the pair), IB (the mirror's diode-connected reference: a current
+# drawn out of IB sets the tail at twice that), VDD (the mirror's source and both
+# n-wells), VSS (the ring's p-tap).
+#
+# Run in Magic with [sic::outdir] set (make lib: tools/make_lib.tcl sources it after
+# lib/points.tcl). Writes pt_pair, pt_ring, pt_tail (each .mag, .sym, .spice) and
+# pair_tail.mag. The schematic is examples/pair_tail/pair_tail.sch, which places the
+# symbols of pt_ring and pt_tail.
+
+package require sicmatch
+
+sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name pt_pair
+sic::guardring -around pt_pair -kind pdiff_nwell -shield none -name pt_ring
+sic::mirror -dev pfet_g5v0d10v5 -w 4 -l 1 -ratio {1 2} -pattern centroid -name pt_tail
+
+namespace eval pair_tail {
+    # Both rows have the finger pitch L + 0.37 = 1.37 um. The mirror moves right by
+    # five pitches, so the gate centres of both rows line up: a wire over a gate
+    # centre passes between the strips' vias of both cells.
+    variable pitch 1.37
+    variable dx [expr {5 * $pitch}]
+    # The mirror, upside down, sits with its lowest track 1 um above the ring.
+    variable ring [sic::bbox pt_ring]
+    variable tail [sic::bbox pt_tail]
+    variable dy [sic::kit::snap [expr {[lindex $ring 3] + 1.0 + [lindex $tail 3]}]]
+
+    variable p [sic::pins pt_ring]
+    variable t [sic::pins pt_tail -at [list $dx $dy] -orient V]
+
+    # the centre line (y) of a pin's metal2 label, that is of its track
+    proc track {pins pin} {
+        foreach r [dict get $pins $pin] {
+            lassign $r layer x0 y0 x1 y1
+            if {$layer eq "metal2"} { return [expr {($y0 + $y1) / 2.0}] }
+        }
+        error "pair_tail: pin $pin has no metal2 track"
+    }
+
+    # a metal3 wire at x from the lowest to the highest of ys, a via2 at each y
+    proc wire {x ys} {
+        set h 0.14; set w 0.20
+        set ys [lsort -real $ys]
+        set out [list [list metal3 [expr {$x - $w}] [expr {[lindex $ys 0] - $w}] \
+            [expr {$x + $w}] [expr {[lindex $ys end] + $w}]]]
+        foreach y $ys {
+            lappend out [list via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+        }
+        return $out
+    }
+
+    # wires over the gate centres k = 7, 8, 9 of the pair's row
+    variable xs [lmap k {7 8 9} {expr {0.87 + $k * $pitch}}]
+    variable shapes [concat \
+        [wire [lindex $xs 0] [list [track $p S] [track $t D1]]] \
+        [wire [lindex $xs 1] [list [track $p B] [track $t B] [track $t S]]] \
+        [wire [lindex $xs 2] [list [track $t G] [track $t D0]]]]
+
+    # pin labels: the pair's on its own metal2, VDD and IB on their wires, VSS on
+    # the ring's p-tap metal1
+    variable labels {}
+    foreach pin {DA DB GA GB} {
+        lassign [lindex [dict get $p $pin] 0] layer x0 y0 x1 y1
+        lappend shapes [list $layer $x0 $y0 $x1 $y1]
+        lappend labels [list $layer $x0 $y0 $x1 $y1 $pin]
+    }
+    lassign [lindex [dict get $p SUB] 0] layer x0 y0 x1 y1
+    lappend labels [list $layer $x0 $y0 $x1 $y1 VSS]
+    foreach {pin k net} {VDD 1 S IB 2 D0} {
+        set x [lindex $xs $k]; set y [track $t $net]
+        lappend labels [list metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $pin]
+    }
+
+    sic::parent -name pair_tail -place [list {pt_ring 0 0 N} [list pt_tail $dx $dy V]] \
+        -pins {DA DB GA GB IB VDD VSS} -shapes $shapes -labels $labels \
+        -uses {VDD power VSS ground}
+}

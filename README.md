@@ -200,12 +200,61 @@ unit as the kit's sky130_fd_pr__pnp_05v5_W3p40L3p40 (or _W0p68L0p68). The 3.40 u
 is the default: its model's emission coefficient is 1.0009; the 0.68 um one's is 1.028,
 which alone puts dVbe 2.8 % above (kT/q) ln 8. Pins, in order: E1 EN B C.
 
+## Placing the primitives in a parent
+
+Each command writes NAME.sym with the attribute
+
+    spice_sym_def="tcleval([read_data_nonewline [abs_sym_path NAME.spice]])"
+
+so that xschem copies NAME.spice, found beside the symbol on XSCHEM_LIBRARY_PATH, into
+the netlist of any schematic that places the symbol: the netlist holds every drawn
+device, and netgen compares a parent device by device. symbols/ holds the committed
+NAME.sym and NAME.spice of every parameter point, held equal to build/lib's by the
+sign-off's [[rebuilt]] check. A symbol whose NAME.spice is not found netlists as a line
+`?`; tools/netlist.sh, which netlists the benches and the examples, fails on it.
+
+A designer's xschemrc adds the folder of the symbols after the kit's:
+
+    source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+    append XSCHEM_LIBRARY_PATH :/path/to/sicmatch/symbols
+    set top_is_subckt 1     ;# the top level as a .subckt, for LVS
+
+Three commands build a parent cell in Magic from drawn cells:
+
+| command | gives |
+|---|---|
+| `sic::pins CELL ?-at {X Y}? ?-orient N\|V\|H\|R180?` | every port label of CELL.mag in [sic::outdir], {LAYER X0 Y0 X1 Y1} in um, in the parent's frame; a pin may have several labels (a row's body B: its tap's metal1 and its metal2 track) |
+| `sic::bbox CELL ?-at? ?-orient? ?-layers {...}?` | the box of the cell's own shapes |
+| `sic::parent -name NAME -place {{CELL X Y ?ORIENT?} ...} -pins {...} -shapes {...} -labels {...} ?-uses {PIN power ...}?` | NAME.mag: the placed cells, the parent's own shapes, its pin labels in the order of -pins |
+
+sic::pins and sic::bbox run in tclsh; sic::parent draws in Magic. ORIENT V is upside
+down (y to -y), H left-right, R180 both; X Y is where the cell's own origin lands.
+
+The worked example, examples/pair_tail/ (drawn by `make lib`, its schematic netlisted
+by `make examples`, a cell of signoff/sicmatch.toml):
+
+- layout.tcl: the reference pair (`sic::pair ... -name pt_pair`) in a pdiff_nwell ring
+  (`sic::guardring -around pt_pair -name pt_ring`), and a pfet 1:2 mirror
+  (`sic::mirror ... -ratio {1 2} -name pt_tail`) placed upside down above the ring, so
+  that both cells' metal2 tracks face each other; three metal3 wires, each over a gate
+  centre of both rows: the pair's S to the mirror's D1 (the tail), the pair's B and the
+  mirror's B and S (VDD), the mirror's G and D0 (IB).
+- pair_tail.sch: places pt_ring.sym and pt_tail.sym; pins DA DB GA GB IB VDD VSS.
+- Sign-off: DRC, LVS (12 devices a side) and extraction clean. The [[fault]]
+  pair_tail_fewer_fingers draws the pair with 4 fingers a side under a schematic of 8;
+  lvs:pair_tail fails on it (W 16 against 32 um). With the symbols as the library wrote
+  them before (no spice_sym_def), the schematic's netlist holds empty subcircuits, and
+  the sign-off's lvs refuses it: "the schematic holds no device" (a copy of the
+  project with spice_sym_def deleted from symbols/*.sym, `signoff run --only lvs`).
+
 ## Layout of the repository
 
     lib/        the Tcl package: kit table, options, planner, drawer, view writers, commands
     lib/points.tcl  the parameter points
-    symbols/    committed symbols of the drawn cells (held equal to build/lib by [[rebuilt]])
+    symbols/    committed symbols and subcircuits of the drawn cells (NAME.sym, NAME.spice;
+                held equal to build/lib by [[rebuilt]])
     benches/    xschem testbenches (tb_*.sch); make netlists them to build/benches/
+    examples/   parent cells of placed primitives: layout.tcl and NAME.sch each
     tools/      the project's own checks (centroid, rings and shield, hand comparisons) and
                 Magic batch scripts (extraction, GDS)
     signoff/    sicmatch.toml, the locked *.limits.toml, pending
