@@ -32,15 +32,18 @@ Sides. A side is a net name or a net pattern. A side that holds * or ? is a patt
 other side matches one net name exactly. A side matches a net when it matches the
 net's name or a name that an `equiv` line makes equal to it. The terminals that
 place a device:
-  MOS        its diffusions; a device that touches side nets only through its gate
-             goes to its gate's side;
+  MOS        its diffusions. When no side matches a diffusion net of any MOS of the
+             cell, the sides name gate nets and a device goes to its gate's side;
+             when one does (drain sides: a pair's DA DB, a mirror's D0 D1 ...), the
+             gate places no device;
   resistor   its two ends (the body is a node of its own, named a_X_Y#);
   capacitor  its top and bottom plates;
   bipolar    its emitter (the base and the collector are common to the array).
 A device matched by two sides (two of its terminals on two sides' nets, or one net
-matched by two sides) cannot be placed and fails the check. A resistor, capacitor or
-bipolar that is no dummy and is matched by no side fails the check when the matched
-devices are of its kind: the sides must cover the array.
+matched by two sides) cannot be placed and fails the check. A device that is no dummy
+and is matched by no side fails the check when the matched devices are of its kind,
+for every kind: the sides must cover the row or the array (a mirror's branch left out
+of the sides fails, as a resistor group left out does).
 
 Dummies are excluded.
   MOS        a device whose gate is on its source or body net: the gate is on the
@@ -88,18 +91,26 @@ Pitch.
              the smaller of the row and column pitches).
   capacitor  as for resistors.
   bipolar    as for resistors (in a grid: the smaller of the row and column pitches).
-Limit. Each side's centroid is compared with the first side's: the check passes
-when the Euclidean distance is at most pitch + 0.005 um (one grid step).
+Comparisons.
+  MOS        each side with the first: a mirror's branches are judged against its
+             reference, which the first side names (D0); the branches are not
+             compared with each other. For a pair (two sides) this is the one pair.
+  resistor   every pair of sides, in the order given (1-2, 1-3, ..., 2-3, ...): no
+  capacitor  side is a reference, and the verdict does not depend on the order of
+  bipolar    the sides.
+Limit. A comparison passes when the Euclidean distance between the two centroids is
+at most pitch + 0.005 um (one grid step); the cell passes when every comparison does.
 
 Output: one line per comparison, ending with PASS or FAIL; with more than two sides
-a last line gives the verdict of the cell. A check that cannot run prints its cause
-on stderr, ending with FAIL.
+a last line gives the verdict of the cell ("N sides against FIRST" for MOS, "N pairs
+of M sides" for arrays, then the count past the limit). A check that cannot run
+prints its cause on stderr, ending with FAIL.
 
 | exit | meaning |
 | ---- | ------- |
-| 0 | PASS: every side's centroid within pitch + 0.005 um of the first side's |
-| 1 | FAIL: a side's centroid past that limit |
-| 2 | FAIL, the check cannot run: missing or empty file; no device record; a device or fet line that does not parse (fields, integers, quotes, class, terminal triples, l= and w= of a MOS, terminal count of a resistor, capacitor or bipolar, l= and w= that are not integers); no scale line, a second one, or one of no known length convention; a subcell (`use`: flat cells only); fewer than two sides, a side given twice, two net-name sides on one net; a side that matches no device; a device matched by two sides; a resistor, capacitor or bipolar of the matched kind in no side; matched devices of two kinds; matched devices of unequal size; all matched devices at one x (MOS) or at one location (resistor, capacitor, bipolar): no pitch |
+| 0 | PASS: every compared pair of centroids within pitch + 0.005 um (MOS: each side against the first; arrays: every pair of sides) |
+| 1 | FAIL: a compared pair past that limit |
+| 2 | FAIL, the check cannot run: missing or empty file; no device record; a device or fet line that does not parse (fields, integers, quotes, class, an empty device box, terminal triples, l= and w= of a MOS (both required), terminal count of a resistor, capacitor or bipolar, l= and w= that are not integers); no scale line, a second one, one that does not parse (not three values; a length that is no positive number), or one of no known length convention; a subcell (`use`: flat cells only); fewer than two sides, a side given twice, two net-name sides on one net (the same name or names made equal by `equiv`); a side that matches no device; a device matched by two sides; a device of the matched kind (MOS, resistor, capacitor or bipolar) that is no dummy and in no side; matched devices of two kinds; matched devices of unequal size; all matched devices at one x (MOS) or at one location (resistor, capacitor, bipolar): no pitch |
 """
 
 import argparse
@@ -129,6 +140,7 @@ OPTIONAL_SUBSTRATE = ("devres", "devcap", "devcaprev", "rsubckt", "csubckt",
                       "msubckt", "subckt", "diode", "ndiode", "pdiode")
 
 KIND_NAME = {"mos": "MOS", "res": "resistor", "cap": "capacitor", "bjt": "bipolar"}
+PLURAL = {"mos": "MOS fingers", "res": "resistors", "cap": "capacitors", "bjt": "bipolars"}
 # the size parameters that must agree among the matched devices of a kind
 SIZE_KEYS = {"mos": ("l", "w"), "res": ("model", "l", "w"), "cap": ("model", "w", "l"),
              "bjt": ("model", "l", "w")}
@@ -470,6 +482,9 @@ def check(path, sides):
                              f"{' and '.join(hit)}")
         return hit[0] if hit else None
 
+    # MOS sides name diffusion nets (drains) when a side matches any MOS's diffusion
+    # net; then the gate places no device. Else the sides name gate nets.
+    by_gate = not any(one_side(d, t) for d in ext.devices if d.mos for t in d.placing)
     members = {s: [] for s in sides}
     dummies = {s: 0 for s in sides}
     ndummy = 0
@@ -484,7 +499,7 @@ def check(path, sides):
             gate = ext.root(d.terms[0])
             body = ext.root(d.sub) if d.sub is not None else None
             gate_side = one_side(d, d.terms[0])
-            touched = hit or ([gate_side] if gate_side else [])
+            touched = hit or ([gate_side] if gate_side and by_gate else [])
             dummy = gate == body or (gate in roots and gate_side is None)
         elif d.kind == "bjt":
             touched = hit
@@ -498,8 +513,7 @@ def check(path, sides):
                 dummies[s] += 1
             continue
         if not touched:
-            if d.kind != "mos":
-                stray.append(d)
+            stray.append(d)
             continue
         if len(hit) > 1:
             if d.mos:
@@ -526,9 +540,10 @@ def check(path, sides):
     stray = [d for d in stray if d.kind == kind]
     if stray:
         d = stray[0]
-        raise CheckError(f"{KIND_NAME[kind]}s in no side (not dummies): {len(stray)}; "
+        raise CheckError(f"{PLURAL[kind]} in no side (not dummies): {len(stray)}; "
                          f"the first, {d.describe(unit)} on nets "
-                         f"{', '.join(d.placing)}: the sides do not cover the array")
+                         f"{', '.join(d.placing)}: the sides do not cover the "
+                         f"{'row' if kind == 'mos' else 'array'}")
     sizes = {d.size() for d in matched}
     if len(sizes) > 1:
         if kind == "mos":
@@ -566,23 +581,31 @@ def check(path, sides):
         ds = members[s]
         cent[s] = (sum(d.x for d in ds) * unit / len(ds),
                    sum(d.y for d in ds) * unit / len(ds))
+    # A mirror's branches are judged against its reference (the first side); an
+    # array's groups are judged pairwise, every side against every other.
+    if kind == "mos":
+        pairs = [(sides[0], s) for s in sides[1:]]
+    else:
+        pairs = [(a, b) for i, a in enumerate(sides) for b in sides[i + 1:]]
     lines = []
     passed = True
-    first = sides[0]
-    for s in sides[1:]:
-        dist = math.hypot(cent[s][0] - cent[first][0], cent[s][1] - cent[first][1])
+    nfail = 0
+    for a, b in pairs:
+        dist = math.hypot(cent[b][0] - cent[a][0], cent[b][1] - cent[a][1])
         ok = dist <= limit + 1e-9
         passed = passed and ok
+        nfail += not ok
         lines.append(
-            f"{cell}: {first} ({cent[first][0]:.4f}, {cent[first][1]:.4f}) um "
-            f"[{len(members[first])} {noun}], "
-            f"{s} ({cent[s][0]:.4f}, {cent[s][1]:.4f}) um [{len(members[s])} {noun}], "
+            f"{cell}: {a} ({cent[a][0]:.4f}, {cent[a][1]:.4f}) um "
+            f"[{len(members[a])} {noun}], "
+            f"{b} ({cent[b][0]:.4f}, {cent[b][1]:.4f}) um [{len(members[b])} {noun}], "
             f"distance {dist:.4f} um, pitch {pitch:.4f} um, limit {limit:.4f} um, "
             f"dummies {ndummy}: {'PASS' if ok else 'FAIL'}")
     if len(sides) > 2:
-        nfail = sum(1 for ln in lines if ln.endswith("FAIL"))
-        lines.append(f"{cell}: {len(sides) - 1} sides against {first}, {nfail} past the "
-                     f"limit: {'PASS' if passed else 'FAIL'}")
+        what = (f"{len(pairs)} sides against {sides[0]}" if kind == "mos"
+                else f"{len(pairs)} pairs of {len(sides)} sides")
+        lines.append(f"{cell}: {what}, {nfail} past the limit: "
+                     f"{'PASS' if passed else 'FAIL'}")
     return lines, passed
 
 
@@ -594,8 +617,9 @@ def main(argv=None):
     ap.add_argument("ext", help="the cell's .ext file")
     ap.add_argument("--side", action="append", default=[], metavar="NET",
                     help="a net name or a net pattern (with * or ?) that names one side "
-                         "(drain of a pair's device, an array group's nets); give two "
-                         "or more; each is compared with the first")
+                         "(drain of a pair's device or a mirror's branch, an array "
+                         "group's nets); give two or more; a MOS side is compared with "
+                         "the first (the mirror's reference), an array's sides pairwise")
     args = ap.parse_args(argv)
     try:
         lines, passed = check(args.ext, args.side)

@@ -26,6 +26,10 @@ LINE = re.compile(
     rf"(?P<b>\S+) \({NUM}, {NUM}\) um \[(?P<nb>\d+) (?P=noun)\], "
     rf"distance (?P<dist>\d+\.\d+) um, pitch (?P<pitch>\d+\.\d+) um, "
     rf"limit (?P<limit>\d+\.\d+) um, dummies (?P<dummies>\d+): (?P<verdict>PASS|FAIL)$")
+# the last line with more than two sides: a MOS row's sides against the first, an
+# array's pairs of sides
+SUMMARY = re.compile(r"^\w+: (?P<what>\d+ sides against \S+|\d+ pairs of \d+ sides), "
+                     r"(?P<nfail>\d+) past the limit: (?P<verdict>PASS|FAIL)$")
 
 
 def centroid(ext, *sides):
@@ -43,8 +47,16 @@ def comparisons(proc):
         if m:
             out.append(m)
         else:
-            assert re.match(r"^\w+: \d+ sides against \S+, \d+ past the limit: (PASS|FAIL)$", ln), ln
+            assert SUMMARY.match(ln), ln
     return out
+
+
+def summary(proc):
+    """The last line of a run with more than two sides: (what was compared, count past
+    the limit, verdict)."""
+    m = SUMMARY.match(proc.stdout.splitlines()[-1])
+    assert m, proc.stdout
+    return m["what"], int(m["nfail"]), m["verdict"]
 
 
 def one_comparison(proc):
@@ -106,6 +118,8 @@ ARRAY_CASES = [
     ("res_grid_past_limit", ("R1_*", "R2_*"), "FAIL", 0.8790, 0.870, 2),
     ("cap_pitch_first_last", ("A", "B"), "PASS", 4.000, 5.000, 2),
     ("cap_pitch_last_first", ("A", "B"), "PASS", 4.000, 5.000, 2),
+    ("cap_at_limit", ("A", "B"), "PASS", 5.005, 5.000, 2),
+    ("cap_past_limit", ("A", "B"), "FAIL", 5.0075, 5.000, 2),
 ]
 
 
@@ -278,6 +292,61 @@ def test_mirror_branches_against_the_reference(sides):
     assert bad.stdout.rstrip().endswith("FAIL")
 
 
+# Three sides, one unit each: B at x 0, A at 174, C at 348 units (pitch 0.870 um).
+# A MOS row compares each side with the first (a mirror's reference); an array
+# compares every pair of sides. kind case, order of the sides, the comparisons as
+# (side, side, distance um, verdict), exit.
+THREE = [
+    ("mos_three_sides", "ABC", [("A", "B", 0.870, "PASS"), ("A", "C", 0.870, "PASS")], 0),
+    ("mos_three_sides", "BCA", [("B", "C", 1.740, "FAIL"), ("B", "A", 0.870, "PASS")], 1),
+    ("mos_three_sides", "CAB", [("C", "A", 0.870, "PASS"), ("C", "B", 1.740, "FAIL")], 1),
+]
+for _case in ("res_three_sides", "cap_three_sides", "pnp_three_sides"):
+    THREE += [
+        (_case, "ABC", [("A", "B", 0.870, "PASS"), ("A", "C", 0.870, "PASS"),
+                        ("B", "C", 1.740, "FAIL")], 1),
+        (_case, "BCA", [("B", "C", 1.740, "FAIL"), ("B", "A", 0.870, "PASS"),
+                        ("C", "A", 0.870, "PASS")], 1),
+        (_case, "CAB", [("C", "A", 0.870, "PASS"), ("C", "B", 1.740, "FAIL"),
+                        ("A", "B", 0.870, "PASS")], 1),
+    ]
+
+
+@pytest.mark.parametrize("case,order,want,code", THREE,
+                         ids=[f"{c[0]}:{c[1]}" for c in THREE])
+def test_three_sides_in_every_order(case, order, want, code):
+    proc = centroid(CASES / f"{case}.ext", *order)
+    assert proc.returncode == code, proc.stdout + proc.stderr
+    got = [(m["a"], m["b"], float(m["dist"]), m["verdict"]) for m in comparisons(proc)]
+    assert got == [(a, b, pytest.approx(d, abs=1e-4), v) for a, b, d, v in want]
+    for m in comparisons(proc):
+        assert m["cell"] == case
+        assert float(m["pitch"]) == pytest.approx(0.870, abs=1e-4)
+        assert float(m["limit"]) == pytest.approx(0.875, abs=1e-4)
+        assert m["noun"] == ("fingers" if case.startswith("mos") else "units")
+    nfail = sum(v == "FAIL" for *_, v in want)
+    what = (f"2 sides against {order[0]}" if case.startswith("mos")
+            else "3 pairs of 3 sides")
+    assert summary(proc) == (what, nfail, "FAIL" if nfail else "PASS")
+
+
+def test_pair_sides_by_gate_nets():
+    # No side names a diffusion net: the sides name gate nets, and each finger goes to
+    # its gate's side; the result equals that of the drain sides.
+    by_gate = one_comparison(centroid(CASES / "centroid_at_limit.ext", "GA", "GB"))
+    by_drain = one_comparison(centroid(CASES / "centroid_at_limit.ext", "DA", "DB"))
+    for key in ("dist", "pitch", "dummies", "verdict", "na", "nb"):
+        assert by_gate[key] == by_drain[key]
+    assert by_gate["verdict"] == "PASS"
+
+
+def test_side_through_equiv():
+    # equiv "DA" "DX": the side DX takes DA's finger
+    m = one_comparison(centroid(CASES / "equiv_sides.ext", "DX", "DB"))
+    assert (m["a"], m["na"], m["b"], m["nb"]) == ("DX", "1", "DB", "1")
+    assert m["verdict"] == "PASS"
+
+
 # file (in CASES, or absent), sides, a piece of the message
 CANNOT_RUN = [
     ("absent.ext", ("DA", "DB"), "no such file"),
@@ -316,6 +385,38 @@ CANNOT_RUN = [
     ("pnp_grid_at_limit.ext", ("E1", "B"), "side net B names no device (2 dummies only)"),
     ("pnp_grid_at_limit.ext", ("E1", "C"), "side net C names no device"),
     ("pnp_grid_at_limit.ext", ("E1", "E*"), "is matched by sides E1 and E*"),
+    ("second_scale.ext", ("DA", "DB"), "line 7: a second scale line"),
+    ("scale_not_number.ext", ("DA", "DB"), "line 6: scale length '5e5x' is not a number"),
+    ("scale_values.ext", ("DA", "DB"), "line 6: scale line with 2 values"),
+    ("scale_zero.ext", ("DA", "DB"), "line 6: scale length 0 is not positive"),
+    ("scale_unknown.ext", ("DA", "DB"), "gives 5e-08 um per unit: no known length convention"),
+    ("use_subcell.ext", ("DA", "DB"),
+     "line 9: the cell places subcell pair_small: the check reads flat cells only"),
+    ("equiv_sides.ext", ("DA", "DX"), "sides DA and DX are one net"),
+    ("equiv_sides.ext", ("DX", "DA"), "sides DX and DA are one net"),
+    ("empty_box.ext", ("DA", "DB"), "line 10: device box 0 0 0 1 is empty"),
+    ("mos_no_l.ext", ("DA", "DB"), "line 9: MOS record without l="),
+    ("mos_no_w.ext", ("DA", "DB"), "line 8: MOS record without w="),
+    ("res_one_place.ext", ("R1_*", "R2_*"), "all matched resistors share one location: no unit pitch"),
+    ("res_one_place.ext", ("R2_*", "R1_*"), "all matched resistors share one location: no unit pitch"),
+    # a side left out: a device that is no dummy and in no side, for every kind
+    ("mos_three_sides.ext", ("A", "B"),
+     "MOS fingers in no side (not dummies): 1; the first, line 13: MOS "
+     "sky130_fd_pr__nfet_g5v0d10v5 at (1.740, 0.000) um on nets C, S: the sides do not "
+     "cover the row"),
+    ("mos_three_sides.ext", ("B", "A"), "MOS fingers in no side (not dummies): 1;"),
+    ("mos_three_sides.ext", ("A", "C"), "on nets B, S: the sides do not cover the row"),
+    ("mos_three_sides.ext", ("C", "B"), "on nets S, A: the sides do not cover the row"),
+    # the gates are on REF: with a drain side given, a gate places no finger
+    ("mirror_pass.ext", ("REF", "O1"), "MOS fingers in no side (not dummies): 2;"),
+    ("mirror_pass.ext", ("O1", "REF"), "on nets S, O2: the sides do not cover the row"),
+    ("res_three_sides.ext", ("A", "B"), "resistors in no side (not dummies): 1;"),
+    ("cap_three_sides.ext", ("A", "B"),
+     "capacitors in no side (not dummies): 1; the first, line 12: capacitor "
+     "sky130_fd_pr__cap_mim_m3_1 at (1.740, 0.000) um on nets C, BOT: the sides do not "
+     "cover the array"),
+    ("cap_three_sides.ext", ("C", "A"), "on nets B, BOT: the sides do not cover the array"),
+    ("pnp_three_sides.ext", ("B", "C"), "bipolars in no side (not dummies): 1;"),
 ]
 
 
@@ -362,8 +463,8 @@ def extracted(tmp_path_factory):
     script.write_text(DRAW_AABB.format(lib=ROOT / "lib", out=lib))
     drawn = magic(str(script))
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
-    cells = ["inp", "pair_small", "pair_large", "aabb", *ARRAYS, "caparray_cap_mim_m3_1_10x10_C_4_D_2_r1",
-             *PNP_ARRAYS]
+    cells = ["inp", "pair_small", "pair_large", "aabb", *MIRRORS, *ARRAYS,
+             "caparray_cap_mim_m3_1_10x10_C_4_D_2_r1", *PNP_ARRAYS]
     proc = magic(str(EXTRACT), "-libdir", str(lib), "-extdir", str(ext), *cells)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     for c in cells:
@@ -394,6 +495,17 @@ def test_real_cell(extracted, cell, verdict, dist, pitch, dummies):
     assert ab["dist"] == ba["dist"]
 
 
+# The mirrors of the table (lib/points.tcl), as a fresh draw extracts them:
+# cell: (sides, fingers of each side, distance of each branch from the reference (um),
+# pitch (um), dummies). Gates on G, sources on S; dummies have their gate on B.
+MIRRORS = {
+    "mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid": (["D0", "D1", "D2"], [2, 2, 8],
+                                                    [0.0, 0.0], 2.370, 2),
+    "mirror_small": (["D0", "D1"], [1, 2], [0.395], 1.370, 2),
+    "mirror_large": (["D0", "D1", "D2", "D3"], [2, 4, 8, 16], [0.0, 0.0, 0.0], 4.370, 4),
+}
+
+
 def table():
     """The lines of tools/centroid_cells.txt: {cell: [side, ...]}."""
     rows = {}
@@ -415,8 +527,62 @@ ARRAYS = {
     "res_small": (0, ["PASS"], 0.0, 1.170, 2),
     "res_gain": (0, ["PASS"], 0.0, 1.890, 2),
     "cap_small": (0, ["PASS"], 0.0, 5.200, 4),
-    "cap_large": (0, ["PASS", "PASS"], 0.0, 6.200, 20),
+    "cap_large": (0, ["PASS", "PASS", "PASS"], 0.0, 6.200, 20),  # A-B, A-C, B-C
 }
+def test_table_lists_the_mirrors():
+    rows = table()
+    assert {c for c in rows if c.startswith("mirror")} == set(MIRRORS)
+    for cell, want in MIRRORS.items():
+        assert rows[cell] == want[0]
+
+
+@pytest.mark.parametrize("cell", list(MIRRORS))
+def test_real_mirror_as_the_table_says(extracted, cell):
+    # the reference first; its branches in the table's order and in reverse
+    sides, fingers, dists, pitch, dummies = MIRRORS[cell]
+    count = dict(zip(sides, fingers))
+    dist = dict(zip(sides[1:], dists))
+    path = extracted / "ext" / f"{cell}.ext"
+    for order in (sides, sides[:1] + sides[:0:-1]):
+        proc = centroid(path, *order)
+        assert proc.returncode == 0, proc.stdout + proc.stderr
+        lines = comparisons(proc)
+        assert [(m["a"], m["b"]) for m in lines] == [(order[0], b) for b in order[1:]]
+        for m in lines:
+            assert m["noun"] == "fingers" and m["verdict"] == "PASS"
+            assert (int(m["na"]), int(m["nb"])) == (count[m["a"]], count[m["b"]])
+            assert float(m["dist"]) == pytest.approx(dist[m["b"]], abs=1e-4)
+            assert float(m["pitch"]) == pytest.approx(pitch, abs=1e-4)
+            assert int(m["dummies"]) == dummies
+        if len(sides) > 2:
+            assert summary(proc) == (f"{len(sides) - 1} sides against {order[0]}", 0, "PASS")
+
+
+# Each branch of the mirrors left out of the sides in turn, the reference included:
+# its fingers are no dummies and in no side, the check cannot run.
+LEFT_OUT = [(cell, k) for cell, want in MIRRORS.items() if len(want[0]) > 2
+            for k in range(len(want[0]))]
+
+
+@pytest.mark.parametrize("cell,k", LEFT_OUT, ids=[f"{c}:{MIRRORS[c][0][k]}" for c, k in LEFT_OUT])
+def test_real_mirror_branch_left_out_cannot_run(extracted, cell, k):
+    sides, fingers = MIRRORS[cell][:2]
+    given = sides[:k] + sides[k + 1:]
+    proc = centroid(extracted / "ext" / f"{cell}.ext", *given)
+    assert proc.returncode == 2, proc.stdout + proc.stderr
+    assert proc.stdout == ""
+    assert f"MOS fingers in no side (not dummies): {fingers[k]};" in proc.stderr
+    assert re.search(rf"on nets (S, {sides[k]}|{sides[k]}, S): the sides do not cover "
+                     r"the row: FAIL$", proc.stderr.rstrip()), proc.stderr
+
+
+def test_real_two_branch_mirror_one_side_cannot_run(extracted):
+    for side in ("D0", "D1"):
+        proc = centroid(extracted / "ext" / "mirror_small.ext", side)
+        assert proc.returncode == 2, proc.stdout + proc.stderr
+        assert "sides given: 1" in proc.stderr
+
+
 # Not in the table: the reference MIM array has one group, so one side only.
 ONE_GROUP = "caparray_cap_mim_m3_1_10x10_C_4_D_2_r1"
 
@@ -455,6 +621,9 @@ def test_real_array_as_the_table_says(extracted, cell):
         _, verdicts, dist, pitch, dummies = want
         lines = comparisons(proc)
         assert [m["verdict"] for m in lines] == verdicts, proc.stdout + proc.stderr
+        # every pair of sides, in the order given
+        assert [(m["a"], m["b"]) for m in lines] == [
+            (x, y) for i, x in enumerate(order) for y in order[i + 1:]]
         assert proc.returncode == (0 if set(verdicts) == {"PASS"} else 1)
         for m in lines:
             assert m["noun"] == "units"
