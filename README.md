@@ -200,6 +200,24 @@ unit as the kit's sky130_fd_pr__pnp_05v5_W3p40L3p40 (or _W0p68L0p68). The 3.40 u
 is the default: its model's emission coefficient is 1.0009; the 0.68 um one's is 1.028,
 which alone puts dVbe 2.8 % above (kT/q) ln 8. Pins, in order: E1 EN B C.
 
+## The centroid check
+
+`make check-centroid` extracts each matched cell of tools/centroid_cells.txt (flat, with
+Magic) and runs tools/centroid.py on it with the sides the table names. A side is a net
+or a net pattern (a pair's drains, a mirror's branch drains with the reference D0 first,
+an array group's nets). Each side's centroid is the mean location of its devices; the
+limit is one finger or unit pitch + 0.005 um.
+
+| kind | compared | passes when |
+|---|---|---|
+| MOS (pair, mirror) | each side with the first (the mirror's reference) | every branch within the limit of the reference |
+| resistor, capacitor, pnp array | every pair of sides | every pair within the limit, in any order of the sides |
+
+The check cannot run (exit 2, FAIL) when a device of the matched kind is no dummy and in
+no side (a mirror branch or an array group left out of the table), when a net is matched
+by two sides, and on a garbled or missing extraction; the full list is in the script's
+docstring. Exit 0 is PASS, 1 is a comparison past the limit.
+
 ## Layout of the repository
 
     lib/        the Tcl package: kit table, options, planner, drawer, view writers, commands
