@@ -10,7 +10,9 @@
 #   sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 2 -ratio {1 1 4} -pattern centroid
 # -ratio gives the units of each branch, the first the reference; a unit is -nf
 # fingers (default 2). Patterns: centroid (mirror-symmetric row), interdigit (units
-# spread in proportion), sidebyside (each branch's units together, in branch order).
+# spread in proportion or mirrored, every two branches' centroids within one finger
+# pitch in the drawn row, else an error), sidebyside (each branch's units together,
+# in branch order).
 # Pins, in order: D0 D1 ... (one drain per branch), G, S, B.
 #
 # Both: -dummies fingers at each row end, gates and outer diffusion on the body.
@@ -127,12 +129,32 @@ proc sic::mirror_plan {o} {
         dict set nets $k [dict create drain D$i gate G]
         lappend drains D$i
     }
-    if {[catch {sic::plan::branches [dict get $o pattern] $counts [dict get $o nf]} seq]} {
+    if {[catch {sic::plan::branches [dict get $o pattern] $counts [dict get $o nf]} seq opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lrange $ec 0 1] eq {SIC SPREAD}} {
+            # name the branches by their drains (D0 the reference)
+            lassign [lrange $ec 2 end] a b p
+            set da [dict get $nets $a drain]; set db [dict get $nets $b drain]
+            set seq "-pattern interdigit: branches $da and $db lie $p finger pitches apart, centroid to centroid (at most 1); use -pattern centroid"
+        }
         error "sic::mirror: option $seq (-ratio {$r} -nf [dict get $o nf])"
     }
     set plan [sic::plan::mosrow -dev $d -w [dict get $o w] -l [dict get $o l] \
         -seq $seq -dummies [dict get $o dummies] -nets $nets -source S -body B \
         -rows {G} -tracks [concat S $drains G]]
+    if {[dict get $o pattern] eq "interdigit"} {
+        # The drawn row: a diffusion break moves the fingers after it by a strip and
+        # the break gap (0.79 um) beyond a shared strip, so the branches' centroids
+        # are taken again at the fingers' x, over the finger pitch.
+        set fingers [dict get $plan fingers]
+        lassign [sic::plan::spread [lmap f $fingers {dict get $f letter}] \
+            [lmap f $fingers {dict get $f x0}]] s a b
+        set p [expr {$s / [dict get $plan pitch]}]
+        if {$p > 1 + 1e-9} {
+            set da [dict get $nets $a drain]; set db [dict get $nets $b drain]
+            error "sic::mirror: option -pattern interdigit: branches $da and $db lie [format %.3g $p] finger pitches apart in the drawn row (diffusion breaks included), centroid to centroid (at most 1); use -pattern centroid (-ratio {$r} -nf [dict get $o nf])"
+        }
+    }
     dict set plan pins [concat $drains G S B]
     dict set plan model [dict get $d model]
     return $plan

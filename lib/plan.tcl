@@ -84,10 +84,69 @@ proc sic::plan::interleave {counts} {
     return $seq
 }
 
+# sic::plan::mirrored COUNTS -> letters in a mirrored row (COUNTS: a dict letter ->
+# count): the left half spreads half of each count (rounded down) in proportion
+# (sic::plan::interleave), the right half is its mirror image, and each letter of an
+# odd count puts its last unit in a middle block between them. The middle block
+# holds the largest counts outermost, the first on the left, the second on the
+# right, and so on inwards (ties in COUNTS order): a unit off the centre moves its
+# letter's centroid by its offset over its count.
+proc sic::plan::mirrored {counts} {
+    set half [dict filter [dict map {k n} $counts {expr {$n / 2}}] value {[1-9]*}]
+    set left [expr {[dict size $half] ? [interleave $half] : {}}]
+    set odd [dict filter $counts script {k n} {expr {$n % 2}}]
+    set ml {}; set mr {}
+    set j 0
+    foreach {k n} [lsort -stride 2 -index 1 -integer -decreasing $odd] {
+        if {$j % 2} { set mr [linsert $mr 0 $k] } else { lappend ml $k }
+        incr j
+    }
+    return [concat $left $ml $mr [lreverse $left]]
+}
+
+# sic::plan::spread SEQ ?XS? -> {S A B}: S the largest distance between the
+# centroids of two letters of SEQ; A and B those two letters, A the one further left
+# (of equal distances, the pair found first in SEQ's letter order). A letter's
+# centroid is the mean of its places: its indices in SEQ, or the positions XS gives
+# (one number per letter of SEQ, for example a drawn finger's x in um). The dummy
+# letter D takes no part. Fewer than two letters: {0.0 {} {}}.
+proc sic::plan::spread {seq {xs {}}} {
+    if {[llength $xs] == 0} {
+        set xs [lsearch -all $seq *]
+    } elseif {[llength $xs] != [llength $seq]} {
+        error "sic::plan::spread: [llength $seq] letters, [llength $xs] positions"
+    }
+    set sum [dict create]; set n [dict create]
+    foreach u $seq x $xs {
+        if {$u eq "D"} continue
+        dict set sum $u [expr {([dict exists $sum $u] ? [dict get $sum $u] : 0.0) + $x}]
+        dict incr n $u
+    }
+    set c [dict map {k s} $sum {expr {$s / [dict get $n $k]}}]
+    set out [list 0.0 {} {}]
+    set ks [dict keys $c]
+    for {set i 0} {$i < [llength $ks]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $ks]} {incr j} {
+            set a [lindex $ks $i]; set b [lindex $ks $j]
+            set d [expr {[dict get $c $b] - [dict get $c $a]}]
+            if {abs($d) > [lindex $out 0] + 1e-9} {
+                set out [expr {$d >= 0 ? [list $d $a $b] : [list [expr {-$d}] $b $a]}]
+            }
+        }
+    }
+    return $out
+}
+
 # sic::plan::branches PATTERN COUNTS NF -> the finger letters of a multi-branch row.
 # COUNTS is a dict letter -> units, each unit NF fingers side by side.
 #   sidebyside: each branch's units together, in branch order.
-#   interdigit: units spread in proportion to their counts.
+#   interdigit: units spread in proportion to their counts (sic::plan::interleave),
+#               or mirrored (sic::plan::mirrored) when that puts the centroids of
+#               the two branches furthest apart closer together. A row whose two
+#               furthest branches still lie more than one finger pitch apart (NF
+#               times their distance in units) is an error naming -pattern, the two
+#               branches and their distance, with the error code
+#               {SIC SPREAD A B PITCHES}.
 #   centroid:   a mirror-symmetric row (every branch's centroid on the row's centre):
 #               half of each branch's fingers spread in proportion over the left
 #               half, and the right half its mirror image.
@@ -99,8 +158,23 @@ proc sic::plan::branches {pattern counts nf} {
             return $seq
         }
         interdigit {
+            set units [interleave $counts]
+            set sp [spread $units]
+            set alt [mirrored $counts]
+            set sa [spread $alt]
+            if {[lindex $sa 0] < [lindex $sp 0] - 1e-9} {
+                set units $alt
+                set sp $sa
+            }
+            lassign $sp s a b
+            set pitches [expr {$s * $nf}]
+            if {$pitches > 1 + 1e-9} {
+                set p [format %.3g $pitches]
+                return -code error -errorcode [list SIC SPREAD $a $b $p] \
+                    "-pattern interdigit: branches $a and $b lie $p finger pitches apart, centroid to centroid (at most 1); use -pattern centroid"
+            }
             set seq {}
-            foreach k [interleave $counts] { lappend seq {*}[lrepeat $nf $k] }
+            foreach k $units { lappend seq {*}[lrepeat $nf $k] }
             return $seq
         }
         centroid {

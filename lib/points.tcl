@@ -20,10 +20,12 @@ sic::guardring -around mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid -kind ndiff_p
 sic::guardring -around pair_large -kind ndiff_psub -shield met2 -name gr_pair_large
 
 # sic::resarray: the reference (README; 0p35 units, interdigitated), a small centroid
-# point, the gain-network point (1p41 units; R1 nine units as three strings of three).
+# point, the gain-network point (1p41 units; R1 nine units as three strings of three),
+# three groups of equal count interdigitated (a mirrored row).
 sic::resarray -dev res_high_po_0p35 -units 24 -groups {R1 2 R2 20 D 2} -pattern interdigit
 sic::resarray -dev res_high_po_0p69 -l 2 -groups {A 2 B 2 D 2} -pattern centroid -name res_small
 sic::resarray -dev res_high_po_1p41 -l 4 -groups {R1 9 R2 18 D 2} -connect {R1 3s} -pattern interdigit -name res_gain
+sic::resarray -dev res_high_po_0p69 -l 2 -groups {A 4 B 4 C 4 D 2} -pattern interdigit -name res_three
 
 # sic::caparray: the reference (README), a small one-row point, a large 6 x 6 grid of
 # three groups.

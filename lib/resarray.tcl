@@ -10,7 +10,8 @@
 #   series    one chain in row order, links alternately over the top and the bottom;
 #   parallel  every top head on one track, every bottom head on another;
 #   Ns        strings of N units in series, the strings in parallel.
-# Patterns: interdigit (units spread in proportion), centroid (mirror-symmetric row;
+# Patterns: interdigit (units spread in proportion or mirrored, every two groups'
+# centroids within one unit pitch, else an error), centroid (mirror-symmetric row;
 # every group an even count).
 # Each link is a metal2 track (0.6 um wide) above or below the row, reached from the
 # heads by metal1; tracks are shared where their spans do not meet. A p-tap ring (pin
@@ -150,8 +151,12 @@ proc sic::resarray_plan {o} {
         } else {
             set core [sic::plan::branches interdigit $active 1]
         }
-    } err]} {
-        if {[regexp {branch (\S+) has (\d+)} $err -> grp n]} {
+    } err opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lrange $ec 0 1] eq {SIC SPREAD}} {
+            lassign [lrange $ec 2 end] a b p
+            set err "-pattern interdigit: groups $a and $b lie $p unit pitches apart, centroid to centroid (at most 1); use -pattern centroid"
+        } elseif {[regexp {branch (\S+) has (\d+)} $err -> grp n]} {
             set err "-pattern centroid: group $grp has $n units; a mirror-symmetric row needs an even count of each group"
         }
         error "sic::resarray: option $err (-groups $g)"

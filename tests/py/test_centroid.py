@@ -414,6 +414,7 @@ ARRAYS = {
     "resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit": (0, ["PASS"], 0.0, 0.830, 2),
     "res_small": (0, ["PASS"], 0.0, 1.170, 2),
     "res_gain": (0, ["PASS"], 0.0, 1.890, 2),
+    "res_three": (0, ["PASS", "PASS"], 0.0, 1.170, 2),
     "cap_small": (0, ["PASS"], 0.0, 5.200, 4),
     "cap_large": (0, ["PASS", "PASS"], 0.0, 6.200, 20),
 }
@@ -434,6 +435,7 @@ def test_table_lists_the_arrays():
     assert rows["resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit"] == ["R1_*", "R2_*"]
     assert rows["res_small"] == ["A_*", "B_*"]
     assert rows["res_gain"] == ["R1_*", "R2_*"]
+    assert rows["res_three"] == ["A_*", "B_*", "C_*"]
     assert ONE_GROUP not in rows
     assert rows["cap_small"] == ["A", "B"]
     assert rows["cap_large"] == ["A", "B", "C"]
@@ -468,6 +470,7 @@ ARRAY_RECORDS = {
     "resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit": ("rsubckt", "sky130_fd_pr__res_high_po_0p35", 24),
     "res_small": ("rsubckt", "sky130_fd_pr__res_high_po_0p69", 6),
     "res_gain": ("rsubckt", "sky130_fd_pr__res_high_po_1p41", 29),
+    "res_three": ("rsubckt", "sky130_fd_pr__res_high_po_0p69", 14),
     "caparray_cap_mim_m3_1_10x10_C_4_D_2_r1": ("csubckt", "sky130_fd_pr__cap_mim_m3_1", 6),
     "cap_small": ("csubckt", "sky130_fd_pr__cap_mim_m3_1", 8),
     "cap_large": ("csubckt", "sky130_fd_pr__cap_mim_m3_1", 36),

@@ -1,7 +1,9 @@
 # Tests of sic::mirror (lib/pair.tcl sic::mirror_options, sic::mirror_plan; lib/plan.tcl
-# sic::plan::letters, interleave, branches, strips): finger counts per branch, the
-# three patterns, the device lines, the pins of the three views, the default name, and
-# bad calls (a Tcl error naming the option and the value, no file in the outdir).
+# sic::plan::letters, interleave, mirrored, spread, branches, strips): finger counts
+# per branch, the three patterns (interdigit: every two branches within one finger
+# pitch in the drawn row, or refused), the device lines, the pins of the three
+# views, the default name, and bad calls (a Tcl error naming the option and the
+# value, no file in the outdir).
 # mirror-* plan tests run in tclsh. mirror-mag-* and mirror-magic-* draw in one Magic
 # run (temporary folder); without magic on PATH they fail.
 # Reference call (lib/points.tcl):
@@ -43,15 +45,37 @@ namespace eval sictest::mirrortest {
 
     # The ratios, fingers per unit, patterns and dummy counts the sweeps cover.
     # Centroid points with an odd finger count in a branch are left out (they are a
-    # bad call, mirror-centroid-odd-1).
+    # bad call, mirror-call-centroid-odd-1). Interdigit points listed in `refused` are
+    # left out: their rows leave two branches more than one finger pitch apart, and
+    # the planner refuses them (mirror-interdigit-refused-1).
+    variable ratios {{1 1} {1 2} {1 3} {2 3} {1 1 4} {3 1 2} {1 2 4 8} {1 1 1 1 7}
+        {2 2 2} {3 3 3} {4 4 4} {2 4 2} {5 3 1} {1 3 5}}
+    # {ratio nf} of the refused interdigit points. Those marked * have a unit order
+    # within one finger pitch by unit index (mirror-interdigit-order-1 finds it); the
+    # planner's two rows (in proportion, mirrored) and the drawn row's diffusion
+    # breaks leave them past the limit.
+    variable refused {
+        {{1 1} 2} {{1 1} 4}
+        {{1 3} 1} {{1 3} 2} {{1 3} 4}
+        {{1 1 4} 1} {{1 1 4} 2} {{1 1 4} 4}
+        {{3 1 2} 2} {{3 1 2} 4}
+        {{1 1 1 1 7} 1} {{1 1 1 1 7} 2} {{1 1 1 1 7} 4}
+        {{3 3 3} 2} {{3 3 3} 4}
+        {{5 3 1} 2} {{5 3 1} 4}
+        {{1 3 5} 2} {{1 3 5} 4}
+    }
+    # * : by unit index, an order exists within one finger pitch
+    variable ordered {{{1 3} 1} {{1 1 4} 1} {{3 3 3} 2} {{3 3 3} 4} {{5 3 1} 2} {{5 3 1} 4}
+        {{1 3 5} 2} {{1 3 5} 4}}
     variable sweep {}
-    foreach r {{1 1} {1 2} {1 3} {2 3} {1 1 4} {3 1 2} {1 2 4 8} {1 1 1 1 7}} {
+    foreach r $ratios {
         foreach nf {1 2 4} {
             foreach pat {centroid interdigit sidebyside} {
                 foreach nd {0 1 2} {
                     if {$pat eq "centroid" && [llength [lmap v $r {expr {$v * $nf % 2 ? $v : [continue]}}]]} {
                         continue
                     }
+                    if {$pat eq "interdigit" && [list $r $nf] in $refused} continue
                     lappend sweep [list $r $nf $pat $nd]
                 }
             }
@@ -222,13 +246,164 @@ namespace eval sictest::mirrortest {
         set bad
     } -result {}
 
-    test mirror-interdigit-ref-1 {-ratio {1 1 4} -nf 2 interdigit: C C A A C C B B C C C C} -body {
-        active [plan -pattern interdigit]
-    } -result {C C A A C C B B C C C C}
+    test mirror-interdigit-ref-1 {-ratio {1 1 4} -nf 2 interdigit: refused, D0 and D1 2 finger pitches apart} -body {
+        list [catch {plan -pattern interdigit} msg] $msg
+    } -result {1 {sic::mirror: option -pattern interdigit: branches D0 and D1 lie 2 finger pitches apart, centroid to centroid (at most 1); use -pattern centroid (-ratio {1 1 4} -nf 2)}}
 
     test mirror-interdigit-ref-2 {-ratio {1 2} -nf 1 interdigit (mirror_small): B A B} -body {
         active [plan -ratio {1 2} -nf 1 -pattern interdigit]
     } -result {B A B}
+
+    # --- interdigit: every two branches within one finger pitch, or refused ---
+
+    # drawn_spread PLAN: {S A B}: S the largest distance between two branches'
+    # centroids (mean finger x0 of the branch's active fingers) over the finger pitch
+    # (the least nonzero distance between two fingers' x0), A and B those branches.
+    proc drawn_spread {p} {
+        set xs [lsort -real -unique [lmap f [dict get $p fingers] {dict get $f x0}]]
+        set pitch 1e9
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set pitch [expr {min($pitch, [lindex $xs $i] - [lindex $xs $i-1])}]
+        }
+        set sum [dict create]
+        set n [dict create]
+        foreach f [dict get $p fingers] {
+            set k [dict get $f letter]
+            if {$k eq "D"} continue
+            dict set sum $k [expr {([dict exists $sum $k] ? [dict get $sum $k] : 0.0) + [dict get $f x0]}]
+            dict incr n $k
+        }
+        set out {0 {} {}}
+        foreach a [dict keys $sum] {
+            foreach b [dict keys $sum] {
+                set d [expr {([dict get $sum $b] / [dict get $n $b] - [dict get $sum $a] / [dict get $n $a]) / $pitch}]
+                if {$d > [lindex $out 0]} { set out [list $d $a $b] }
+            }
+        }
+        return $out
+    }
+
+    # order_within R NF: 1 when some order of the units of -ratio R (every unit NF
+    # fingers in a row, no break) puts every two branches within one finger pitch, by
+    # finger index; every order is tried.
+    proc order_within {r nf} {
+        set counts [dict create]
+        foreach k [sic::plan::letters [llength $r]] v $r { dict set counts $k $v }
+        return [order_rec $counts {} $nf]
+    }
+    proc order_rec {left seq nf} {
+        if {[dict size $left] == 0} {
+            set sum [dict create]; set n [dict create]
+            set i 0
+            foreach u $seq { dict incr sum $u $i; dict incr n $u; incr i }
+            set c [lmap k [dict keys $sum] {expr {double([dict get $sum $k]) / [dict get $n $k]}}]
+            return [expr {([tcl::mathfunc::max {*}$c] - [tcl::mathfunc::min {*}$c]) * $nf <= 1 + 1e-9}]
+        }
+        dict for {k v} $left {
+            set rest [expr {$v == 1 ? [dict remove $left $k] : [dict replace $left $k [expr {$v - 1}]]}]
+            if {[order_rec $rest [concat $seq $k] $nf]} { return 1 }
+        }
+        return 0
+    }
+
+    test mirror-interdigit-pitch-1 {interdigit sweep: every two branches' centroids (finger x0) within one finger pitch} -body {
+        set bad {}
+        foreach c $sweep {
+            if {[lindex $c 2] ne "interdigit"} continue
+            lassign [drawn_spread [sweep_plan $c]] d a b
+            if {$d > 1 + 1e-9} { lappend bad "$c: $a to $b [format %.3f $d] pitches" }
+        }
+        set bad
+    } -result {}
+
+    test mirror-interdigit-refused-1 {interdigit: exactly the listed {ratio nf} are refused; each error names -pattern interdigit, two drains, pitches past 1, -pattern centroid} -body {
+        set bad {}
+        set got {}
+        foreach r $ratios {
+            foreach nf {1 2 4} {
+                foreach nd {0 1 2} {
+                    set rc [catch {sictest::mirror_plan -dev nfet_g5v0d10v5 -w 1 -l 0.5 -ratio $r \
+                        -nf $nf -pattern interdigit -dummies $nd -name sweep} msg]
+                    if {!$rc} continue
+                    if {$nd == 0} { lappend got [list $r $nf] }
+                    if {![regexp {^sic::mirror: option -pattern interdigit: branches D(\d+) and D(\d+) lie ([0-9.]+) finger pitches apart(?: in the drawn row \(diffusion breaks included\))?, centroid to centroid \(at most 1\); use -pattern centroid \(-ratio \{([^\}]*)\} -nf (\d+)\)$} \
+                            $msg -> i j p rr nn] || $i == $j || $i >= [llength $r] || $j >= [llength $r]
+                            || $p <= 1 || $rr ne $r || $nn ne $nf} {
+                        lappend bad "$r -nf $nf -dummies $nd: $msg"
+                    }
+                }
+            }
+        }
+        list $bad [expr {[lsort $got] eq [lsort $refused]}]
+    } -result {{} 1}
+
+    test mirror-interdigit-refused-2 {refused, no order of units within one finger pitch by index, but for the listed ones} -body {
+        set bad {}
+        foreach c $refused {
+            set within [order_within {*}$c]
+            if {$within != ($c in $ordered)} { lappend bad "$c: order within one pitch $within" }
+        }
+        set bad
+    } -result {}
+
+    test mirror-interdigit-drawn-1 {-ratio {1 3} -nf 1: units 2/3 pitch apart by index, 1.27 in the drawn row (breaks): refused} -body {
+        list [catch {sictest::mirror_plan -dev nfet_g5v0d10v5 -w 1 -l 0.5 -ratio {1 3} -nf 1 \
+            -pattern interdigit -dummies 1} msg] $msg
+    } -result {1 {sic::mirror: option -pattern interdigit: branches D0 and D1 lie 1.27 finger pitches apart in the drawn row (diffusion breaks included), centroid to centroid (at most 1); use -pattern centroid (-ratio {1 3} -nf 1)}}
+
+    # three branches of equal count: the row mirrored, the odd units in the middle
+    proc equal3 {n nf} {
+        set p [sictest::mirror_plan -dev nfet_g5v0d10v5 -w 1 -l 0.5 -ratio [list $n $n $n] -nf $nf \
+            -pattern interdigit -dummies 1 -name eq3]
+        return [list [active $p] [format %.3f [lindex [drawn_spread $p] 0]]]
+    }
+
+    test mirror-interdigit-three-1 {-ratio {2 2 2} -nf 1: A B C C B A, centroids 0 pitches apart} -body {
+        equal3 2 1
+    } -result {{A B C C B A} 0.000}
+
+    test mirror-interdigit-three-2 {-ratio {3 3 3} -nf 1: A B C A C B C B A, 0.667 pitches} -body {
+        equal3 3 1
+    } -result {{A B C A C B C B A} 0.667}
+
+    test mirror-interdigit-three-3 {-ratio {4 4 4} -nf 1: A B C A B C C B A C B A, 0 pitches} -body {
+        equal3 4 1
+    } -result {{A B C A B C C B A C B A} 0.000}
+
+    test mirror-interdigit-three-4 {-ratio {2 2 2} and {4 4 4} -nf 2: units mirrored, 0 pitches} -body {
+        list [equal3 2 2] [equal3 4 2]
+    } -result {{{A A B B C C C C B B A A} 0.000} {{A A B B C C A A B B C C C C B B A A C C B B A A} 0.000}}
+
+    test mirror-interdigit-three-5 {-ratio {3 3 3} -nf 2: refused, D0 and D1 1.33 finger pitches apart} -body {
+        list [catch {equal3 3 2} msg] $msg
+    } -result {1 {sic::mirror: option -pattern interdigit: branches D0 and D1 lie 1.33 finger pitches apart, centroid to centroid (at most 1); use -pattern centroid (-ratio {3 3 3} -nf 2)}}
+
+    # unequal counts, in both orders
+    test mirror-interdigit-unequal-1 {-ratio {5 3 1} and {1 3 5} -nf 1: one row read both ways, within one pitch} -body {
+        lmap r {{5 3 1} {1 3 5}} {
+            set p [sictest::mirror_plan -dev nfet_g5v0d10v5 -w 1 -l 0.5 -ratio $r -nf 1 -pattern interdigit]
+            list [active $p] [expr {[lindex [drawn_spread $p] 0] <= 1}]
+        }
+    } -result {{{A B A A C B A B A} 1} {{C B C C A B C B C} 1}}
+
+    test mirror-interdigit-unequal-2 {-ratio {5 3 1} and {1 3 5} -nf 2: refused, naming the branches of 5 and 3 units, 1.07 pitches} -body {
+        lmap r {{5 3 1} {1 3 5}} {
+            catch {sictest::mirror_plan -dev nfet_g5v0d10v5 -w 1 -l 0.5 -ratio $r -nf 2 -pattern interdigit} msg
+            regexp -inline {branches \S+ and \S+ lie \S+} $msg
+        }
+    } -result {{{branches D0 and D1 lie 1.07}} {{branches D2 and D1 lie 1.07}}}
+
+    test mirror-interdigit-unequal-3 {-ratio {1 2 4 8} and {8 4 2 1} -nf 1: mirrored rows, 0 pitches by index} -body {
+        lmap r {{1 2 4 8} {8 4 2 1}} {
+            set l [active [sictest::mirror_plan -dev nfet_g5v0d10v5 -w 1 -l 0.5 -ratio $r -nf 1 -pattern interdigit]]
+            list $l [lindex [sic::plan::spread $l] 0]
+        }
+    } -result {{{E C E B E C E A E C E B E C E} 0.0} {{A B A C A B A E A B A C A B A} 0.0}}
+
+    test mirror-interdigit-two-1 {two branches unchanged: -ratio {2 3} -nf 1 B A B A B; mirror_small B A B, strip nets} -body {
+        list [active [plan -ratio {2 3} -nf 1 -pattern interdigit]] \
+            [nets [sictest::mirror_plan {*}$small]]
+    } -result {{B A B A B} {B D1 S D0 D1 S B}}
 
     # --- sidebyside: each branch's fingers together, in branch order ---
 
@@ -341,6 +516,10 @@ namespace eval sictest::mirrortest {
         ratio-brace     {-ratio "\{": not a list}                  [with -ratio "\{"]      [list [list -ratio "\{"]] {} \
         ratio-25        {-ratio of 25 branches, past the 24 letters} \
             [with -ratio [lrepeat 25 1] -pattern sidebyside] {{-ratio {}}} {} \
+        interdigit-spread {interdigit -ratio {1 1 4} -nf 2: D0 and D1 2 finger pitches apart} \
+            [with -pattern interdigit] {{-pattern interdigit} {use -pattern} {centroid {}} {pitches {}}} {} \
+        interdigit-breaks {interdigit -ratio {1 3} -nf 1 -l 0.5: 1.27 finger pitches apart in the drawn row} \
+            [with -ratio {1 3} -nf 1 -l 0.5 -pattern interdigit] {{-pattern interdigit} {use -pattern} {centroid {}} {1.27 {}}} {} \
     ]
 
     variable outdir0 [sic::outdir]

@@ -1,5 +1,6 @@
 # Tests of the sicmatch planner (lib/plan.tcl, sic::pair_plan): finger counts and
-# order, the net of each diffusion strip, finger terminals, device counts, the grid.
+# order, the net of each diffusion strip, finger terminals, device counts, the
+# interdigit rows of several branches (sic::plan::spread, mirrored, branches), the grid.
 # Base call: -dev nfet_g5v0d10v5 -w 1 -l 0.5 (sictest::base). Runs in tclsh.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
@@ -281,6 +282,76 @@ namespace eval sictest::plantest {
         }
         set m
     } -result {GA 6 GB 6 B 4}
+
+    # --- interdigit rows of two or more branches (sic::plan::spread, mirrored, branches) ---
+
+    test plan-spread-1 {spread: index centroids, the pair furthest apart, the left one first} -body {
+        list [sic::plan::spread {A B C}] [sic::plan::spread {C B A}]
+    } -result {{2.0 A C} {2.0 C A}}
+
+    test plan-spread-2 {spread: the worst pair found when it leaves out the first letter, both orders; D takes no part} -body {
+        list [sic::plan::spread {B A D C}] [sic::plan::spread {C D A B}]
+    } -result {{3.0 B C} {3.0 C B}}
+
+    test plan-spread-3 {spread: positions given (um), mean of each letter's places} -body {
+        sic::plan::spread {A B A B} {0 1 3 5}
+    } -result {1.5 A B}
+
+    test plan-spread-4 {spread: fewer than two letters: 0} -body {
+        list [sic::plan::spread {A A D}] [sic::plan::spread {}]
+    } -result {{0.0 {} {}} {0.0 {} {}}}
+
+    test plan-spread-5 {spread: positions of another length: an error} -body {
+        list [catch {sic::plan::spread {A B C} {0 1}} msg] $msg
+    } -result {1 {sic::plan::spread: 3 letters, 2 positions}}
+
+    test plan-spread-6 {spread: a position that is no number: an error} -body {
+        catch {sic::plan::spread {A B} {0 x}}
+    } -result 1
+
+    test plan-mirrored-1 {mirrored, three equal even counts: left half in proportion, right half its mirror} -body {
+        list [sic::plan::mirrored {A 2 B 2 C 2}] [sic::plan::mirrored {A 4 B 4 C 4}]
+    } -result {{A B C C B A} {A B C A B C C B A C B A}}
+
+    test plan-mirrored-2 {mirrored, three counts of 3: the odd units in the middle (A left, B right, C between)} -body {
+        sic::plan::mirrored {A 3 B 3 C 3}
+    } -result {A B C A C B C B A}
+
+    test plan-mirrored-3 {mirrored, odd counts 5 3 1 in both orders: the largest outermost in the middle block} -body {
+        list [sic::plan::mirrored {A 5 B 3 C 1}] [sic::plan::mirrored {C 1 B 3 A 5}]
+    } -result {{A B A A C B A B A} {A B A A C B A B A}}
+
+    test plan-branches-interdigit-1 {interdigit, three groups of 2, 3 and 4 units: mirrored} -body {
+        lmap n {2 3 4} { sic::plan::branches interdigit [dict create A $n B $n C $n] 1 }
+    } -result {{A B C C B A} {A B C A C B C B A} {A B C A B C C B A C B A}}
+
+    test plan-branches-interdigit-2 {interdigit, two groups: the row in proportion when the mirrored one is no closer} -body {
+        list [sic::plan::branches interdigit {A 2 B 20} 1] [sic::plan::branches interdigit {A 2 B 3} 2]
+    } -result {{B B B B B A B B B B B B B B B B A B B B B B} {B B A A B B A A B B}}
+
+    test plan-branches-interdigit-3 {interdigit {A 1 B 1 C 4} -nf 1: centroids 1 pitch apart, at the limit: drawn} -body {
+        set seq [sic::plan::branches interdigit {A 1 B 1 C 4} 1]
+        list $seq [sic::plan::spread $seq]
+    } -result {{C C A B C C} {1.0 A B}}
+
+    test plan-branches-interdigit-4 {interdigit {A 5 B 3 C 1} -nf 2: 1.07 finger pitches, just past the limit: an error} -body {
+        list [catch {sic::plan::branches interdigit {A 5 B 3 C 1} 2} msg opts] $msg [dict get $opts -errorcode]
+    } -result {1 {-pattern interdigit: branches A and B lie 1.07 finger pitches apart, centroid to centroid (at most 1); use -pattern centroid} {SIC SPREAD A B 1.07}}
+
+    test plan-branches-interdigit-5 {interdigit {C 1 B 3 A 5} -nf 2 (the other order): the same pair, the same distance} -body {
+        catch {sic::plan::branches interdigit {C 1 B 3 A 5} 2} msg opts
+        dict get $opts -errorcode
+    } -result {SIC SPREAD A B 1.07}
+
+    test plan-branches-interdigit-6 {interdigit {A 1 B 1 C 1}: 2 pitches apart in any order: an error} -body {
+        catch {sic::plan::branches interdigit {A 1 B 1 C 1} 1} msg opts
+        dict get $opts -errorcode
+    } -result {SIC SPREAD A C 2}
+
+    test plan-branches-interdigit-7 {interdigit {A 1 B 1}: -nf 1 at the limit (A B); -nf 2 two pitches: an error} -body {
+        list [sic::plan::branches interdigit {A 1 B 1} 1] \
+            [catch {sic::plan::branches interdigit {A 1 B 1} 2} msg opts] [dict get $opts -errorcode]
+    } -result {{A B} 1 {SIC SPREAD A B 2}}
 
     # --- grid ---
 

@@ -1,9 +1,10 @@
 # Tests of sic::resarray (lib/resarray.tcl sic::resarray_options, sic::plan::tracks,
 # sic::resarray_plan, sic::resarray): unit counts per group, dummies at the row ends,
-# the interdigit spread, the mirror-symmetric centroid row, the links of series,
-# parallel and Ns groups, the metal2 tracks, the pins of the three views, the SPICE
-# lines, the drawn and the extracted body length, and bad calls (a Tcl error naming
-# the option and the value, no file in the outdir).
+# the interdigit spread (every two groups within one unit pitch, or refused), the
+# mirror-symmetric centroid row, the links of series, parallel and Ns groups, the
+# metal2 tracks, the pins of the three views, the SPICE lines, the drawn and the
+# extracted body length, and bad calls (a Tcl error naming the option and the value,
+# no file in the outdir).
 # resarray-* plan tests run in tclsh. resarray-magic-* and resarray-mag-* draw in one
 # Magic run (temporary folder); resarray-ext-* extract copies of the drawn .mag files in
 # a second Magic run. Without magic on PATH they fail.
@@ -63,6 +64,7 @@ namespace eval sictest::resarraytest {
     foreach g {
         {R1 2 R2 20 D 2} {R1 9 R2 18 D 2} {A 2 B 2 D 2} {A 1 B 1} {A 3 B 5 D 4}
         {A 4 B 4 C 8 D 4} {A 1 B 2 C 3 E 4 D 2} {R1 6 R2 6} {A 12 B 4 C 2 D 6}
+        {A 2 B 2 C 2 D 2} {A 3 B 3 C 3} {A 4 B 4 C 4 D 2}
     } {
         set par {}; set str {}
         dict for {k n} [active $g] {
@@ -277,6 +279,76 @@ namespace eval sictest::resarraytest {
         list [lsearch -all -exact $seq R1] [lsearch -all -exact $seq D] [count $seq R2]
     } -result {{6 17} {0 23} 20}
 
+    # res_spread PLAN: {S A B}: S the largest distance between two groups' centroids
+    # (mean x0 of the group's bodies) over the unit pitch (the least distance between
+    # two bodies' x0), A and B those groups; dummies take no part.
+    proc res_spread {p} {
+        set b [bodies $p]
+        set pitch [expr {[lindex $b 1 0] - [lindex $b 0 0]}]
+        set sum [dict create]
+        set n [dict create]
+        foreach u [dict get $p seq] r $b {
+            if {$u eq "D"} continue
+            dict set sum $u [expr {([dict exists $sum $u] ? [dict get $sum $u] : 0.0) + [lindex $r 0]}]
+            dict incr n $u
+        }
+        set out {0 {} {}}
+        foreach a [dict keys $sum] {
+            foreach c [dict keys $sum] {
+                set d [expr {([dict get $sum $c] / [dict get $n $c] - [dict get $sum $a] / [dict get $n $a]) / $pitch}]
+                if {$d > [lindex $out 0] + 1e-9} { set out [list $d $a $c] }
+            }
+        }
+        return $out
+    }
+
+    test resarray-interdigit-pitch-1 {interdigit sweep: every two groups' centroids (body x0) within one unit pitch} -body {
+        set bad {}
+        foreach c $sweep {
+            if {[lindex $c 1] ne "interdigit"} continue
+            lassign [res_spread [sweep_plan $c]] d a b
+            if {$d > 1 + 1e-9} { lappend bad "$c: $a to $b [format %.3f $d] pitches" }
+        }
+        set bad
+    } -result {}
+
+    # three groups of equal count (res_high_po_0p69, -l 2, D 2): rows and spreads
+    proc three {n} {
+        set p [sictest::resarray_plan -dev res_high_po_0p69 -l 2 -groups [list A $n B $n C $n D 2] \
+            -pattern interdigit]
+        return [list [dict get $p seq] [format %.3f [lindex [res_spread $p] 0]]]
+    }
+
+    test resarray-interdigit-three-1 {A B C of 2 units each: D A B C C B A D, 0 pitches} -body {
+        three 2
+    } -result {{D A B C C B A D} 0.000}
+
+    test resarray-interdigit-three-2 {A B C of 3 units each: the odd units in the middle, 0.667 pitches} -body {
+        three 3
+    } -result {{D A B C A C B C B A D} 0.667}
+
+    test resarray-interdigit-three-3 {A B C of 4 units each (res_three): D A B C A B C C B A C B A D, 0 pitches} -body {
+        three 4
+    } -result {{D A B C A B C C B A C B A D} 0.000}
+
+    test resarray-interdigit-unequal-1 {A 6 B 3 C 2 and C 2 B 3 A 6: one row, 0 pitches} -body {
+        lmap g {{A 6 B 3 C 2 D 2} {C 2 B 3 A 6 D 2}} {
+            set p [sictest::resarray_plan -dev res_high_po_0p35 -groups $g -pattern interdigit]
+            list [dict get $p seq] [format %.3f [lindex [res_spread $p] 0]]
+        }
+    } -result {{{D A B A C A B A C A B A D} 0.000} {{D A B A C A B A C A B A D} 0.000}}
+
+    test resarray-interdigit-unequal-2 {A 1 B 1 C 3 and C 3 A 1 B 1: refused, C and A 1.33 unit pitches apart} -body {
+        lmap g {{A 1 B 1 C 3} {C 3 A 1 B 1}} {
+            list [catch {sictest::resarray_plan -dev res_high_po_0p35 -groups $g -pattern interdigit} msg] $msg
+        }
+    } -result {{1 {sic::resarray: option -pattern interdigit: groups C and A lie 1.33 unit pitches apart, centroid to centroid (at most 1); use -pattern centroid (-groups A 1 B 1 C 3)}} {1 {sic::resarray: option -pattern interdigit: groups C and A lie 1.33 unit pitches apart, centroid to centroid (at most 1); use -pattern centroid (-groups C 3 A 1 B 1)}}}
+
+    test resarray-interdigit-two-1 {two groups unchanged: res_gain R1 at units 2, 5, ... 26 of 0..28, D at 0 and 28} -body {
+        set seq [dict get [sictest::resarray_plan {*}$gain] seq]
+        list [lsearch -all -exact $seq R1] [lsearch -all -exact $seq D] [count $seq R2]
+    } -result {{2 5 8 11 14 17 20 23 26} {0 28} 18}
+
     # --- centroid: mirror-symmetric row, every group's centroid on the row centre ---
 
     test resarray-centroid-mirror-1 {centroid: the row reads the same reversed} -body {
@@ -489,6 +561,9 @@ namespace eval sictest::resarraytest {
         connect-repeat  {-connect names R1 twice}          [with -connect {R1 series R1 parallel}] \
             {{-connect {R1 series R1 parallel}}} {} \
         pattern-unknown {an unknown pattern spiral}        [with -pattern spiral]    {{-pattern spiral}} {} \
+        interdigit-spread {interdigit A 1 B 1 C 1: groups 2 unit pitches apart} \
+            [without [with -groups {A 1 B 1 C 1 D 2}] -units] \
+            {{-pattern interdigit} {use -pattern} {centroid {}} {2 pitches}} {} \
     ]
 
     variable outdir0 [sic::outdir]

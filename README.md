@@ -39,8 +39,8 @@ The bench figures of every primitive at the three corners are in docs/results.md
     sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 
 `package require sicmatch` works in tclsh 8.6 (planner and view writers) and in Magic 8.3
-(everything). The parameter points are drawn in one Magic run by `make lib` (18 cells,
-0.7 s). A bad call (an unknown option, a device the kit lacks, a count the pattern
+(everything). The parameter points are drawn in one Magic run by `make lib` (19 cells).
+A bad call (an unknown option, a device the kit lacks, a count the pattern
 cannot place, a size below the kit's minimum) is a Tcl error naming the option and the
 value, and writes no file.
 
@@ -87,6 +87,7 @@ The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 | resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit | `sic::resarray -dev res_high_po_0p35 -units 24 -groups {R1 2 R2 20 D 2} -pattern interdigit` |
 | res_small | `sic::resarray -dev res_high_po_0p69 -l 2 -groups {A 2 B 2 D 2} -pattern centroid -name res_small` |
 | res_gain | `sic::resarray -dev res_high_po_1p41 -l 4 -groups {R1 9 R2 18 D 2} -connect {R1 3s} -pattern interdigit -name res_gain` |
+| res_three | `sic::resarray -dev res_high_po_0p69 -l 2 -groups {A 4 B 4 C 4 D 2} -pattern interdigit -name res_three` |
 | caparray_cap_mim_m3_1_10x10_C_4_D_2_r1 | `sic::caparray -dev cap_mim_m3_1 -unit 10x10 -groups {C 4 D 2}` |
 | cap_small | `sic::caparray -dev cap_mim_m3_1 -unit 4x4 -groups {A 2 B 2 D 4} -name cap_small` |
 | cap_large | `sic::caparray -dev cap_mim_m3_1 -unit 5x5 -groups {A 4 B 4 C 8 D 20} -name cap_large` |
@@ -104,7 +105,7 @@ The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 | -w, -l | 1, the kit's minimum | finger width and length, um |
 | -ratio | {1 1} | units of each branch, the reference first; positive integers |
 | -nf | 2 | fingers of one unit |
-| -pattern | centroid | centroid (mirror-symmetric row), interdigit (units spread in proportion), sidebyside (each branch's units together, in branch order) |
+| -pattern | centroid | centroid (mirror-symmetric row), interdigit (units spread in proportion, every two branches within one finger pitch), sidebyside (each branch's units together, in branch order) |
 | -dummies | 1 | dummy fingers at each row end |
 | -name | from the parameters | e.g. mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid |
 
@@ -112,6 +113,29 @@ Pins, in order: D0 D1 ... (one drain per branch, D0 the reference), G, S, B. The
 drawn as for sic::pair, with one gate net picked up under the row. A centroid row needs an
 even finger count per branch (ratio x nf): its left half spreads half of each branch's
 fingers in proportion, and its right half is the mirror image, diffusion breaks included.
+
+An interdigit row is planned in units two ways, and the one whose two furthest branches'
+centroids lie closer is drawn (on a tie, the first):
+
+| row | order of the units |
+|---|---|
+| in proportion | at each place, the branch furthest behind its share (ties: the branch listed first) |
+| mirrored | the left half spreads half of each branch's units (rounded down) in proportion; the right half is its mirror image; the last unit of each branch of odd count stands in a middle block, the largest counts outermost |
+
+Every two branches' centroids must lie within one finger pitch: their distance in units
+times -nf, and again in the drawn row, where a diffusion break moves the fingers after it
+0.79 um (a strip and the break gap) further right. A call past either is a Tcl error
+naming -pattern interdigit, the two drains and their distance in finger pitches, and
+saying to use -pattern centroid; no file is written. Examples:
+
+| -ratio, -nf | interdigit |
+|---|---|
+| {1 2}, 1 (mirror_small) | B A B |
+| {2 2 2}, 2 | A A B B C C C C B B A A |
+| {3 3 3}, 1 | A B C A C B C B A (0.67 finger pitch between A and B) |
+| {3 3 3}, 2 | refused: D0 and D1 1.33 finger pitches apart |
+| {1 1 4}, 2 | refused: D0 and D1 2 finger pitches apart |
+| {1 3}, 1, -l 0.5 | refused: 0.67 finger pitch by units, 1.27 in the drawn row |
 
 ### sic::guardring
 
@@ -150,7 +174,7 @@ metal on that layer. Pins, in order: the wrapped cell's pins, SUB or NWELL, then
 | -units | the sum of -groups | unit count; -groups must add up to it |
 | -groups | required | group names and unit counts; D is the dummies, half at each row end |
 | -l | one square (w + 0.16, at least 0.51) | extracted unit length, um (the drawn body is 0.16 um shorter) |
-| -pattern | interdigit | interdigit (units spread in proportion) or centroid (mirror-symmetric; even counts) |
+| -pattern | interdigit | interdigit (units spread in proportion, every two groups within one unit pitch) or centroid (mirror-symmetric; even counts) |
 | -connect | every group series | {G series\|parallel\|Ns ...}; Ns: strings of N in series, the strings in parallel |
 | -dummy_net | SUB | the net of both heads of every dummy (only SUB is drawn so far) |
 | -name | from every drawing parameter | cell name |
@@ -160,6 +184,13 @@ of a group is a metal2 track above or below the row, reached from the heads by m
 tracks are shared where their spans do not meet; inner links keep their names (G_nK) as
 labels. A p-tap ring closes the cell (pin SUB). Pins, in order: G_A G_B of each group,
 then SUB.
+
+An interdigit row is planned as sic::mirror's (a unit for a branch, the groups in -groups
+order), and every two groups' centroids must lie within one unit pitch; a call past it is a
+Tcl error naming -pattern interdigit, the two groups and their distance in unit pitches, and
+saying to use -pattern centroid; no file is written. Three groups of 4 units (res_three)
+draw D A B C A B C C B A C B A D; A 3, B 3, C 3 draw A B C A C B C B A (0.67 unit pitch
+between A and B); A 1, B 1, C 3 is refused (C and A 1.33 unit pitches apart).
 
 ### sic::caparray
 
