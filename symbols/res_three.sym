@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval([read_data_nonewline [abs_sym_path res_three.spice]])"
 }
 V {}
 S {}

@@ -526,7 +526,7 @@ ARRAYS = {
     "resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit": (0, ["PASS"], 0.0, 0.830, 2),
     "res_small": (0, ["PASS"], 0.0, 1.170, 2),
     "res_gain": (0, ["PASS"], 0.0, 1.890, 2),
-    "res_three": (0, ["PASS", "PASS"], 0.0, 1.170, 2),
+    "res_three": (0, ["PASS", "PASS", "PASS"], 0.0, 1.170, 2),  # A-B, A-C, B-C
     "cap_small": (0, ["PASS"], 0.0, 5.200, 4),
     "cap_large": (0, ["PASS", "PASS", "PASS"], 0.0, 6.200, 20),  # A-B, A-C, B-C
 }
