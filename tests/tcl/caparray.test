@@ -1,11 +1,11 @@
 # Tests of sic::caparray (lib/caparray.tcl sic::caparray_options, sic::plan::centrogrid,
 # sic::caparray_plan, sic::caparray): unit counts per group, the point-symmetric
 # grid, each group's centroid on the grid centre, dummies on the edge, the default
-# row count, the plates, the pins and units of the three views, the extracted units,
-# and bad calls (a Tcl error naming the option and the value, no file in the outdir).
+# row count, the plates, the pins and units of the three views, and bad calls (a Tcl
+# error naming the option and the value, no file in the outdir).
 # caparray-* plan tests run in tclsh. caparray-magic-* and caparray-mag-* draw in one
-# Magic run (temporary folder); caparray-ext-* extract copies of the drawn .mag files in
-# a second Magic run. Without magic on PATH they fail.
+# Magic run (temporary folder). Without magic on PATH they fail. The extracted cells
+# are compared with their .spice by the sign-off's LVS, not here.
 # Reference call (lib/points.tcl):
 #   sic::caparray -dev cap_mim_m3_1 -unit 10x10 -groups {C 4 D 2}
 #
@@ -352,7 +352,7 @@ namespace eval sictest::caparraytest {
         sic::outdir $outdir0
     } -result {1 1 {}}
 
-    # --- Magic run 1: the bad calls, the three cells drawn ---
+    # --- Magic run: the bad calls, the three cells drawn ---
 
     variable magic {}
     proc magic {} {
@@ -380,32 +380,9 @@ namespace eval sictest::caparraytest {
         return $magic
     }
 
-    # --- Magic run 2: extraction of copies of the drawn .mag files ---
-
-    variable extracted {}
-    proc extracted {} {
-        variable extracted
-        variable drawn
-        if {[dict size $extracted]} { return $extracted }
-        set dir [sictest::copy_mags [dict get [magic] cells] [file join [dict get [magic] root] ext]]
-        set body ""
-        foreach {name call} $drawn {
-            append body "    load $name -silent\n    extract all\n    ext2spice lvs\n    ext2spice\n"
-        }
-        append body "    sictest_out done 1\n"
-        set extracted [sictest::magic $dir $body]
-        dict set extracted dir $dir
-        return $extracted
-    }
-
     # view NAME EXT: the text of the drawn NAME.EXT.
     proc view {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
-    }
-
-    # extspice NAME: the text of the SPICE netlist extracted from the copy of NAME.mag.
-    proc extspice {name} {
-        return [sictest::read [file join [dict get [extracted] dir] $name.spice]]
     }
 
     # tops LINES: the top-plate net of each X line, counted: dict net -> lines.
@@ -513,41 +490,6 @@ namespace eval sictest::caparraytest {
         }
         set bad
     } -result {}
-
-    # --- extraction of the drawn cells (Magic run 2) ---
-
-    test caparray-ext-pins-1 {extracted netlist: the .subckt pins equal the drawn .spice pins} -body {
-        set bad {}
-        foreach {name call} $drawn {
-            set e [sictest::spice_pins [extspice $name]]
-            set d [sictest::spice_pins [view $name spice]]
-            if {$e ne $d} { lappend bad "$name: extracted $e, drawn $d" }
-        }
-        set bad
-    } -result {}
-
-    test caparray-ext-units-1 {extracted netlist: one device per unit, bottom plates on BOT, w l of -unit} -body {
-        set bad {}
-        foreach {name call} $drawn {
-            set o [sic::caparray_options $call]
-            set model [dict get $sic::kit::mim [dict get $o dev] model]
-            set lines [sictest::spice_x [extspice $name]]
-            set n [tcl::mathop::+ {*}[dict values [dict get $o groups]]]
-            if {[llength $lines] != $n} { lappend bad "$name: [llength $lines] devices, $n units" }
-            foreach x $lines {
-                set pr [dict get $x params]
-                if {[lindex [dict get $x nodes] 1] ne "BOT" || [dict get $x model] ne $model
-                        || abs([dict get $pr w] - [dict get $o W]) > 1e-6 || abs([dict get $pr l] - [dict get $o L]) > 1e-6} {
-                    lappend bad "$name: [dict get $x name] [dict get $x nodes] [dict get $x model] $pr"
-                }
-            }
-        }
-        set bad
-    } -result {}
-
-    test caparray-ext-units-2 {extracted netlist: devices per top-plate net = the group counts, the dummies on BOT} -body {
-        lmap {name call} $drawn { expr {[tops [sictest::spice_x [extspice $name]]] eq [want_tops $call]} }
-    } -result {1 1 1}
 
     sictest::cleanup
     cleanupTests

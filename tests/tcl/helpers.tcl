@@ -273,7 +273,6 @@ proc sictest::copy_cells {from to} {
 #   sictest::spice_x TEXT         one dict per X line: name nodes model params
 #   sictest::strings DEVS A B     the series strings of two-terminal devices from net A to B
 #   sictest::mag_rects TEXT LAYER the rectangles of LAYER in a .mag, in um
-#   sictest::copy_mags FROM TO    copies the .mag files of FROM into TO (made when missing)
 
 # sictest::resarray_plan ARGS: the plan of sic::resarray ARGS, the options validated first.
 proc sictest::resarray_plan {args} {
@@ -378,15 +377,6 @@ proc sictest::mag_rects {text layer} {
         }
     }
     return $out
-}
-
-# sictest::copy_mags FROM TO: copies every .mag file of FROM into TO.
-proc sictest::copy_mags {from to} {
-    file mkdir $to
-    foreach f [glob -nocomplain -directory $from *.mag] {
-        file copy -force -- $f [file join $to [file tail $f]]
-    }
-    return $to
 }
 
 # --- shared by pnparray.test ---

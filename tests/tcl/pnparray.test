@@ -1,12 +1,13 @@
 # Tests of sic::pnparray (lib/pnparray.tcl sic::pnparray_options, sic::pnparray_roles,
 # sic::pnparray_plan, sic::pnparray): the default name, the roles of the grid (the
 # single unit in the middle, the dummies in the outer rings), the emitters' centroids
-# and pitch, the units per pin in the plan, in the drawn .spice and in the extracted
-# netlist (1 on E1, N on EN, the dummies' emitters on B), the pins of the three views,
-# and bad calls (a Tcl error naming the option and the value, no file in the outdir).
+# and pitch, the units per pin in the plan and in the drawn .spice (1 on E1, N on EN,
+# the dummies' emitters on B), the pins of the three views, and bad calls (a Tcl error
+# naming the option and the value, no file in the outdir).
 # pnparray-* plan tests run in tclsh. pnparray-magic-*, pnparray-mag-* and
-# pnparray-spice-* draw in one Magic run (temporary folder); pnparray-ext-* extract
-# copies of the drawn .mag files in a second Magic run. Without magic on PATH they fail.
+# pnparray-spice-* draw in one Magic run (temporary folder). Without magic on PATH they
+# fail. The extracted cells are compared with their .spice by the sign-off's LVS, not
+# here.
 # Reference call (lib/points.tcl):
 #   sic::pnparray -dev pnp_05v5 -n 8 -pattern 1-in-8
 #
@@ -295,7 +296,7 @@ namespace eval sictest::pnparraytest {
         sic::outdir $outdir0
     } -result {1 1 {}}
 
-    # --- Magic run 1: the bad calls, the three points drawn, the 0p68 reference ---
+    # --- Magic run: the bad calls, the three points drawn, the 0p68 reference ---
 
     variable magic {}
     proc magic {} {
@@ -328,32 +329,9 @@ namespace eval sictest::pnparraytest {
         return $magic
     }
 
-    # --- Magic run 2: extraction of copies of the drawn .mag files ---
-
-    variable extracted {}
-    proc extracted {} {
-        variable extracted
-        variable drawn
-        if {[dict size $extracted]} { return $extracted }
-        set dir [sictest::copy_mags [dict get [magic] cells] [file join [dict get [magic] root] ext]]
-        set body ""
-        foreach {name call} $drawn {
-            append body "    load $name -silent\n    extract all\n    ext2spice lvs\n    ext2spice\n"
-        }
-        append body "    sictest_out done 1\n"
-        set extracted [sictest::magic $dir $body]
-        dict set extracted dir $dir
-        return $extracted
-    }
-
     # view NAME EXT: the text of the drawn NAME.EXT.
     proc view {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
-    }
-
-    # extspice NAME: the text of the SPICE netlist extracted from the copy of NAME.mag.
-    proc extspice {name} {
-        return [sictest::read [file join [dict get [extracted] dir] $name.spice]]
     }
 
     # emitters LINES: the emitter net of each X line (nodes C B E), counted.
@@ -473,37 +451,6 @@ namespace eval sictest::pnparraytest {
         set text [sictest::read [file join [dict get [magic] emitter] $e0p68name.spice]]
         options [header_call $text]
     } -result [options $e0p68]
-
-    # --- extraction of the drawn cells (Magic run 2) ---
-
-    test pnparray-ext-pins-1 {extracted netlist: the .subckt pins equal the drawn .spice pins} -body {
-        set bad {}
-        foreach {name call} $drawn {
-            set e [sictest::spice_pins [extspice $name]]
-            set d [sictest::spice_pins [view $name spice]]
-            if {$e ne $d} { lappend bad "$name: extracted $e, drawn $d" }
-        }
-        set bad
-    } -result {}
-
-    test pnparray-ext-units-1 {extracted netlist: one sky130_fd_pr__pnp_05v5_W3p40L3p40 per cell, collector on C, base on B} -body {
-        set bad {}
-        foreach {name call} $drawn {
-            set lines [sictest::spice_x [extspice $name]]
-            set n [llength [dict get [sictest::pnparray_plan {*}$call] roles]]
-            if {[llength $lines] != $n} { lappend bad "$name: [llength $lines] devices, $n cells" }
-            foreach x $lines {
-                if {[lrange [dict get $x nodes] 0 1] ne {C B} || [dict get $x model] ne "sky130_fd_pr__pnp_05v5_W3p40L3p40"} {
-                    lappend bad "$name: [dict get $x name] [dict get $x nodes] [dict get $x model]"
-                }
-            }
-        }
-        set bad
-    } -result {}
-
-    test pnparray-ext-units-2 {extracted netlist: units per emitter net = the drawn .spice's (1 on E1, N on EN, dummies on B)} -body {
-        lmap {name call} $drawn { expr {[emitters [sictest::spice_x [extspice $name]]] eq [want_emitters $call]} }
-    } -result {1 1 1}
 
     sictest::cleanup
     cleanupTests

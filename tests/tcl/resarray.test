@@ -2,11 +2,11 @@
 # sic::resarray_plan, sic::resarray): unit counts per group, dummies at the row ends,
 # the interdigit spread, the mirror-symmetric centroid row, the links of series,
 # parallel and Ns groups, the metal2 tracks, the pins of the three views, the SPICE
-# lines, the drawn and the extracted body length, and bad calls (a Tcl error naming
-# the option and the value, no file in the outdir).
+# lines, the drawn body length, and bad calls (a Tcl error naming the option and the
+# value, no file in the outdir).
 # resarray-* plan tests run in tclsh. resarray-magic-* and resarray-mag-* draw in one
-# Magic run (temporary folder); resarray-ext-* extract copies of the drawn .mag files in
-# a second Magic run. Without magic on PATH they fail.
+# Magic run (temporary folder). Without magic on PATH they fail. The extracted cells
+# are compared with their .spice by the sign-off's LVS, not here.
 # Reference call (lib/points.tcl):
 #   sic::resarray -dev res_high_po_0p35 -units 24 -groups {R1 2 R2 20 D 2} -pattern interdigit
 #
@@ -513,7 +513,7 @@ namespace eval sictest::resarraytest {
         sic::outdir $outdir0
     } -result {1 1 {}}
 
-    # --- Magic run 1: the bad calls, the three cells drawn ---
+    # --- Magic run: the bad calls, the three cells drawn ---
 
     variable magic {}
     proc magic {} {
@@ -541,32 +541,9 @@ namespace eval sictest::resarraytest {
         return $magic
     }
 
-    # --- Magic run 2: extraction of copies of the drawn .mag files ---
-
-    variable extracted {}
-    proc extracted {} {
-        variable extracted
-        variable drawn
-        if {[dict size $extracted]} { return $extracted }
-        set dir [sictest::copy_mags [dict get [magic] cells] [file join [dict get [magic] root] ext]]
-        set body ""
-        foreach {name call strings} $drawn {
-            append body "    load $name -silent\n    extract all\n    ext2spice lvs\n    ext2spice\n"
-        }
-        append body "    sictest_out done 1\n"
-        set extracted [sictest::magic $dir $body]
-        dict set extracted dir $dir
-        return $extracted
-    }
-
     # view NAME EXT: the text of the drawn NAME.EXT.
     proc view {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
-    }
-
-    # extspice NAME: the text of the SPICE netlist extracted from the copy of NAME.mag.
-    proc extspice {name} {
-        return [sictest::read [file join [dict get [extracted] dir] $name.spice]]
     }
 
     # call NAME: the call that drew NAME.
@@ -719,51 +696,6 @@ namespace eval sictest::resarraytest {
         }
         set bad
     } -result {}
-
-    # --- extraction of the drawn cells (Magic run 2) ---
-
-    test resarray-ext-pins-1 {extracted netlist: the .subckt pins equal the drawn .spice pins} -body {
-        set bad {}
-        foreach {name call strings} $drawn {
-            set e [sictest::spice_pins [extspice $name]]
-            set d [sictest::spice_pins [view $name spice]]
-            if {$e ne $d} { lappend bad "$name: extracted $e, drawn $d" }
-        }
-        set bad
-    } -result {}
-
-    test resarray-ext-devices-1 {extracted netlist: one device per unit, the model of -dev, l = -l (the drawn body + 0.16 um)} -body {
-        set bad {}
-        foreach {name call strings} $drawn {
-            set o [sic::resarray_options $call]
-            set model [dict get $sic::kit::res [dict get $o dev] model]
-            set lines [sictest::spice_x [extspice $name]]
-            if {[llength $lines] != [dict get $o units]} { lappend bad "$name: [llength $lines] devices" }
-            foreach x $lines {
-                if {[dict get $x model] ne $model || abs([dict get $x params l] - [dict get $o l]) > 1e-6} {
-                    lappend bad "$name: [dict get $x name] [dict get $x model] [dict get $x params]"
-                }
-            }
-        }
-        set bad
-    } -result {}
-
-    test resarray-ext-walk-1 {extracted netlist: the same strings from G_A to G_B as the drawn .spice} -body {
-        set out {}
-        foreach {name call strings} $drawn {
-            set g [dict get [sic::resarray_options $call] groups]
-            lappend out [expr {[walk [sictest::spice_x [extspice $name]] $g] eq $strings}]
-        }
-        set out
-    } -result {1 1 1}
-
-    test resarray-ext-dummies-1 {extracted netlist: D/2 x 2 devices with both ends on SUB} -body {
-        lmap {name call strings} $drawn {
-            llength [lmap x [sictest::spice_x [extspice $name]] {
-                expr {[lrange [dict get $x nodes] 0 1] eq {SUB SUB} ? 1 : [continue]}
-            }]
-        }
-    } -result {2 2 2}
 
     sictest::cleanup
     cleanupTests
