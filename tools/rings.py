@@ -4,7 +4,8 @@
     python3 tools/rings.py build/rings/gr_mirror.gds --cell gr_mirror --kind ndiff_psub --shield none
     python3 tools/rings.py --table tools/rings_cells.txt --gdsdir build/rings
 
-Needs KLayout's Python module (klayout.db). GDS layers (layer/datatype), as in the kit's
+Needs KLayout's Python module (klayout.db; the package klayout of requirements.txt).
+GDS layers (layer/datatype), as in the kit's
 $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc:
 
 | name | GDS | name | GDS | name | GDS |
@@ -46,7 +47,7 @@ cannot run prints its cause on stderr, ending with FAIL.
 | ---- | ------- |
 | 0 | PASS: every rule of every cell passes |
 | 1 | FAIL: a rule failed |
-| 2 | FAIL, the check cannot run: missing, empty or unreadable GDS; no such cell; no gate in the cell; an unknown kind or shield; a table line that does not parse, a cell named twice, an empty table; a usage error; a crash |
+| 2 | FAIL, the check cannot run: the klayout module does not import; missing, empty or unreadable GDS; no such cell; no gate in the cell; an unknown kind or shield; a table line that does not parse, a cell named twice, an empty table; a usage error; a crash |
 
 With --table every cell is checked; the exit is 2 when a cell could not be checked,
 else 1 when a cell failed a rule.
@@ -56,7 +57,12 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except Exception as e:  # without KLayout's module the check cannot run: exit 2, not 1
+    print(f"rings: cannot run: the klayout Python module does not import "
+          f"({type(e).__name__}: {e}); install it from requirements.txt: FAIL", file=sys.stderr)
+    sys.exit(2)
 
 LAYERS = {
     "nwell": (64, 20),
@@ -92,21 +98,25 @@ def read_table(path):
     """The table of expected cells: lines `cell kind shield`, # starts a comment."""
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such table")
+    try:
+        with open(path, encoding="utf-8") as f:
+            lines = f.readlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise CheckError(f"{path}: not readable as UTF-8 text: {e}")
     rows = []
     seen = set()
-    with open(path, encoding="utf-8") as f:
-        for n, line in enumerate(f, 1):
-            text = line.split("#", 1)[0].split()
-            if not text:
-                continue
-            if len(text) != 3:
-                raise CheckError(f"{path}:{n}: {len(text)} fields, 3 expected (cell kind shield)")
-            cell, kind, shield = text
-            check_kind(kind, shield)
-            if cell in seen:
-                raise CheckError(f"{path}:{n}: cell {cell} named twice")
-            seen.add(cell)
-            rows.append((cell, kind, shield))
+    for n, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 3:
+            raise CheckError(f"{path}:{n}: {len(text)} fields, 3 expected (cell kind shield)")
+        cell, kind, shield = text
+        check_kind(kind, shield)
+        if cell in seen:
+            raise CheckError(f"{path}:{n}: cell {cell} named twice")
+        seen.add(cell)
+        rows.append((cell, kind, shield))
     if not rows:
         raise CheckError(f"{path}: no cell in the table")
     return rows

@@ -1,7 +1,8 @@
 """Tests of the ring and shield check: tools/rings.py on small GDS cases that the tests
 write with klayout.db into tmp_path, and on the library's three guard-ring cells drawn
 by Magic (tools/make_lib.tcl, tools/gds.tcl). The Magic test fails when magic is not on
-PATH.
+PATH. The klayout module hidden from the script (a package first on PYTHONPATH that does
+not import) must give exit 2; requirements.txt must pin the installed klayout.
 
 The cases: a cell `dut` of 4 gates (diff 0,0 4,2 um; poly 0.5 um wide at x 0.5, 1.5,
 2.5, 3.5 um) inside a wrapper `wrap` with two rings of tap 0.41 um wide: inner box
@@ -352,6 +353,47 @@ def test_table_of_missing_files_cannot_run(tmp_path):
     assert proc.returncode == 2
     m = TOTAL.match(proc.stdout.splitlines()[-1])
     assert m and m["notrun"] == "3" and m["verdict"] == "FAIL"
+
+
+# A klayout package placed first on PYTHONPATH hides the installed one: its __init__
+# raises ImportError, or it has no db submodule, or its __init__ raises another error.
+HIDDEN_KLAYOUT = {
+    "import_error": 'raise ImportError("klayout hidden by the test")\n',
+    "no_db": "",
+    "runtime_error": 'raise RuntimeError("klayout broken by the test")\n',
+}
+
+
+@pytest.mark.parametrize("how", sorted(HIDDEN_KLAYOUT))
+def test_klayout_module_missing_cannot_run(tmp_path, how):
+    gds = write_case(tmp_path / "case.gds")
+    fake = tmp_path / "hide" / "klayout"
+    fake.mkdir(parents=True)
+    (fake / "__init__.py").write_text(HIDDEN_KLAYOUT[how])
+    path = os.environ.get("PYTHONPATH", "")
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(p for p in (str(fake.parent), path) if p))
+    argv = [sys.executable, str(RINGS), str(gds), "--cell", "wrap", "--kind", "pdiff_nwell",
+            "--shield", "met1"]
+    proc = subprocess.run(argv, capture_output=True, text=True, timeout=120, env=env)
+    assert proc.returncode == 2, proc.stdout + proc.stderr
+    assert "klayout Python module does not import" in proc.stderr
+    assert proc.stderr.rstrip().endswith("FAIL")
+    assert proc.stdout == ""
+
+
+def test_requirements_pin_the_installed_klayout():
+    from importlib.metadata import version
+    pins = [ln.split("#", 1)[0].strip() for ln in (ROOT / "requirements.txt").read_text().splitlines()]
+    assert f"klayout=={version('klayout')}" in pins
+
+
+def test_garbled_table_cannot_run(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_bytes(b"\xff\xfe gr_mirror ndiff_psub none\n")
+    proc = rings("--table", table, "--gdsdir", tmp_path)
+    assert proc.returncode == 2
+    assert "not readable" in proc.stderr and proc.stderr.rstrip().endswith("FAIL")
+    assert "PASS" not in proc.stdout
 
 
 def test_the_three_library_cells_pass(tmp_path):

@@ -15,7 +15,7 @@ signoff/pending.
 | netgen | LVS (run by signoff) |
 | xschem | testbench netlists |
 | ngspice | benches (run by signoff) |
-| tclsh 8.6, python3 with pytest | unit tests, own checks |
+| tclsh 8.6, python3 with the packages of requirements.txt (pytest, klayout) | unit tests, own checks (tools/rings.py reads GDS with klayout.db) |
 | `signoff` | the project's sign-off: `signoff run signoff/sicmatch.toml` |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
