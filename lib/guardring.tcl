@@ -26,7 +26,7 @@ proc sic::guardring_options {arglist} {
         {kind pdiff_nwell {oneof pdiff_nwell ndiff_psub}}
         {shield none {oneof met1 met2 met3 none}}
         {body B any}
-        {gap 0.5 posnum}
+        {gap {} any}
         {shield_margin 0.1 posnum}
         {name {} any}
     } $arglist]
@@ -35,6 +35,14 @@ proc sic::guardring_options {arglist} {
     }
     if {[dict get $o name] eq ""} {
         dict set o name "[dict get $o around]_[dict get $o kind]_[dict get $o shield]"
+    }
+    # default gap: 0.5 um for pdiff_nwell; 1.2 um for ndiff_psub, whose inner p-tap ring
+    # faces the cell's body tap on the substrate: nearer than 1.07 um their thick-oxide
+    # areas merge, and Magic's GDS writer reports "parent and child disagree on CIF"
+    if {[dict get $o gap] eq ""} {
+        dict set o gap [dict get {pdiff_nwell 0.5 ndiff_psub 1.2} [dict get $o kind]]
+    } elseif {![sic::kit::isnum [dict get $o gap]] || [dict get $o gap] <= 0} {
+        error "sic::guardring: option -gap must be a positive number in um (given: [dict get $o gap])"
     }
     foreach k {name around} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $o $k]]} {

@@ -1,7 +1,8 @@
 # Tests of sic::guardring (lib/guardring.tcl sic::guardring_options, sic::guardring_plan,
 # sic::guardring): bad calls (a Tcl error naming the option and the value, no new or
-# changed file in the outdir) and the views of the wrapper (pins, the inner
-# subcircuit in the .spice, the .mag use line).
+# changed file in the outdir), the default -gap of each kind, the views of the
+# wrapper (pins, the inner subcircuit in the .spice, the .mag use line), and the
+# feedback entries of Magic's `gds write` on each wrapper.
 # Every test needs cells drawn in Magic: one Magic run (temporary folder) draws the
 # inner cells, the wrappers and the bad calls; a second run loads a wrapper from a
 # copy of its folder. Without magic on PATH the tests fail.
@@ -17,6 +18,9 @@
 #   gr_mirror_met2         -around mirror_nfet_... -kind ndiff_psub -shield met2
 #   gr_small               -around mirror_small -kind pdiff_nwell -shield none
 #   gr_fixture_met2        -around metal1_over_diff -kind ndiff_psub -shield met2
+#   gr_mirror_gap1p05      -around mirror_nfet_... -kind ndiff_psub -shield none -gap 1.05
+#                          (0.05 um nearer than the 1.1 um at which Magic's GDS writer
+#                          stops reporting "parent and child disagree on CIF" for HVI)
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -45,6 +49,8 @@ namespace eval sictest::guardringtest {
             {D0 D1 G S B SUB} \
         gr_fixture_met2 {-around metal1_over_diff -kind ndiff_psub -shield met2 -name gr_fixture_met2} \
             metal1_over_diff {B NWELL SH} \
+        gr_mirror_gap1p05 [list -around $mirror -kind ndiff_psub -shield none -gap 1.05 -name gr_mirror_gap1p05] \
+            $mirror {D0 D1 D2 G S B NWELL} \
     ]
 
     # Bad calls: name, what is wrong, the arguments, the {option value} pairs the
@@ -60,6 +66,8 @@ namespace eval sictest::guardringtest {
             {-around metal1_over_diff -kind ndiff_psub -shield met1}                                   {{-shield met1}}  {} \
         name-is-around  {-name equal to -around}              {-around inp -kind pdiff_nwell -name inp} {{-name inp}}    {} \
         around-badname  {-around 9cell, not a cell name}      {-around 9cell -kind ndiff_psub}         {{-around 9cell}} {} \
+        gap-zero        {-gap 0, not a positive length}       [list -around $mirror -kind ndiff_psub -gap 0]   {{-gap 0}}   {} \
+        gap-word        {-gap wide, not a number}             [list -around $mirror -kind ndiff_psub -gap wide] {{-gap wide}} {} \
     ]
 
     # --- Magic run 1: inner cells, wrappers, bad calls ---
@@ -96,6 +104,14 @@ namespace eval sictest::guardringtest {
         foreach {name call in pins} $wrappers {
             append body "    sictest_out wrapper-$name \[sic::guardring $call\]\n"
         }
+        # each wrapper written to GDS: the count of Magic's feedback entries
+        set gds [file join $root gds]
+        append body "    file mkdir [list $gds]\n"
+        foreach {name call in pins} $wrappers {
+            append body "    load $name -silent\n    select top cell\n    feedback clear\n"
+            append body "    gds write [list [file join $gds $name.gds]]\n"
+            append body "    sictest_out gds-feedback-$name \[feedback count\]\n"
+        }
         append body "    units microns\n    load inp -silent\n    select top cell\n"
         append body "    sictest_out inp-bbox \[box values\]\n"
         append body "    sictest_out done 1\n"
@@ -121,6 +137,12 @@ namespace eval sictest::guardringtest {
         set o [sic::guardring_options {-around inp}]
         lmap k {kind shield body gap shield_margin name} {dict get $o $k}
     } -result {pdiff_nwell none B 0.5 0.1 inp_pdiff_nwell_none}
+
+    test guardring-options-2 {default -gap by kind: pdiff_nwell 0.5 um, ndiff_psub 1.2 um; a -gap given is kept} -body {
+        lmap a {{-kind pdiff_nwell} {-kind ndiff_psub} {-kind ndiff_psub -gap 0.5} {-kind pdiff_nwell -gap 1.2}} {
+            dict get [sic::guardring_options [concat -around inp $a]] gap
+        }
+    } -result {0.5 1.2 0.5 1.2}
 
     # --- bad calls in tclsh, on copies of the cells Magic drew ---
 
@@ -260,6 +282,24 @@ namespace eval sictest::guardringtest {
         }
         set bad
     } -result {}
+
+    # --- GDS of the wrappers (Magic run 1) ---
+
+    # ndiff_psub nearer than 1.1 um: the inner p-tap ring's and the cell's body tap's
+    # thick-oxide areas merge when flattened, and not in the cell alone; Magic reports
+    # "parent and child disagree on CIF" for HVI (sicmatch, section "Warnings of Magic").
+    test guardring-gds-feedback-1 {gds write of every wrapper at its default -gap: no feedback entry} -body {
+        set out {}
+        foreach {name call in pins} $wrappers {
+            if {"-gap" in $call} continue
+            lappend out $name [dict get [magic] gds-feedback-$name]
+        }
+        set out
+    } -result {inp_pdiff_nwell_met1 0 gr_mirror 0 gr_mirror_met2 0 gr_small 0 gr_fixture_met2 0}
+
+    test guardring-gds-feedback-2 {gr_mirror_gap1p05 (-gap 1.05, ndiff_psub): Magic reports the HVI disagreement} -body {
+        expr {[dict get [magic] gds-feedback-gr_mirror_gap1p05] > 0}
+    } -result 1
 
     # --- Magic run 2: a wrapper loaded from a copy of its folder ---
 
