@@ -123,7 +123,7 @@ fingers in proportion, and its right half is the mirror image, diffusion breaks 
 | -kind | pdiff_nwell | pdiff_nwell (pfet cells) or ndiff_psub (nfet cells) |
 | -shield | none | met1, met2, met3 or none |
 | -body | B | the wrapped cell's body pin, on metal1 |
-| -gap | 0.5 | um from the wrapped cell's outline to the inner ring |
+| -gap | 0.5 (pdiff_nwell), 1.2 (ndiff_psub) | um from the wrapped cell's outline to the inner ring; below 1.1 on ndiff_psub, Magic's GDS writer reports an HVI disagreement (Warnings of Magic) |
 | -shield_margin | 0.1 | um by which the plate overhangs the gates and diffusion |
 | -name | CELL_KIND_SHIELD | cell name |
 
@@ -199,6 +199,54 @@ ring inside the base, and a p-tap collector grid around every unit. Magic extrac
 unit as the kit's sky130_fd_pr__pnp_05v5_W3p40L3p40 (or _W0p68L0p68). The 3.40 um emitter
 is the default: its model's emission coefficient is 1.0009; the 0.68 um one's is 1.028,
 which alone puts dVbe 2.8 % above (kT/q) ln 8. Pins, in order: E1 EN B C.
+
+## Warnings of Magic
+
+Every cell of build/lib extracted with tools/extract.tcl and written to GDS with
+tools/gds.tcl (Magic 8.3 revision 629, sky130A), and extracted by `signoff extract
+signoff/sicmatch.toml` (the flattened GDS), at commit 3a34849. Every warning line
+that a library cell gives:
+
+| cells | step | message | lines per cell | state |
+|---|---|---|---|---|
+| resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit, res_small, res_gain | extraction | device missing 1 terminal; connecting remainder to node SUB | 2 (the two dummy units) | stands; harmless (below) |
+| inp, pair_large, mirror_large, and their wrappers inp_pdiff_nwell_met1, gr_pair_large | extraction | device missing 1 terminal; connecting remainder to node B | 2 (the outermost dummy finger at each row end) | open: the rows of sic::pair and sic::mirror (issue 9, section 4) |
+| gr_mirror, gr_pair_large | GDS | CIF error in cell CELL, layer HVI: parent and child disagree on CIF | 0 (2 at def68f5) | drawn away (below) |
+
+The 10 other cells extract with 0 warnings; all 18 cells write GDS with 0 feedback
+entries.
+
+**device missing 1 terminal; connecting remainder to node SUB** (sic::resarray).
+- What it is: both heads of a dummy unit are strapped to the ring, on SUB. Magic takes
+  the terminals of a device as the distinct nodes its body touches; two heads on one
+  node make one terminal, so it reports the second as missing and puts it on SUB too.
+- Why it is harmless: the extracted device is the drawn .spice line. res_small's dummy
+  extracts as `X0 SUB SUB SUB sky130_fd_pr__res_high_po_0p69 l=2`, its line is
+  `XD_0 SUB SUB SUB sky130_fd_pr__res_high_po_0p69 W=0.69 L=2 mult=1`, and l equals the
+  active units'. With "rc" (the reference array) the two ends lie on two nodes of the
+  SUB network. The sign-off's LVS drops shorted dummies.
+- Why it is not drawn away: the message is Magic's word for a resistor with both ends on
+  one net, which is what a shorted dummy is. A dummy with one head on SUB leaves the
+  other head on a net of its own; it is then no shorted dummy, and tools/centroid.py
+  (a resistor dummy: both ends on one net) takes it for a unit of no side and cannot run.
+
+**CIF error in cell CELL, layer HVI: parent and child disagree on CIF** (sic::guardring,
+ndiff_psub).
+- What it was: the inner p-tap ring stood 0.5 um from the wrapped cell's body tap, both
+  on the substrate. The kit's HVI rule takes each tap plus 0.185 um as thick-oxide area,
+  closes gaps under 0.69 um, and widens an area narrower than 0.84 um to 0.84 um. Alone,
+  the ring's side and the cell's tap are 0.78 um wide and are widened; flattened, they
+  merge into one wide area that is not. The cell's own HVI reached 0.03 um past the
+  flattened HVI along its tap, and the ring's along its lower side.
+- What was done: the ndiff_psub default -gap is 1.2 um. By the rule, the two areas merge
+  up to a gap of 1.06 um, and from 1.13 um their HVI lies 0.7 um apart (the HVI
+  spacing). Measured: -gap 1.05 gives the 2 entries on gr_mirror and on gr_pair_large;
+  -gap 1.1, 1.15, 1.2, 1.25 and 1.5 give none. The bounding box of gr_mirror grows from
+  679.8 um2 (def68f5) to 765.7 um2, that of gr_pair_large from 928.4 to 1034.4 um2 (the
+  sign-off's area_um2 at 3a34849).
+  pdiff_nwell keeps 0.5 um: its n-well makes one thick-oxide area of the ring and the
+  cell. tests/tcl/guardring.test writes every wrapper to GDS in Magic and holds 0
+  feedback entries at the default gap, and the disagreement at -gap 1.05.
 
 ## Layout of the repository
 
