@@ -1,5 +1,5 @@
 * gr_mirror: written by sicmatch 0.1 from the call
-* sic::guardring -around mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid -kind ndiff_psub -shield none -body B -gap 0.5 -shield_margin 0.1 -name gr_mirror
+* sic::guardring -around mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid -kind ndiff_psub -shield none -body B -gap 1.2 -shield_margin 0.1 -name gr_mirror
 .subckt gr_mirror D0 D1 D2 G S B NWELL
 X1 D0 D1 D2 G S B mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid
 .ends gr_mirror

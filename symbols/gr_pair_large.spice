@@ -1,5 +1,5 @@
 * gr_pair_large: written by sicmatch 0.1 from the call
-* sic::guardring -around pair_large -kind ndiff_psub -shield met2 -body B -gap 0.5 -shield_margin 0.1 -name gr_pair_large
+* sic::guardring -around pair_large -kind ndiff_psub -shield met2 -body B -gap 1.2 -shield_margin 0.1 -name gr_pair_large
 .subckt gr_pair_large DA DB GA GB S B NWELL SH
 X1 DA DB GA GB S B pair_large
 .ends gr_pair_large

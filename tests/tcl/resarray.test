@@ -2,8 +2,8 @@
 # sic::resarray_plan, sic::resarray): unit counts per group, dummies at the row ends,
 # the interdigit spread (every two groups within one unit pitch, or refused), the
 # mirror-symmetric centroid row, the links of series, parallel and Ns groups, the
-# metal2 tracks, the pins of the three views, the SPICE lines, the drawn and the
-# body length, and bad calls (a Tcl error naming the option and the value,
+# metal2 tracks, the pins of the three views, the SPICE lines, the drawn body
+# length, and bad calls (a Tcl error naming the option and the value,
 # no file in the outdir).
 # resarray-* plan tests run in tclsh. resarray-magic-* and resarray-mag-* draw in one
 # Magic run (temporary folder). Without magic on PATH they fail. The extracted cells
