@@ -4,7 +4,9 @@
 #   sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 # -w and -l are the finger's width and length (um), -nf the fingers of each device.
 # Patterns, letters per finger: ABBA (common centroid, one diffusion), ABAB
-# (interdigitated, a diffusion break after each AB), AABB (two fingers each in turn).
+# (interdigitated, a diffusion break after each AB), AABB (two fingers each in turn),
+# CC2 (AABBBBAA: common centroid in pairs of fingers that share a drain; the row ends
+# on source strips, so each drain has nf/2 strips; -nf a multiple of 4).
 # Pins, in order: DA DB GA GB S B (drains, gates, common source, body).
 #
 #   sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 2 -ratio {1 1 4} -pattern centroid
@@ -63,22 +65,32 @@ proc sic::mos_emit {cmd o plan keys} {
 proc sic::pair_options {arglist} {
     sic::mos_options sic::pair {
         {nf 2 posint}
-        {pattern ABBA {oneof ABBA ABAB AABB}}
+        {pattern ABBA {oneof ABBA ABAB AABB CC2}}
     } $arglist {format "pair_%s_w%s_l%s_nf%d_%s" [dict get $o dev] [dict get $o w] \
         [dict get $o l] [dict get $o nf] [dict get $o pattern]}
 }
 
+# sic::pair_letters PATTERN -> the letters of one repeat of the pattern (CC2: AABBBBAA).
+proc sic::pair_letters {pattern} {
+    return [expr {$pattern eq "CC2" ? "AABBBBAA" : $pattern}]
+}
+
 # sic::pair_plan OPTS -> the row plan (see sic::plan::mosrow) plus pins and model.
+# Device A is routed below the row and device B above it, the source on both sides:
+# the two halves of the routing are mirror images.
 proc sic::pair_plan {o} {
     set d [sic::kit::device [dict get $o dev]]
-    if {[catch {sic::plan::sequence [dict get $o pattern] \
+    set pat [dict get $o pattern]
+    set letters [sic::pair_letters $pat]
+    if {[catch {sic::plan::sequence $letters \
             [dict create A [dict get $o nf] B [dict get $o nf]]} seq]} {
+        if {$letters ne $pat} { set seq [string map [list $letters $pat] $seq] }
         error "sic::pair: option $seq (-nf [dict get $o nf])"
     }
     set plan [sic::plan::mosrow -dev $d -w [dict get $o w] -l [dict get $o l] \
         -seq $seq -dummies [dict get $o dummies] \
         -nets {A {drain DA gate GA} B {drain DB gate GB}} -source S -body B \
-        -rows {GA GB} -tracks {S DA DB GA GB}]
+        -below {S DA GA} -above {S DB GB}]
     dict set plan pins {DA DB GA GB S B}
     dict set plan model [dict get $d model]
     return $plan
@@ -114,6 +126,40 @@ proc sic::mirror_options {arglist} {
     return $o
 }
 
+# sic::mirror_sides RATIO -> {below NETS above NETS}: the track order of each side,
+# from the row outward: S, the paired drains, the other drains, G.
+# Branches of equal unit count are paired in branch order; each pair has one drain
+# below and one above, at the same place. When there is a pair, every other drain is
+# on both sides, so that the two drains of a pair meet the same neighbours; with no
+# pair, the drains alternate below and above. S and G are on both sides.
+proc sic::mirror_sides {ratio} {
+    set n [llength $ratio]
+    set below {S}; set above {S}; set others {}
+    set used {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i in $used} continue
+        set mate -1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            if {$j ni $used && [lindex $ratio $j] == [lindex $ratio $i]} { set mate $j; break }
+        }
+        if {$mate < 0} {
+            lappend others D$i
+        } else {
+            lappend below D$i; lappend above D$mate
+            lappend used $i $mate
+        }
+    }
+    if {[llength $used]} {
+        lappend below {*}$others; lappend above {*}$others
+    } else {
+        foreach {b a} $others {
+            lappend below $b
+            if {$a ne ""} { lappend above $a }
+        }
+    }
+    return [list below [concat $below G] above [concat $above G]]
+}
+
 # sic::mirror_plan OPTS -> the row plan plus pins and model.
 proc sic::mirror_plan {o} {
     set d [sic::kit::device [dict get $o dev]]
@@ -130,9 +176,10 @@ proc sic::mirror_plan {o} {
     if {[catch {sic::plan::branches [dict get $o pattern] $counts [dict get $o nf]} seq]} {
         error "sic::mirror: option $seq (-ratio {$r} -nf [dict get $o nf])"
     }
+    set sides [sic::mirror_sides $r]
     set plan [sic::plan::mosrow -dev $d -w [dict get $o w] -l [dict get $o l] \
         -seq $seq -dummies [dict get $o dummies] -nets $nets -source S -body B \
-        -rows {G} -tracks [concat S $drains G]]
+        -below [dict get $sides below] -above [dict get $sides above]]
     dict set plan pins [concat $drains G S B]
     dict set plan model [dict get $d model]
     return $plan

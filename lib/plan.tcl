@@ -186,20 +186,37 @@ proc sic::plan::strips_greedy {seq} {
     return $runs
 }
 
+# sic::plan::outward SIDE W D0 D1 -> {y0 y1}: the y span of the distances D0..D1
+# (D0 < D1) from the diffusion's edge on SIDE (below: under y 0; above: over y W).
+proc sic::plan::outward {side W d0 d1} {
+    if {$side eq "below"} { return [list [expr {-$d1}] [expr {-$d0}]] }
+    return [list [expr {$W + $d0}] [expr {$W + $d1}]]
+}
+
 # sic::plan::mosrow ARGS: the whole plan of one transistor row.
 #   -dev DEVDICT -w W -l L -seq LETTERS -dummies N
 #   -nets {A {drain DA gate GA} B {...}}  -source S -body B
-#   -rows {gate nets, one pick-up row each, nearest the diffusion first}
-#   -tracks {nets in track order, bottom up}
-# Returns a dict: fingers, strips, letters, devices, shapes, labels, pitch, bbox,
-# devarea (the rectangle of every gate and diffusion).
+#   -below NETS  -above NETS
+# NETS: the nets routed on that side of the row, in track order from the row outward.
+# A strip is contacted on each side that lists its net; a gate net listed on a side
+# is picked up there, one pick-up row per gate net in the order listed, nearest the
+# diffusion first. A net may be on both sides. The body is on neither: its strips
+# and the dummy gates reach a body tap on each side.
+# Returns a dict: fingers, strips, letters, devices, shapes, labels, pitch, sides,
+# bbox, devarea (the rectangle of every gate, pick-up row and diffusion).
 #
-# Floor plan, bottom up: the body tap with the body pin on its metal1; one row of
-# dummy-gate contacts; one pick-up row per gate net (local interconnect bus, left
-# to a metal1 riser beside the row); the diffusion; a contact band where each strip's
-# local interconnect meets metal1; metal2 tracks, one per net, with the pin labels.
-# Over the gates and diffusion lie only poly and local interconnect, so a shield on
-# metal1 or above can cover them (sic::guardring).
+# Floor plan: the two sides are mirror images about the row's centre line. From the
+# diffusion outward: a contact band where each strip's local interconnect meets
+# metal1; one pick-up row per gate net of the side (a local-interconnect bus from a
+# metal1 riser left of the row to the row's last active finger); a row of dummy-gate
+# contacts; metal2 tracks over the pick-up rows, one per net of the side; the body
+# tap. A metal1 riser right of the row joins the two taps. The body pin is on the
+# lower tap's metal1, every other pin at the left end of its track (the lower one
+# when the net is on both sides). Nets listed at the same place on the two sides
+# (GA below and GB above) get the same layers, lengths and neighbours, up to the x
+# positions of their fingers and strips. Over the gates and diffusion lie only poly
+# and local interconnect, so a shield on metal1 or above can cover them
+# (sic::guardring).
 proc sic::plan::mosrow {args} {
     array set o $args
     set dev $o(-dev)
@@ -285,139 +302,233 @@ proc sic::plan::mosrow {args} {
         dict set devices $key [dict create letter [dict get $f letter] m $m]
     }
 
-    # y levels: pick-up rows under the diffusion (gate nets, then dummies), the tap
-    # under them; the contact band and the tracks above.
-    set nrow [llength $o(-rows)]
-    set rowtop {}
-    for {set k 0} {$k <= $nrow} {incr k} {
-        lappend rowtop [expr {-$pc_gap - $k * ($pad_h + $row_gap)}]
+    # Sides. Each lists its nets in track order from the row outward; a gate net on a
+    # side is picked up there, in the order listed, nearest the diffusion first.
+    set sides [dict create below $o(-below) above $o(-above)]
+    set grows [dict create]
+    dict for {side list} $sides {
+        if {$body in $list} {
+            error "sic::plan::mosrow: -$side lists the body $body (it reaches the taps)"
+        }
+        if {[llength [lsort -unique $list]] != [llength $list]} {
+            error "sic::plan::mosrow: -$side lists a net twice ($list)"
+        }
+        dict set grows $side {}
     }
-    set y_dummy_top [lindex $rowtop end]
-    set y_tap1 [expr {$y_dummy_top - $pad_h - $tap_gap}]
-    set y_tap0 [expr {$y_tap1 - $tap_h}]
-    set y_mc0 [expr {$W + $band_gap}]
-    set y_mc1 [expr {$y_mc0 + $cont}]
-    set y_track0 [expr {$y_mc1 + $li_end + $track_gap}]
-    set tracks $o(-tracks)
-    if {$nd > 0 && $body ni $tracks} { lappend tracks $body }
-    set trackc [dict create]
-    set k 0
-    foreach net $tracks {
-        dict set trackc $net [expr {$y_track0 + $k * $track_pitch + $track_w / 2.0}]
-        incr k
+    foreach f $fingerl {
+        if {[dict get $f letter] eq "D"} continue
+        set g [dict get $f gate]
+        set on 0
+        dict for {side list} $sides {
+            if {$g in $list} {
+                incr on
+                if {$g ni [dict get $grows $side]} { dict lappend grows $side $g }
+            }
+        }
+        if {!$on} { error "sic::plan::mosrow: gate net $g is on neither side" }
     }
-    set y_top [expr {$y_track0 + ($k - 1) * $track_pitch + $track_w}]
-    # riser x: gate risers left of the row, the body riser right of it
-    set riserx [dict create]
-    set k 1
-    foreach g $o(-rows) {
-        dict set riserx $g [expr {-$riser_pitch * $k}]
-        incr k
+    # pick-up rows in the order the side lists its gate nets
+    dict for {side list} $sides {
+        dict set grows $side [lmap n $list {expr {$n in [dict get $grows $side] ? $n : [continue]}}]
     }
-    set x_left [expr {-$riser_pitch * $nrow - $riser_w / 2 - 0.2}]
+    foreach s $strips {
+        set n [dict get $s net]
+        if {$n ne $body && $n ni $o(-below) && $n ni $o(-above)} {
+            error "sic::plan::mosrow: strip net $n is on neither side"
+        }
+    }
+
+    # Distances from the diffusion's edge, outward; both sides use the same ones.
+    #   contact band: mcon at d_mc0..d_mc1, the strips' local interconnect to d_li
+    #   pick-up row k: poly pad at p(k)..p(k)+pad_h, its contact and bus at the outer
+    #     part, a local-interconnect spacing (li_sp) beyond d_li; the dummies' row next
+    #   tracks: track k at t0 + k track_pitch (over the pick-up rows)
+    #   body tap: tap_gap beyond the last track and the last pick-up row
+    set li_sp 0.17
+    set d_mc0 $band_gap
+    set d_mc1 [expr {$band_gap + $cont}]
+    set d_li [expr {$d_mc1 + $li_end}]
+    set pc_in [expr {$pad_h - 0.08 - $cont}]
+    set p0 [expr {$d_li + $li_sp - $pc_in}]
+    set rowp [expr {$pad_h + $row_gap}]
+    set ngr 0; set ntr 0
+    dict for {side list} $sides {
+        set ngr [expr {max($ngr, [llength [dict get $grows $side]])}]
+        set ntr [expr {max($ntr, [llength $list])}]
+    }
+    set nrow [expr {$ngr + ($nd > 0 ? 1 : 0)}]
+    set t0 [expr {$d_li + $track_gap}]
+    set outer [expr {$p0 + ($nrow - 1) * $rowp + $pad_h}]
+    if {$ntr > 0} {
+        set outer [expr {max($outer, $t0 + ($ntr - 1) * $track_pitch + $track_w + 0.01)}]
+    }
+    set d_tap0 [expr {$outer + $tap_gap}]
+    set d_tc0 [expr {$d_tap0 + ($tap_h - $cont) / 2.0}]
+    set d_tc1 [expr {$d_tc0 + $cont}]
+
+    # riser x: the gate risers left of the row (pick-up row k at riser_pitch (k + 1)),
+    # the body riser right of it; tracks from x_left to x_right
+    set x_left [expr {-$riser_pitch * max($ngr, 1) - $riser_w / 2 - 0.2}]
     set x_bodyr [expr {$xmax + $riser_pitch}]
     set x_right [expr {$x_bodyr + $riser_w / 2 + 0.2}]
+    # every gate bus runs from its riser to the row's last active finger
+    set x_bus 0.0
+    foreach f $fingerl {
+        if {[dict get $f letter] ne "D"} {
+            set x_bus [expr {max($x_bus, [sic::kit::snap [expr {([dict get $f x0] + [dict get $f x1]) / 2.0}]])}]
+        }
+    }
 
     set shapes {}
     set labels {}
+    set pend [dict create]
 
     # Diffusion runs.
     foreach d $diffs {
         R [dict get $dev diff] [lindex $d 0] 0 [lindex $d 1] $W
     }
-    # Tap row under the whole row; its metal1 reaches the body riser; the body pin.
-    R [dict get $dev tap] 0 $y_tap0 $xmax $y_tap1
-    set tcy0 [expr {$y_tap0 + ($tap_h - $cont) / 2.0}]
-    set tcy1 [expr {$tcy0 + $cont}]
-    R locali 0.04 $tcy0 [expr {$xmax - 0.04}] $tcy1
-    R [dict get $dev tapc] 0.12 $tcy0 [expr {$xmax - 0.12}] $tcy1
-    R mcon 0.12 $tcy0 [expr {$xmax - 0.12}] $tcy1
-    R metal1 0.06 [expr {$tcy0 - 0.06}] [expr {$x_bodyr + $riser_w / 2}] [expr {$tcy1 + 0.06}]
-    lappend labels [list metal1 [sic::kit::snap 0.06] [sic::kit::snap [expr {$tcy0 - 0.06}]] \
-        [sic::kit::snap 0.36] [sic::kit::snap [expr {$tcy1 + 0.06}]] $body]
-    if {[dict exists $trackc $body]} {
-        set tc [dict get $trackc $body]
-        R metal1 [expr {$x_bodyr - $riser_w / 2}] [expr {$tcy0 - 0.06}] \
-            [expr {$x_bodyr + $riser_w / 2}] [expr {$tc + $via_w / 2 + 0.03}]
-        R via1 [expr {$x_bodyr - $via_w / 2}] [expr {$tc - $via_w / 2}] \
-            [expr {$x_bodyr + $via_w / 2}] [expr {$tc + $via_w / 2}]
-    }
-    set y_tapli $tcy1
 
-    # Strips: contact over the diffusion, local interconnect up to the contact band,
-    # metal1 from there up to the net's track.
+    dict for {side list} $sides {
+        # track centres of this side's nets
+        set tc [dict create]
+        set k 0
+        foreach n $list {
+            dict set tc $n [expr {$t0 + $k * $track_pitch + $track_w / 2.0}]
+            incr k
+        }
+        # the via end of a riser that lands on the track at distance C
+        set vend [expr {$via_w / 2 + 0.03}]
+
+        # Body tap, its metal1 out to the body riser; the body pin on the lower tap.
+        lassign [outward $side $W $d_tap0 [expr {$d_tap0 + $tap_h}]] ty0 ty1
+        R [dict get $dev tap] 0 $ty0 $xmax $ty1
+        lassign [outward $side $W $d_tc0 $d_tc1] ty0 ty1
+        R locali 0.04 $ty0 [expr {$xmax - 0.04}] $ty1
+        R [dict get $dev tapc] 0.12 $ty0 [expr {$xmax - 0.12}] $ty1
+        R mcon 0.12 $ty0 [expr {$xmax - 0.12}] $ty1
+        R metal1 0.06 [expr {$ty0 - 0.06}] [expr {$x_bodyr + $riser_w / 2}] [expr {$ty1 + 0.06}]
+        if {$side eq "below"} {
+            lappend labels [list metal1 [sic::kit::snap 0.06] [sic::kit::snap [expr {$ty0 - 0.06}]] \
+                [sic::kit::snap 0.36] [sic::kit::snap [expr {$ty1 + 0.06}]] $body]
+        }
+
+        # Strips of this side's nets and of the body: contact band, metal1 out to the
+        # net's track (the body: to the tap's metal1).
+        foreach s $strips {
+            set n [dict get $s net]
+            if {$n ne $body && $n ni $list} continue
+            set cx [sic::kit::snap [expr {([dict get $s x0] + [dict get $s x1]) / 2.0}]]
+            lassign [outward $side $W $d_mc0 $d_mc1] my0 my1
+            R mcon [expr {$cx - $half}] $my0 [expr {$cx + $half}] $my1
+            if {$n eq $body} {
+                set dend [expr {($d_tc0 + $d_tc1) / 2.0}]
+            } else {
+                set dend [expr {[dict get $tc $n] + $vend}]
+                lassign [outward $side $W [expr {[dict get $tc $n] - $via_w / 2}] \
+                    [expr {[dict get $tc $n] + $via_w / 2}]] vy0 vy1
+                R via1 [expr {$cx - $via_w / 2}] $vy0 [expr {$cx + $via_w / 2}] $vy1
+            }
+            lassign [outward $side $W [expr {$d_mc0 - $m1_end}] $dend] my0 my1
+            R metal1 [expr {$cx - $m1_w / 2}] $my0 [expr {$cx + $m1_w / 2}] $my1
+        }
+
+        # Gates: each finger picked up on this side reaches its pick-up row (the
+        # dummies: the row after the gate rows) with a contact; the rest end poly_ext
+        # beyond the diffusion. Dummy contacts drop to the tap. The poly's extent on
+        # each side is kept in pend; it is drawn after both sides.
+        set rows [dict get $grows $side]
+        set i 0
+        foreach f $fingerl {
+            set gx0 [dict get $f x0]; set gx1 [dict get $f x1]
+            # the centre snapped first, so that every cut drawn around it keeps its width
+            set cx [sic::kit::snap [expr {($gx0 + $gx1) / 2.0}]]
+            set dummy [expr {[dict get $f letter] eq "D"}]
+            set k [expr {$dummy ? $ngr : [lsearch -exact $rows [dict get $f gate]]}]
+            if {$k < 0} {
+                dict set pend $i $side $poly_ext
+                incr i
+                continue
+            }
+            set p [expr {$p0 + $k * $rowp}]
+            dict set pend $i $side [expr {$p + $pad_h}]
+            lassign [outward $side $W [expr {$p + $pc_in}] [expr {$p + $pc_in + $cont}]] cy0 cy1
+            R pc [expr {$cx - $half}] $cy0 [expr {$cx + $half}] $cy1
+            if {$dummy} {
+                lassign [outward $side $W [expr {$p + $pc_in - $li_end}] [expr {$d_tc0 + 0.01}]] ly0 ly1
+                R locali [expr {$cx - $half}] $ly0 [expr {$cx + $half}] $ly1
+            }
+            incr i
+        }
+        # Gate buses, risers left of the row, up to each gate's track.
+        set k 0
+        foreach g $rows {
+            set rx [expr {-$riser_pitch * ($k + 1)}]
+            set p [expr {$p0 + $k * $rowp}]
+            lassign [outward $side $W [expr {$p + $pc_in}] [expr {$p + $pc_in + $cont}]] cy0 cy1
+            R locali [expr {$rx - $half - 0.08}] $cy0 [expr {$x_bus + $half + 0.08}] $cy1
+            R mcon [expr {$rx - $half}] $cy0 [expr {$rx + $half}] $cy1
+            set c [dict get $tc $g]
+            set d0 [expr {min($p + $pc_in - $m1_end, $c - $vend)}]
+            set d1 [expr {max($p + $pc_in + $cont + $m1_end, $c + $vend)}]
+            lassign [outward $side $W $d0 $d1] my0 my1
+            R metal1 [expr {$rx - $riser_w / 2}] $my0 [expr {$rx + $riser_w / 2}] $my1
+            lassign [outward $side $W [expr {$c - $via_w / 2}] [expr {$c + $via_w / 2}]] vy0 vy1
+            R via1 [expr {$rx - $via_w / 2}] $vy0 [expr {$rx + $via_w / 2}] $vy1
+            incr k
+        }
+
+        # Tracks on metal2 across the row; a pin's label at the left end of its track,
+        # on the lower side when the net is on both.
+        dict for {n c} $tc {
+            lassign [outward $side $W [expr {$c - $track_w / 2}] [expr {$c + $track_w / 2}]] y0 y1
+            R metal2 $x_left $y0 $x_right $y1
+            if {$side eq "below" || $n ni $o(-below)} {
+                lappend labels [list metal2 [sic::kit::snap $x_left] [sic::kit::snap $y0] \
+                    [sic::kit::snap [expr {$x_left + 0.3}]] [sic::kit::snap $y1] $n]
+            }
+        }
+    }
+
+    # Gate poly: one rectangle per finger, from its end below to its end above.
+    set i 0
+    foreach f $fingerl {
+        R poly [dict get $f x0] [expr {-[dict get $pend $i below]}] \
+            [dict get $f x1] [expr {$W + [dict get $pend $i above]}]
+        incr i
+    }
+
+    # Strips' local interconnect: over the contact, out to the band of each side that
+    # contacts the strip.
     foreach s $strips {
+        set n [dict get $s net]
         set cx [sic::kit::snap [expr {([dict get $s x0] + [dict get $s x1]) / 2.0}]]
         set cy0 $cont_in; set cy1 [expr {$W - $cont_in}]
         R [dict get $dev diffc] [expr {$cx - $half}] $cy0 [expr {$cx + $half}] $cy1
-        R locali [expr {$cx - $half}] [expr {$cy0 - $li_end}] [expr {$cx + $half}] [expr {$y_mc1 + $li_end}]
-        R mcon [expr {$cx - $half}] $y_mc0 [expr {$cx + $half}] $y_mc1
-        set tc [dict get $trackc [dict get $s net]]
-        R metal1 [expr {$cx - $m1_w / 2}] [expr {$y_mc0 - $m1_end}] [expr {$cx + $m1_w / 2}] \
-            [expr {$tc + $via_w / 2 + 0.03}]
-        R via1 [expr {$cx - $via_w / 2}] [expr {$tc - $via_w / 2}] [expr {$cx + $via_w / 2}] [expr {$tc + $via_w / 2}]
+        set y0 [expr {$n eq $body || $n in $o(-below) ? -$d_li : $cy0 - $li_end}]
+        set y1 [expr {$n eq $body || $n in $o(-above) ? $W + $d_li : $cy1 + $li_end}]
+        R locali [expr {$cx - $half}] $y0 [expr {$cx + $half}] $y1
     }
 
-    # Gates: poly down to the net's pick-up row (dummies: the last row), a contact,
-    # a local interconnect bus per gate net; dummies' contacts drop to the tap.
-    set bus [dict create]
-    foreach f $fingerl {
-        set gx0 [dict get $f x0]; set gx1 [dict get $f x1]
-        # the centre snapped first, so that every cut drawn around it keeps its width
-        set cx [sic::kit::snap [expr {($gx0 + $gx1) / 2.0}]]
-        set g [dict get $f gate]
-        set dummy [expr {[dict get $f letter] eq "D"}]
-        set k [expr {$dummy ? $nrow : [lsearch -exact $o(-rows) $g]}]
-        if {$k < 0} { error "sic::plan::mosrow: gate net $g has no pick-up row" }
-        set ptop [lindex $rowtop $k]
-        set pbot [expr {$ptop - $pad_h}]
-        R poly $gx0 $pbot $gx1 [expr {$W + $poly_ext}]
-        set py0 [expr {$pbot + 0.08}]
-        set py1 [expr {$py0 + $cont}]
-        R pc [expr {$cx - $half}] $py0 [expr {$cx + $half}] $py1
-        if {$dummy} {
-            R locali [expr {$cx - $half}] [expr {$y_tapli - 0.01}] [expr {$cx + $half}] [expr {$py1 + $li_end}]
-        } elseif {![dict exists $bus $g]} {
-            dict set bus $g [dict create x1 $cx y0 $py0 y1 $py1]
-        } else {
-            dict set bus $g x1 $cx
-        }
-    }
-    dict for {g b} $bus {
-        set rx [dict get $riserx $g]
-        set y0 [dict get $b y0]; set y1 [dict get $b y1]
-        R locali [expr {$rx - $half - 0.08}] $y0 [expr {[dict get $b x1] + $half + 0.08}] $y1
-        R mcon [expr {$rx - $half}] $y0 [expr {$rx + $half}] $y1
-        set tc [dict get $trackc $g]
-        R metal1 [expr {$rx - $riser_w / 2}] [expr {$y0 - $m1_end}] [expr {$rx + $riser_w / 2}] \
-            [expr {$tc + $via_w / 2 + 0.03}]
-        R via1 [expr {$rx - $via_w / 2}] [expr {$tc - $via_w / 2}] [expr {$rx + $via_w / 2}] [expr {$tc + $via_w / 2}]
-    }
-
-    # Tracks on metal2 across the row; each pin's label at the left end of its track.
-    dict for {net tc} $trackc {
-        set y0 [expr {$tc - $track_w / 2}]; set y1 [expr {$tc + $track_w / 2}]
-        R metal2 $x_left $y0 $x_right $y1
-        if {$net ne $body} {
-            lappend labels [list metal2 [sic::kit::snap $x_left] [sic::kit::snap $y0] \
-                [sic::kit::snap [expr {$x_left + 0.3}]] [sic::kit::snap $y1] $net]
-        }
-    }
+    # The body riser right of the row joins the two taps' metal1.
+    R metal1 [expr {$x_bodyr - $riser_w / 2}] [expr {-$d_tc1 - 0.06}] \
+        [expr {$x_bodyr + $riser_w / 2}] [expr {$W + $d_tc1 + 0.06}]
 
     # Well.
-    set bbox [list $x_left [expr {$y_tap0 - 0.2}] $x_right $y_top]
+    set yb [expr {-$d_tap0 - $tap_h}]
+    set yt [expr {$W + $d_tap0 + $tap_h}]
+    set bbox [list $x_left [expr {$yb - 0.2}] $x_right [expr {$yt + 0.2}]]
     if {[dict get $dev well] ne "none"} {
         set wx0 [expr {min(-$well_enc, $x_left)}]
         set wx1 [expr {max($xmax + $well_enc, $x_right)}]
-        set wy0 [expr {$y_tap0 - $well_enc}]
-        R [dict get $dev well] $wx0 $wy0 $wx1 [expr {$W + $well_enc}]
-        set bbox [list $wx0 $wy0 $wx1 $y_top]
+        R [dict get $dev well] $wx0 [expr {$yb - $well_enc}] $wx1 [expr {$yt + $well_enc}]
+        set bbox [list $wx0 [expr {$yb - $well_enc}] $wx1 [expr {$yt + $well_enc}]]
     }
 
     set fx {}
     foreach f $fingerl { lappend fx [dict get $f letter] }
+    set dpad [expr {$p0 + ($nrow - 1) * $rowp + $pad_h}]
     return [dict create fingers $fingerl strips $strips letters $fx devices $devices \
-        shapes $shapes labels $labels pitch $pitch tracks $tracks \
-        devarea [lmap v [list 0 [expr {[lindex $rowtop end] - $pad_h}] $xmax $W] {sic::kit::snap $v}] \
+        shapes $shapes labels $labels pitch $pitch sides $sides \
+        devarea [lmap v [list 0 [expr {-$dpad}] $xmax [expr {$W + $dpad}]] {sic::kit::snap $v}] \
         bbox [lmap v $bbox {sic::kit::snap $v}]]
 }

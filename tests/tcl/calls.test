@@ -30,6 +30,7 @@ namespace eval sictest::callstest {
         w-off-grid       {-w 1.003 off the 0.005 um grid}    [with -w 1.003]         {{-w 1.003}} \
         l-off-grid       {-l 0.502 off the 0.005 um grid}    [with -l 0.502]         {{-l 0.502}} \
         pattern-count    {ABBA cannot place -nf 3}           [with -nf 3]            {{-pattern ABBA} {-nf 3}} \
+        cc2-count        {CC2 cannot place -nf 6 (4 per repeat)} [with -pattern CC2 -nf 6] {{-pattern CC2} {-nf 6}} \
         pattern-unknown  {an unknown pattern XYZ}            [with -pattern XYZ]     {{-pattern XYZ}} \
         dummies-negative {-dummies -1}                       [with -dummies -1]      {{-dummies -1}} \
         dev-missing      {no -dev}                           [dict remove $base -dev] {{-dev {}}} \
@@ -110,6 +111,10 @@ namespace eval sictest::callstest {
         append body "    sic::outdir [list $dir]\n"
         append body "    set rc \[catch {sic::pair [dict merge $base {-name good_call}]} msg\]\n"
         append body "    sictest_out good \[list \$rc \$msg \[lsort \[glob -nocomplain -tails -directory [list $dir] *\]\]\]\n"
+        set dir [file join $root cc2]
+        append body "    file mkdir [list $dir]\n    sic::outdir [list $dir]\n"
+        append body "    set rc \[catch {sic::pair [dict merge $base {-pattern CC2 -nf 4 -name good_cc2}]} msg\]\n"
+        append body "    sictest_out cc2 \[list \$rc \$msg \[lsort \[glob -nocomplain -tails -directory [list $dir] *\]\]\]\n"
         append body "    sictest_out done 1\n"
         set magic [sictest::magic $root $body]
         dict set magic root $root
@@ -127,6 +132,11 @@ namespace eval sictest::callstest {
         lassign [dict get [magic] good] rc msg files
         list $rc $msg $files
     } -result {0 good_call {good_call.mag good_call.spice good_call.sym}}
+
+    test calls-magic-good-2 {in Magic, a CC2 call (-nf 4) draws .mag, .spice, .sym} -body {
+        lassign [dict get [magic] cc2] rc msg files
+        list $rc $msg $files
+    } -result {0 good_cc2 {good_cc2.mag good_cc2.spice good_cc2.sym}}
 
     sictest::cleanup
     cleanupTests

@@ -8,6 +8,7 @@
 #   sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 2 -ratio {1 1 4} -pattern centroid
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join [file dirname [file normalize [info script]]] netshapes.tcl]
 
 namespace eval sictest::mirrortest {
     namespace import ::tcltest::*
@@ -176,6 +177,95 @@ namespace eval sictest::mirrortest {
         set l [dict get [plan] letters]
         list [llength $l] [count $l A] [count $l B] [count $l C] [count $l D]
     } -result {14 2 2 8 2}
+
+    # --- routing: each pair of equal branches mirrored about the row's centre line ---
+
+    test mirror-sides-1 {sides: equal branches paired (one below, one above); with a pair the others on both sides, else alternating} -body {
+        lmap r {{1 1 4} {1 1} {2 1 2 1} {1 1 1 1 7} {1 2} {1 2 4 8} {3 1 2}} {
+            list $r [sic::mirror_sides $r]
+        }
+    } -result [list \
+        {{1 1 4} {below {S D0 D2 G} above {S D1 D2 G}}} \
+        {{1 1} {below {S D0 G} above {S D1 G}}} \
+        {{2 1 2 1} {below {S D0 D1 G} above {S D2 D3 G}}} \
+        {{1 1 1 1 7} {below {S D0 D2 D4 G} above {S D1 D3 D4 G}}} \
+        {{1 2} {below {S D0 G} above {S D1 G}}} \
+        {{1 2 4 8} {below {S D0 D2 G} above {S D1 D3 G}}} \
+        {{3 1 2} {below {S D0 D2 G} above {S D1 G}}}]
+
+    # mirror_problems ARGS: what breaks the mirror image of sic::mirror ARGS ({}: none).
+    # Each paired drain's shapes mirrored about y = W/2 must be its mate's (layer, y
+    # span, width); every net on both sides (S, G, B, the other drains) its own mirror.
+    proc mirror_problems {args} {
+        variable ref
+        set o [dict merge $ref $args]
+        set p [sictest::mirror_plan {*}$o]
+        set w [dict get $o -w]
+        set n [sictest::netshapes $p]
+        set sides [dict get $p sides]
+        set out {}
+        set want [lsort [dict get $p pins]]
+        if {[lsort [dict keys $n]] ne $want} { lappend out "nets [lsort [dict keys $n]], not $want" }
+        set below [dict get $sides below]; set above [dict get $sides above]
+        foreach a $below b $above {
+            if {$a in $above} { set b $a }
+            if {[sictest::mirrored [dict get $n $a] $w] ne [sictest::straight [dict get $n $b]]} {
+                lappend out "$a mirrored is not $b"
+            }
+        }
+        if {[sictest::mirrored [dict get $n B] $w] ne [sictest::straight [dict get $n B]]} {
+            lappend out "B mirrored is not B"
+        }
+        return $out
+    }
+
+    test mirror-route-mirror-1 {reference call: D0 mirrored is D1; S, D2, G and B are their own mirror} -body {
+        mirror_problems
+    } -result {}
+
+    test mirror-route-mirror-2 {centroid {1 1 1 1 7}, sidebyside {2 1 2 1}, -dummies 0 and 2: mirror images} -body {
+        concat [mirror_problems -ratio {1 1 1 1 7} -nf 2 -w 1 -l 0.5 -dummies 2] \
+            [mirror_problems -ratio {2 1 2 1} -pattern sidebyside -dummies 0] \
+            [mirror_problems -ratio {1 1} -nf 1 -pattern interdigit -dummies 1 -w 0.42 -l 0.5]
+    } -result {}
+
+    test mirror-route-mirror-3 {reference call: D0 is not D2 mirrored (8 strips against 2), so the check can fail} -body {
+        set n [sictest::netshapes [plan]]
+        expr {[sictest::mirrored [dict get $n D0] 2] eq [sictest::straight [dict get $n D2]]}
+    } -result 0
+
+    test mirror-route-nets-1 {every sweep point: each shape on one pin's net, every pin a net} -body {
+        set bad {}
+        foreach c $sweep {
+            set p [sweep_plan $c]
+            if {[catch {sictest::netshapes $p} n]} { lappend bad "$c: $n"; continue }
+            if {[lsort [dict keys $n]] ne [lsort [dict get $p pins]]} { lappend bad "$c: [dict keys $n]" }
+        }
+        set bad
+    } -result {}
+
+    test mirror-route-shield-1 {every sweep point: no metal1, metal2, mcon or via1 within 0.38 um of the diffusion} -body {
+        set bad {}
+        foreach c $sweep {
+            set p [sweep_plan $c]
+            lassign {1e9 1e9 -1e9 -1e9} dx0 dy0 dx1 dy1
+            foreach s [dict get $p shapes] {
+                lassign $s layer x0 y0 x1 y1
+                if {$layer eq "mvndiff"} {
+                    set dx0 [expr {min($dx0, $x0)}]; set dy0 [expr {min($dy0, $y0)}]
+                    set dx1 [expr {max($dx1, $x1)}]; set dy1 [expr {max($dy1, $y1)}]
+                }
+            }
+            foreach s [dict get $p shapes] {
+                lassign $s layer x0 y0 x1 y1
+                if {$layer in {metal1 metal2 mcon via1} && $x0 < $dx1 + 0.38 - 1e-9 && $x1 > $dx0 - 0.38 + 1e-9
+                        && $y0 < $dy1 + 0.38 - 1e-9 && $y1 > $dy0 - 0.38 + 1e-9} {
+                    lappend bad "$c: $s"
+                }
+            }
+        }
+        set bad
+    } -result {}
 
     # --- interdigit: units whole and spread in proportion ---
 

@@ -1,8 +1,11 @@
 # Tests of the sicmatch planner (lib/plan.tcl, sic::pair_plan): finger counts and
-# order, the net of each diffusion strip, finger terminals, device counts, the grid.
+# order, the net of each diffusion strip, finger terminals, device counts, the grid,
+# and the routing of the two devices (plan-route-*: mirror images about the row's
+# centre line, metal kept off the devices).
 # Base call: -dev nfet_g5v0d10v5 -w 1 -l 0.5 (sictest::base). Runs in tclsh.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join [file dirname [file normalize [info script]]] netshapes.tcl]
 
 namespace eval sictest::plantest {
     namespace import ::tcltest::*
@@ -43,7 +46,10 @@ namespace eval sictest::plantest {
             foreach nd {0 1 2} { lappend sweep [list $pat $nf $nd] }
         }
     }
-    lappend sweep {ABAB 6 2} {ABBA 16 2} {AABB 6 1}
+    foreach nf {4 8} {
+        foreach nd {0 1 2} { lappend sweep [list CC2 $nf $nd] }
+    }
+    lappend sweep {ABAB 6 2} {ABBA 16 2} {AABB 6 1} {CC2 12 1}
 
     # --- finger counts: nf per device, 2*dummies dummies ---
 
@@ -94,6 +100,23 @@ namespace eval sictest::plantest {
         letters -pattern AABB -nf 4 -dummies 2
     } -result {D D A A B B A A B B D D}
 
+    test plan-sequence-cc2-1 {CC2 -nf 8: AABBBBAA twice} -body {
+        letters -pattern CC2 -nf 8 -dummies 0
+    } -result {A A B B B B A A A A B B B B A A}
+
+    test plan-cc2-order-1 {CC2 -nf 4 -dummies 1: dummies at both ends} -body {
+        letters -pattern CC2 -nf 4 -dummies 1
+    } -result {D A A B B B B A A D}
+
+    test plan-cc2-count-1 {CC2 -nf 2 and -nf 6: error naming -pattern CC2 and -nf} -body {
+        set out {}
+        foreach nf {2 6} {
+            set rc [catch {plan -pattern CC2 -nf $nf -dummies 1} msg]
+            lappend out [list $rc [sictest::names $msg -pattern CC2] [sictest::names $msg -nf $nf]]
+        }
+        set out
+    } -result {{1 1 1} {1 1 1}}
+
     test plan-order-nodummy-1 {-dummies 0: no D in the row} -body {
         letters -pattern ABBA -nf 2 -dummies 0
     } -result {A B B A}
@@ -111,6 +134,33 @@ namespace eval sictest::plantest {
     test plan-abba-strips-3 {ABBA: one diffusion rectangle} -body {
         llength [diffs [plan -pattern ABBA -nf 8 -dummies 2]]
     } -result 1
+
+    test plan-cc2-strips-1 {CC2 -dummies 1: ends on S, each drain strip shared by two fingers} -body {
+        list [nets -pattern CC2 -nf 4 -dummies 1] [llength [diffs [plan -pattern CC2 -nf 8 -dummies 1]]]
+    } -result {{B S DA S DB S DB S DA S B} 1}
+
+    test plan-drains-count-1 {drain strips: ABBA nf + 1 of A against nf of B (halves); CC2 nf/2 each} -body {
+        set out {}
+        foreach {pat nf} {ABBA 8 ABBA 16 CC2 8 CC2 16} {
+            set n [nets -pattern $pat -nf $nf -dummies 2]
+            lappend out [list $pat $nf [count $n DA] [count $n DB]]
+        }
+        set out
+    } -result {{ABBA 8 5 4} {ABBA 16 9 8} {CC2 8 4 4} {CC2 16 8 8}}
+
+    test plan-cc2-centroid-1 {CC2: the mean finger x of A equals that of B (1e-6 um)} -body {
+        set bad {}
+        foreach {nf nd} {4 0 8 1 12 2} {
+            set f [dict get [plan -pattern CC2 -nf $nf -dummies $nd] fingers]
+            set m {}
+            foreach k {A B} {
+                set xs [lmap g $f {expr {[dict get $g letter] eq $k ? ([dict get $g x0] + [dict get $g x1]) / 2.0 : [continue]}}]
+                lappend m [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+            }
+            if {abs([lindex $m 0] - [lindex $m 1]) > 1e-6} { lappend bad "nf $nf: $m" }
+        }
+        set bad
+    } -result {}
 
     test plan-abab-strips-1 {ABAB: a run per AB, each DA S DB} -body {
         sic::plan::strips [sic::plan::sequence ABAB {A 4 B 4}]
@@ -142,7 +192,8 @@ namespace eval sictest::plantest {
         set bad {}
         foreach c $sweep {
             lassign $c pat nf nd
-            foreach run [sic::plan::strips [sic::plan::sequence $pat [dict create A $nf B $nf]]] {
+            set seq [sic::plan::sequence [sic::pair_letters $pat] [dict create A $nf B $nf]]
+            foreach run [sic::plan::strips $seq] {
                 lassign $run kinds fingers
                 if {[llength $kinds] != [llength $fingers] + 1} { lappend bad "$c: $run" }
                 for {set i 1} {$i < [llength $kinds]} {incr i} {
@@ -256,6 +307,10 @@ namespace eval sictest::plantest {
         devices -pattern AABB -nf 4 -dummies 2
     } -result {{B B B B} 2 {DA GA S B} 4 {DB GB S B} 4 {S B B B} 2}
 
+    test plan-devices-cc2-1 {CC2 -nf 4 -dummies 1: dummies between the body and S} -body {
+        devices -pattern CC2 -nf 4 -dummies 1
+    } -result {{DA GA S B} 4 {DB GB S B} 4 {S B B B} 2}
+
     test plan-devices-nodummy-1 {ABBA -nf 8 -dummies 0: two devices} -body {
         devices -pattern ABBA -nf 8 -dummies 0
     } -result {{DA GA S B} 8 {DB GB S B} 8}
@@ -328,6 +383,132 @@ namespace eval sictest::plantest {
         concat [cuts {-pattern ABBA -nf 2 -dummies 1 -l 0.515}] \
             [cuts {-pattern ABBA -nf 4 -dummies 1 -l 0.995}]
     } -result {}
+
+    # --- routing: device A below the row, device B above, mirror images ---
+
+    # W of a call: the finger width the base call or ARGS gives.
+    proc width {args} { return [dict get [dict merge $sictest::base $args] -w] }
+
+    # route_problems ARGS: what breaks the mirror image of the call's routing ({}: none).
+    # GA's shapes mirrored about y = W/2 must be GB's (layer, y span, width), S's and
+    # B's their own mirror; DA's DB's when the two have equal strip counts, else each
+    # kind of DA shape one of DB's.
+    proc route_problems {args} {
+        set p [plan {*}$args]
+        set w [width {*}$args]
+        set n [sictest::netshapes $p]
+        set out {}
+        if {[lsort [dict keys $n]] ne {B DA DB GA GB S}} { lappend out "nets [dict keys $n]" }
+        foreach {a b} {GA GB S S B B} {
+            if {[sictest::mirrored [dict get $n $a] $w] ne [sictest::straight [dict get $n $b]]} {
+                lappend out "$a mirrored is not $b"
+            }
+        }
+        set da [sictest::mirrored [dict get $n DA] $w]
+        set db [sictest::straight [dict get $n DB]]
+        set sa [count [nets {*}$args] DA]; set sb [count [nets {*}$args] DB]
+        if {$sa == $sb && $da ne $db} { lappend out "DA mirrored is not DB" }
+        if {$sa != $sb && [lsort -unique $da] ne [lsort -unique $db]} {
+            lappend out "DA's kinds of shapes mirrored are not DB's"
+        }
+        return $out
+    }
+
+    test plan-route-sides-1 {pair: A's nets below, B's above, S on both sides, in track order} -body {
+        dict get [plan -pattern ABBA -nf 4 -dummies 1] sides
+    } -result {below {S DA GA} above {S DB GB}}
+
+    test plan-route-mirror-1 {every sweep point: GA mirrored is GB, DA mirrored DB (ABBA: each strip)} -body {
+        set bad {}
+        foreach c $sweep {
+            lassign $c pat nf nd
+            foreach e [route_problems -pattern $pat -nf $nf -dummies $nd] { lappend bad "$c: $e" }
+        }
+        set bad
+    } -result {}
+
+    test plan-route-mirror-2 {the reference pair and a wide, long point: mirror images} -body {
+        concat [route_problems -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2] \
+            [route_problems -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern CC2 -dummies 2] \
+            [route_problems -w 2.345 -l 0.995 -nf 4 -pattern ABAB -dummies 1]
+    } -result {}
+
+    test plan-route-mirror-3 {ABBA -nf 8: DA is not DB mirrored (one more strip), so the check can fail} -body {
+        set n [sictest::netshapes [plan -pattern ABBA -nf 8 -dummies 2]]
+        list [expr {[sictest::mirrored [dict get $n DA] 1] eq [sictest::straight [dict get $n DB]]}] \
+            [count [lmap s [dict get $n DA] {lindex $s 0}] mcon] \
+            [count [lmap s [dict get $n DB] {lindex $s 0}] mcon]
+    } -result {0 5 4}
+
+    test plan-route-mirror-4 {a gate bus one pitch short is caught: GA mirrored is then not GB} -body {
+        set p [plan -pattern ABBA -nf 4 -dummies 1]
+        set n [sictest::netshapes $p]
+        set ga [dict get $n GA]
+        # shorten GA's bus (its widest local interconnect) by 0.5 um at the right
+        set i [lindex [lsort -real -decreasing -index end [lmap s $ga {
+            lassign $s l x0 y0 x1 y1; list [lsearch -exact $ga $s] [expr {$l eq "locali" ? $x1 - $x0 : 0}]
+        }]] 0 0]
+        lset ga $i 3 [expr {[lindex $ga $i 3] - 0.5}]
+        expr {[sictest::mirrored $ga 1] eq [sictest::straight [dict get $n GB]]}
+    } -result 0
+
+    # metal_near PLAN KEEP: the metal1, metal2, mcon and via1 shapes within KEEP um of
+    # the bounding box of the plan's diffusion.
+    proc metal_near {p keep} {
+        lassign {1e9 1e9 -1e9 -1e9} dx0 dy0 dx1 dy1
+        foreach s [dict get $p shapes] {
+            lassign $s layer x0 y0 x1 y1
+            if {$layer in {mvndiff mvpdiff}} {
+                set dx0 [expr {min($dx0, $x0)}]; set dy0 [expr {min($dy0, $y0)}]
+                set dx1 [expr {max($dx1, $x1)}]; set dy1 [expr {max($dy1, $y1)}]
+            }
+        }
+        set out {}
+        foreach s [dict get $p shapes] {
+            lassign $s layer x0 y0 x1 y1
+            if {$layer ni {metal1 metal2 mcon via1}} continue
+            if {$x0 < $dx1 + $keep - 1e-9 && $x1 > $dx0 - $keep + 1e-9
+                    && $y0 < $dy1 + $keep - 1e-9 && $y1 > $dy0 - $keep + 1e-9} {
+                lappend out $s
+            }
+        }
+        return $out
+    }
+
+    test plan-route-shield-1 {no metal within 0.38 um of the diffusion (a shield 0.1 um over it, 0.28 um spacing)} -body {
+        set bad {}
+        foreach c $sweep {
+            lassign $c pat nf nd
+            foreach s [metal_near [plan -pattern $pat -nf $nf -dummies $nd] 0.38] { lappend bad "$c: $s" }
+        }
+        foreach s [metal_near [plan -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2] 0.38] {
+            lappend bad "inp: $s"
+        }
+        set bad
+    } -result {}
+
+    test plan-route-shield-2 {the check sees metal: at 0.40 um the contact band's metal1 is within reach} -body {
+        expr {[llength [metal_near [plan -pattern ABBA -nf 2 -dummies 1] 0.40]] > 0}
+    } -result 1
+
+    test plan-route-labels-1 {pin labels: DA, GA on tracks below the row, DB, GB above, S below, B on the lower tap} -body {
+        set p [plan -pattern ABBA -nf 4 -dummies 1]
+        lmap l [lsort -index 5 [dict get $p labels]] {
+            list [lindex $l 5] [lindex $l 0] [expr {[lindex $l 2] < 0 ? "below" : "above"}]
+        }
+    } -result {{B metal1 below} {DA metal2 below} {DB metal2 above} {GA metal2 below} {GB metal2 above} {S metal2 below}}
+
+    test plan-route-sides-2 {-below listing the body, or a net twice: an error} -body {
+        set d [sic::kit::device nfet_g5v0d10v5]
+        set common [list -dev $d -w 1 -l 0.5 -seq {A B B A} -dummies 1 \
+            -nets {A {drain DA gate GA} B {drain DB gate GB}} -source S -body B]
+        list [catch {sic::plan::mosrow {*}$common -below {S DA GA B} -above {S DB GB}} m1] \
+            [string match "*body B*" $m1] \
+            [catch {sic::plan::mosrow {*}$common -below {S DA GA GA} -above {S DB GB}} m2] \
+            [string match "*twice*" $m2] \
+            [catch {sic::plan::mosrow {*}$common -below {S DA} -above {S DB GB}} m3] \
+            [string match "*GA is on neither side*" $m3]
+    } -result {1 1 1 1 1 1}
 
     sictest::cleanup
     cleanupTests
