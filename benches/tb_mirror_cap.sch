@@ -68,7 +68,14 @@ set p_d2 = $curplot
 let d0_ff = -imag(\{$p_d0\}.vd0#branch) / (2 * pi * 1e6) * 1e15
 let d1_ff = -imag(\{$p_d1\}.vd1#branch) / (2 * pi * 1e6) * 1e15
 let d2_ff = -imag(\{$p_d2\}.vd2#branch) / (2 * pi * 1e6) * 1e15
-let sym_pct = abs(d0_ff / d1_ff - 1) * 100
-print d0_ff d1_ff d2_ff sym_pct
+* a drain that reads no capacitance (an empty or missing cell) ends the run with no figure
+let positive = (d0_ff gt 0) and (d1_ff gt 0) and (d2_ff gt 0)
+if positive
+  let sym_pct = abs(d0_ff / d1_ff - 1) * 100
+  print d0_ff d1_ff d2_ff sym_pct
+else
+  echo tb_mirror_cap: no figure: a drain reads no capacitance
+  quit 1
+end
 .endc
 "}

@@ -53,12 +53,19 @@ let ga_ff = -imag(\{$p_ga\}.vga#branch) / (2 * pi * 1e6) * 1e15
 let gb_ff = -imag(\{$p_gb\}.vgb#branch) / (2 * pi * 1e6) * 1e15
 let da_ff = -imag(\{$p_da\}.vda#branch) / (2 * pi * 1e6) * 1e15
 let db_ff = -imag(\{$p_db\}.vdb#branch) / (2 * pi * 1e6) * 1e15
-let gate_sym_pct = abs(ga_ff / gb_ff - 1) * 100
-let drain_sym_pct = abs(da_ff / db_ff - 1) * 100
-let sym_pct = gate_sym_pct
-if drain_sym_pct > sym_pct
-  let sym_pct = drain_sym_pct
+* a net that reads no capacitance (an empty or missing cell) ends the run with no figure
+let positive = (ga_ff gt 0) and (gb_ff gt 0) and (da_ff gt 0) and (db_ff gt 0)
+if positive
+  let gate_sym_pct = abs(ga_ff / gb_ff - 1) * 100
+  let drain_sym_pct = abs(da_ff / db_ff - 1) * 100
+  let sym_pct = gate_sym_pct
+  if drain_sym_pct > sym_pct
+    let sym_pct = drain_sym_pct
+  end
+  print ga_ff gb_ff da_ff db_ff gate_sym_pct drain_sym_pct sym_pct
+else
+  echo tb_pair_cap: no figure: a net reads no capacitance
+  quit 1
 end
-print ga_ff gb_ff da_ff db_ff gate_sym_pct drain_sym_pct sym_pct
 .endc
 "}

@@ -52,7 +52,7 @@ value, and writes no file.
 | -w | 1 | finger width, um (>= 0.42, on the 0.005 um grid) |
 | -l | the kit's minimum (0.5) | finger length, um |
 | -nf | 2 | fingers of each device |
-| -pattern | ABBA | ABBA, ABAB or AABB, letters per finger |
+| -pattern | ABBA | ABBA, ABAB, AABB or CC2 (AABBBBAA; -nf a multiple of 4), letters per finger |
 | -dummies | 1 | dummy fingers at each row end |
 | -name | from the parameters | cell name |
 
@@ -60,16 +60,61 @@ Pins, in order: DA DB GA GB S B (drain A, drain B, gate A, gate B, common source
 
 What it draws: one row of fingers, gates vertical. Two neighbouring fingers share a
 diffusion strip when it is the common source or the drain of their one device; elsewhere
-the diffusion breaks (ABAB breaks after each AB; ABBA and AABB are one diffusion).
-Dummy fingers close both row ends; their gates and outer strips are on the body. A body
-tap (n-tap in the n-well for pfet, p-tap for nfet) runs under the row, with the body pin
-on its metal1. Under the row, each gate net has a pick-up row (gate A nearest, then gate
-B, then the dummies) with a local-interconnect bus out to a metal1 riser beside the row.
-Above the row, each strip's local interconnect meets metal1 in a contact band; every net
-has a metal2 track above that, with its pin label at the left end. Over the gates and
-diffusion lie only poly and local interconnect, so a shield fits on metal1 or above.
-The dummies share the row's end strips: in ABBA those are drains of A, so DA carries
-the junctions of two more strip halves than DB (an AC asymmetry; DC currents are equal).
+the diffusion breaks (ABAB breaks after each AB; ABBA, AABB and CC2 are one diffusion).
+Dummy fingers close both row ends; their gates and outer strips are on the body.
+
+The routing of device A lies below the row and that of device B above it, mirror images
+about the row's centre line; the common source and the body are on both sides. Each
+side, from the diffusion outward:
+
+| place | below (A) | above (B) |
+|---|---|---|
+| contact band: strip local interconnect to metal1 | DA and S strips | DB and S strips |
+| gate pick-up row: local-interconnect bus from a metal1 riser left of the row to the row's last active finger | GA | GB |
+| dummy pick-up row, local interconnect to the tap | body | body |
+| metal2 tracks, from the row outward | S, DA, GA | S, DB, GB |
+| body tap (n-tap in the n-well for pfet, p-tap for nfet), metal1 | B | B |
+
+The body strips reach both taps on metal1; a metal1 riser right of the row joins the
+taps. Pin labels: B on the lower tap's metal1; S, DA, GA at the left end of their lower
+tracks; DB, GB at the left end of their upper tracks. Over the gates and diffusion lie
+only poly and local interconnect, so a shield fits on metal1 or above.
+
+GA and GB, and DA and DB, have the same layers, lengths and neighbours, up to the x
+positions of their fingers and strips (tcltest plan-route-*). What the routing cannot
+move is the strip count of the pattern. With nf = 2n fingers a side, ABBA ends its row
+on drain strips of A shared with the dummies: DA has n + 1 drain strips against DB's n
+(inp: 5 against 4), each with its junction, two gate overlaps and its wiring. CC2
+(A A B B B B A A: two fingers of one device share each drain strip; the row ends on
+source strips) gives each drain n strips, with the same centroid. DC currents are equal
+either way.
+
+Capacitance of the matched nets of inp: bench pair_cap (AC at 1 MHz on the extracted
+cell, devices and wiring; the bias of tb_pair), configuration signoff/sicmatch.toml,
+corner tt; after: commit 66b665e; before: the library of commit def68f5 with the bench
+of commit 66b665e:
+
+| inp | C(GA) fF | C(GB) fF | gates | C(DA) fF | C(DB) fF | drains |
+|---|---|---|---|---|---|---|
+| before (gate B's pick-up row farther out; tracks S DA DB GA GB) | 85.635 | 87.094 | 1.68 % | 25.471 | 21.721 | 17.26 % |
+| after (mirror images) | 85.179 | 85.064 | 0.14 % | 25.679 | 21.670 | 18.50 % |
+
+The row pair_cap_sym (max 2 %) takes the larger of the two; at 18.50 % it stands on
+signoff/pending: inp keeps the brief's ABBA, and its drains differ by one strip. DA's
+fifth strip adds 4.01 fF at tt: 0.72 fF of junction area and outer sidewall, 2.42 fF at
+its two gate edges (overlap and gate-edge junction), 0.88 fF of wiring. The same call
+with -pattern CC2 reads 0.14 % and 0.07 % ("sicmatch: bench results of the primitives",
+section "Matched-net capacitance").
+
+Extraction warning, -dummies 2 and more (inp, pair_large, mirror_large): each dummy
+finger but the innermost at a row end has the body on both of its diffusion strips, on
+its gate and on its well. The two strips are one node, so Magic extracts them as one
+terminal and prints "device missing 1 terminal; connecting remainder to node B" (once
+per such finger); it writes the device with drain and source on B (as=0 ps=0 on one
+side). That is the device as drawn and as the schematic lists it: every terminal on B.
+It carries no current, and its junctions and gate lie between B and B, so no other net
+sees it; LVS drops it as a shorted dummy. The innermost dummy has a drain or the source
+on its inner strip, and no warning.
 
 The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 
@@ -109,9 +154,37 @@ The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 | -name | from the parameters | e.g. mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid |
 
 Pins, in order: D0 D1 ... (one drain per branch, D0 the reference), G, S, B. The row is
-drawn as for sic::pair, with one gate net picked up under the row. A centroid row needs an
-even finger count per branch (ratio x nf): its left half spreads half of each branch's
-fingers in proportion, and its right half is the mirror image, diffusion breaks included.
+drawn as for sic::pair. A centroid row needs an even finger count per branch (ratio x nf):
+its left half spreads half of each branch's fingers in proportion, and its right half is
+the mirror image, diffusion breaks included.
+
+Routing (sic::mirror_sides): branches of equal unit count are paired in branch order; each
+pair has one drain below the row and the other above it, at the same track place. When
+the mirror has a pair, every other drain has its strips contacted and a track on both
+sides, so that the two drains of a pair meet the same neighbours; with no pair, the drains
+alternate below and above. S and G have a track on both sides, G a pick-up row on each.
+Tracks from the row outward: S, the paired drains, the other drains, G.
+
+| ratio | below | above |
+|---|---|---|
+| 1 1 4 (the reference) | S D0 D2 G | S D1 D2 G |
+| 1 2 | S D0 G | S D1 G |
+| 1 2 4 8 | S D0 D2 G | S D1 D3 G |
+
+Capacitance of the reference mirror's drains: bench mirror_cap (AC at 1 MHz on the
+extracted cell; G and every drain at V(D0) of a diode-connected copy at 20 uA),
+configuration signoff/sicmatch.toml, corner tt; after: commit 66b665e; before: the library
+of commit def68f5 with the bench of commit 66b665e. Row mirror_cap_sym (max 2 %):
+|C(D0)/C(D1) - 1|, the two branches of one unit.
+
+| reference mirror | C(D0) fF | C(D1) fF | mirror_cap_sym | C(D2) fF |
+|---|---|---|---|---|
+| before (tracks S D0 D1 D2 G above the row) | 11.025 | 11.181 | 1.40 % | 18.968 |
+| after | 11.208 | 11.231 | 0.21 % | 28.103 |
+
+D2, on both sides, carries 9.1 fF more than with one track. The cells grow: bounding box
+of the reference mirror 351.8 to 418.9 um2, mirror_small 76.0 to 89.0 um2, mirror_large
+1576.6 to 1757.9 um2; the pairs shrink a little (inp 364.3 to 356.2 um2).
 
 ### sic::guardring
 

@@ -45,3 +45,112 @@ per cent; a block that needs better sizes its own parameter point.
 | resarray r_unit_ohm | 1518.1 ohm | 1470.7 ohm (kit head + body, no wiring) | 1.032 |
 | caparray c_group_ff | 832.80 fF | 824.18 fF (kit area term, no wiring) | 1.010 |
 | pnparray dvbe_mv | 54.447 mV | 53.785 mV ((kT/q) ln 8 at 300.15 K) | 1.012 |
+
+## Matched-net capacitance (benches pair_cap, mirror_cap)
+
+Run: `signoff sim signoff/sicmatch.toml pair_cap` and `... mirror_cap` at each corner
+("c" extraction). After: commit 66b665e. Before: the library of commit def68f5 with the
+benches of commit 66b665e. AC at 1 MHz, 1 V on one net, every other net at AC ground and
+at its bias; C = -Im(I) / (2 pi f), devices and wiring.
+
+| row | figure | limit | | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pair_cap_sym | pair_cap.sym_pct | <= 2.0 % | before | 17.26 % | 17.35 % | 17.16 % |
+| | | | after | 18.50 % | 18.57 % | 18.41 % |
+| pair_cap_gate_sym (stretch) | pair_cap.gate_sym_pct | | before | 1.68 % | 1.75 % | 1.64 % |
+| | | | after | 0.136 % | 0.141 % | 0.133 % |
+| pair_cap_drain_sym (stretch) | pair_cap.drain_sym_pct | | before | 17.26 % | 17.35 % | 17.16 % |
+| | | | after | 18.50 % | 18.57 % | 18.41 % |
+| mirror_cap_sym | mirror_cap.sym_pct | <= 2.0 % | before | 1.40 % | 1.38 % | 1.41 % |
+| | | | after | 0.209 % | 0.207 % | 0.212 % |
+
+| bench | figure (fF) | | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pair_cap | ga_ff, gb_ff | before | 85.635, 87.094 | 82.124, 83.583 | 87.623, 89.082 |
+| | | after | 85.179, 85.064 | 81.668, 81.553 | 87.167, 87.051 |
+| pair_cap | da_ff, db_ff | before | 25.471, 21.721 | 25.852, 22.029 | 25.079, 21.406 |
+| | | after | 25.679, 21.670 | 26.060, 21.978 | 25.287, 21.355 |
+| mirror_cap | d0_ff, d1_ff | before | 11.025, 11.181 | 11.135, 11.291 | 10.904, 11.060 |
+| | | after | 11.208, 11.231 | 11.318, 11.341 | 11.087, 11.110 |
+| mirror_cap | d2_ff | before | 18.968 | 19.107 | 18.828 |
+| | | after | 28.103 | 28.242 | 27.964 |
+
+pair_cap_sym stands on signoff/pending: inp keeps the brief's ABBA, whose DA has 5 drain
+strips against DB's 4. The same call with -pattern CC2 (cell drawn by
+`sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern CC2 -dummies 2`, put in place of
+inp in build/benches/tb_pair_cap.spice, commit 66b665e) reads:
+
+| CC2 at inp's parameters | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ga_ff, gb_ff | 85.040, 84.920 | 81.529, 81.409 | 87.028, 86.907 |
+| da_ff, db_ff | 21.672, 21.657 | 21.980, 21.965 | 21.357, 21.342 |
+| sym_pct | 0.142 % | 0.148 % | 0.138 % |
+
+### Wiring capacitance per net
+
+The capacitors of `signoff extract signoff/sicmatch.toml CELL` (build/extracted/CELL.spice),
+summed per net (fF); before at def68f5, after at 66b665e.
+
+| cell | | GA | GB | DA | DB | S |
+|---|---|---|---|---|---|---|
+| inp | before | 14.004 | 15.463 | 9.783 | 9.161 | 10.115 |
+| | after | 13.548 | 13.432 | 9.990 | 9.111 | 15.671 |
+| pair_large | before | 22.283 | 25.167 | 14.494 | 14.327 | 14.392 |
+| | after | 22.613 | 22.499 | 14.810 | 14.224 | 23.650 |
+| pair_small | before | 3.661 | 4.088 | 2.789 | 2.889 | 2.250 |
+| | after | 3.137 | 3.120 | 2.669 | 2.645 | 3.702 |
+
+| cell | | D0 | D1 | D2 | D3 | G | S |
+|---|---|---|---|---|---|---|---|
+| reference mirror | before | 8.247 | 8.404 | 10.456 | | 18.175 | 8.699 |
+| | after | 8.430 | 8.453 | 19.591 | | 33.262 | 15.650 |
+| mirror_small | before | 2.446 | 2.982 | | | 4.248 | 2.246 |
+| | after | 2.431 | 2.938 | | | 7.482 | 4.071 |
+| mirror_large | before | 30.620 | 31.926 | 35.106 | 41.190 | 73.574 | 28.566 |
+| | after | 30.466 | 32.053 | 34.241 | 38.981 | 131.986 | 52.320 |
+
+The nets on both sides (S; in the mirrors G, and D2 of the reference) carry 1.5 to 1.9
+times the wiring they had on one.
+
+### Comparison with a second simulation and a calculation (inp, tt)
+
+Three parts make up the bench's figure for each net, each from its own source:
+- devices: the same bench on the schematic netlist
+  (`signoff sim signoff/sicmatch.toml pair_cap --schematic`: no wiring, devices with no
+  drain or source area, so gate capacitance, overlaps and gate-edge junctions only);
+- wiring: the extracted capacitors of the net, summed (table above);
+- junction area and outer sidewall: the rest, against the kit's formula.
+
+The calculation uses the kit's model (libs.tech/combined/continuous/models_fet.spice,
+pfet_g5v0d10v5 bin for W 4 um, L 1 um, tt): Cox = 3.9 eps0 / toxe (toxe 11.75 nm) =
+2.939 fF/um2; Leff = L - 2 dlc = 0.910 um; a finger in saturation: 2/3 Cox W Leff =
+7.132 fF plus, at each of its two edges, (cgso + cf + cgsl) W = 0.864 fF; 8 fingers:
+70.877 fF. Drain junctions at 2.3 V reverse (body 3.3 V, drain 1.0 V), per strip of
+0.37 x 4 um: area 1.48 um2 at cjs / (1 + V/pbs)^mjs (cjs 0.7408 fF/um2); outer sidewall
+0.74 um at cjsws / (1 + V/pbsws)^mjsws; gate edges 8 um at cjswgs /
+(1 + V/pbswgs)^mjswgs. DA: 5 strips and 10 gate edges (8 fingers of A, 2 dummies); DB: 4
+strips and 8 gate edges.
+
+| net | bench | schematic (devices) | wiring | rest | calculated: rest | calculated: total | calculated / bench |
+|---|---|---|---|---|---|---|---|
+| GA | 85.179 | 71.631 | 13.548 | 0.000 | 0 | 84.425 | 0.991 |
+| GB | 85.064 | 71.631 | 13.432 | 0.001 | 0 | 84.309 | 0.991 |
+| DA | 25.679 | 12.123 | 9.990 | 3.566 | 3.568 | 25.927 | 1.010 |
+| DB | 21.670 | 9.708 | 9.111 | 2.851 | 2.853 | 21.861 | 1.009 |
+
+For the gates, the bench equals the schematic's devices plus the extracted wiring to
+0.001 fF. For the drains, the rest (3.566 and 2.851 fF) is the junction area and outer
+sidewall that the schematic's devices lack; its calculation agrees to 0.002 fF. The
+calculated total (calculated devices: gates 70.877 fF; drains, overlaps and all
+junctions, DA 15.937 and DB 12.750 fF; plus the extracted wiring) is within 1 % of the
+bench.
+
+With parasitics = "rc" (a configuration that adds `[[cell]]` entries for inp and the
+reference mirror, tt), the bench reads GA 84.207, GB 84.089 fF (0.14 %), DA 30.659,
+DB 26.664 fF (14.98 %), D0 11.253, D1 11.282 fF (0.26 %). The drains' extra 5.0 fF
+comes through the gate nets' resistance: with every resistor of GB set to 1 mohm, DB
+reads 21.63 fF again (GA and DA alike). A drain's swing reaches its gates through the
+gate-drain capacitance, the gate network's resistance (for GB, 878 ohm between the pin
+and the 8 gates together: their mean voltage when each draws an equal current; most of
+it the local-interconnect bus, 0.17 um wide and the row long) lets the gates move, and
+gm turns that into drain current in quadrature: the same figures at 100 kHz and 10 MHz.
