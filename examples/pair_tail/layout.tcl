@@ -1,8 +1,9 @@
 # pair_tail: a parent cell of placed primitives, drawn from library calls.
 # The reference pair (sic::pair, pfet, 8 fingers of 4 x 1 um a side, ABBA) in a
 # pdiff_nwell guard ring, its common source fed by the 2-unit output of a pfet 1:2
-# mirror (sic::mirror, centroid) placed upside down above the ring, so that the two
-# cells' metal2 tracks face each other and every link is a straight metal3 wire.
+# mirror (sic::mirror, centroid) placed upside down above the ring, so that the pair's
+# upper tracks and the mirror's upper tracks face each other and every link is a
+# straight metal3 wire.
 # Pins: DA DB GA GB (the pair), IB (the mirror's diode-connected reference: a current
 # drawn out of IB sets the tail at twice that), VDD (the mirror's source and both
 # n-wells), VSS (the ring's p-tap).
@@ -32,13 +33,19 @@ namespace eval pair_tail {
     variable p [sic::pins pt_ring]
     variable t [sic::pins pt_tail -at [list $dx $dy] -orient V]
 
-    # the centre line (y) of a pin's metal2 label, that is of its track
-    proc track {pins pin} {
+    # the centre line (y) of the pin's metal2 label nearest to y NEAR: a row labels a
+    # pin at each of its tracks (a net on both sides of the row has two) and the body
+    # on each tap's metal2
+    proc track {pins pin near} {
+        set best {}
         foreach r [dict get $pins $pin] {
             lassign $r layer x0 y0 x1 y1
-            if {$layer eq "metal2"} { return [expr {($y0 + $y1) / 2.0}] }
+            if {$layer ne "metal2"} continue
+            set y [expr {($y0 + $y1) / 2.0}]
+            if {$best eq "" || abs($y - $near) < abs($best - $near)} { set best $y }
         }
-        error "pair_tail: pin $pin has no metal2 track"
+        if {$best eq ""} { error "pair_tail: pin $pin has no metal2 label" }
+        return $best
     }
 
     # a metal3 wire at x from the lowest to the highest of ys, a via2 at each y
@@ -53,25 +60,27 @@ namespace eval pair_tail {
         return $out
     }
 
-    # wires over the gate centres k = 7, 8, 9 of the pair's row
+    # Wires over the gate centres k = 7, 8, 9 of the pair's row. The pair's side that
+    # faces the mirror is the upper one (y up to the ring's top), the mirror's is its
+    # lower one after the flip; D0 is only on the mirror's far side, where G joins it.
     variable xs [lmap k {7 8 9} {expr {0.87 + $k * $pitch}}]
+    variable mid [lindex $ring 3]
+    variable far [expr {$dy + 100.0}]
     variable shapes [concat \
-        [wire [lindex $xs 0] [list [track $p S] [track $t D1]]] \
-        [wire [lindex $xs 1] [list [track $p B] [track $t B] [track $t S]]] \
-        [wire [lindex $xs 2] [list [track $t G] [track $t D0]]]]
+        [wire [lindex $xs 0] [list [track $p S $mid] [track $t D1 $mid]]] \
+        [wire [lindex $xs 1] [list [track $p B $mid] [track $t B $mid] [track $t S $mid]]] \
+        [wire [lindex $xs 2] [list [track $t G $far] [track $t D0 $far]]]]
 
     # pin labels: the pair's on its own metal2, VDD and IB on their wires, VSS on
     # the ring's p-tap metal1
     variable labels {}
-    foreach pin {DA DB GA GB} {
-        lassign [lindex [dict get $p $pin] 0] layer x0 y0 x1 y1
+    foreach {pin net} {DA DA DB DB GA GA GB GB VSS SUB} {
+        lassign [lindex [dict get $p $net] 0] layer x0 y0 x1 y1
         lappend shapes [list $layer $x0 $y0 $x1 $y1]
         lappend labels [list $layer $x0 $y0 $x1 $y1 $pin]
     }
-    lassign [lindex [dict get $p SUB] 0] layer x0 y0 x1 y1
-    lappend labels [list $layer $x0 $y0 $x1 $y1 VSS]
-    foreach {pin k net} {VDD 1 S IB 2 D0} {
-        set x [lindex $xs $k]; set y [track $t $net]
+    foreach {pin k net near} [list VDD 1 S $mid IB 2 D0 $far] {
+        set x [lindex $xs $k]; set y [track $t $net $near]
         lappend labels [list metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $pin]
     }
 

@@ -259,9 +259,10 @@ namespace eval sictest::magfiletest {
         foreach l [dict get [sic::magfile::read $path] labels] {
             if {[lindex $l 6] > 0} { lappend got [label_um $l] }
         }
-        # 5 pins; the body B labelled twice (its tap's metal1 and its metal2 track)
+        # 5 pins, 9 labels: D0 below the row, D1 above; G and S at both sides' tracks;
+        # the body B on the lower tap's metal1 and on both taps' metal2
         list [expr {[lsort $got] eq [lsort $want]}] [llength $got]
-    } -result {1 6}
+    } -result {1 9}
 
     test magfile-magic-drawn-4 {gr_small: the reader's use list is the inner cell} -body {
         dict get [sic::magfile::read [file join [dict get [magic] drawn] gr_small.mag]] uses

@@ -79,15 +79,15 @@ namespace eval sictest::viewstest {
         regexp -line {^spice_sym_def="tcleval\(\[read_data_nonewline \[abs_sym_path inp\.spice\]\]\)"$} $sym
     } -result 1
 
-    test views-plan-labels-1 {the plan labels each pin once, the body twice (tap metal1, metal2 track)} -body {
+    test views-plan-labels-1 {the plan labels each pin at each of its tracks: S on both sides; B on the lower tap's metal1 and each tap's metal2} -body {
         set p [dict get [texts inp] plan]
         lsort [lmap l [dict get $p labels] {lindex $l end}]
-    } -result [lsort [concat $pins B]]
+    } -result [lsort [concat $pins B B S]]
 
-    test views-plan-labels-2 {the body's second label is on metal2, as every other pin's} -body {
+    test views-plan-labels-2 {every label but the body's first is on metal2} -body {
         set p [dict get [texts inp] plan]
         lsort [lmap l [dict get $p labels] {list [lindex $l end] [lindex $l 0]}]
-    } -result {{B metal1} {B metal2} {DA metal2} {DB metal2} {GA metal2} {GB metal2} {S metal2}}
+    } -result {{B metal1} {B metal2} {B metal2} {DA metal2} {DB metal2} {GA metal2} {GB metal2} {S metal2} {S metal2}}
 
     # --- device lines (tclsh) ---
 
