@@ -12,10 +12,12 @@
 #   Ns        strings of N units in series, the strings in parallel.
 # Patterns: interdigit (units spread in proportion), centroid (mirror-symmetric row;
 # every group an even count).
-# Each link is a metal2 track (0.6 um wide) above or below the row, reached from the
-# heads by metal1; tracks are shared where their spans do not meet. A p-tap ring (pin
-# SUB) closes the cell. Pins, in order: G_A G_B of each group (the chain's two ends), SUB, then
-# -dummy_net when it is not SUB.
+# Each link is a metal2 track above or below the row, reached from the heads by
+# metal1 stubs; tracks share a row where their spans do not meet. G_A tracks reach the
+# left edge, G_B tracks the right edge. The wiring is matched (sic::resarray_plan): every
+# unit carries the same wiring in series with it, so a ratio of groups is a ratio of
+# unit counts. A p-tap ring (pin SUB) closes the cell. Pins, in order: G_A G_B of each
+# group (the chain's two ends), SUB, then -dummy_net when it is not SUB.
 
 namespace eval sic {}
 
@@ -28,6 +30,187 @@ namespace eval sic::kit {
         res_high_po_2p85 [dict create model sky130_fd_pr__res_high_po_2p85 w 2.85 lmin 0.51] \
         res_high_po_5p73 [dict create model sky130_fd_pr__res_high_po_5p73 w 5.73 lmin 0.51] \
     ]
+}
+
+# The wiring of every head (see sic::resarray_plan, matched wiring), um: the width of a
+# link track and of a head's junction; a pin track's width per string it joins; the gap
+# between two rows of tracks.
+namespace eval sic::resarray {
+    variable trackw 1.0
+    variable busw 1.6
+    variable tgap 0.4
+}
+
+# sic::resarray::stubw W -> the width of the metal1 stub from a head of a unit W um wide
+# to its track: the head's metal1 (W - 0.1), at least 0.32 um (a via1 area and its
+# enclosure).
+proc sic::resarray::stubw {w} {
+    return [expr {[sic::kit::snap [expr {max(0.32, $w - 0.1)}]] + 0.0}]
+}
+
+# Sheet resistances (ohm/sq) of Magic's extraction of sky130A (sky130A.tech, extract
+# section, typical): metal1 (the stubs) and metal2 (the tracks) 0.125.
+namespace eval sic::resarray {
+    variable rsh_m1 0.125
+    variable rsh_track 0.125
+}
+
+# sic::resarray::stub_ohm K WS -> K times the resistance of one um of metal1 stub WS um wide.
+proc sic::resarray::stub_ohm {k ws} {
+    return [expr {$k * $sic::resarray::rsh_m1 / $ws}]
+}
+
+# sic::resarray::track_ohm LEN W -> the resistance of LEN um of track W um wide.
+proc sic::resarray::track_ohm {len w} {
+    return [expr {$sic::resarray::rsh_track * $len / $w}]
+}
+
+# sic::resarray::bus_ohm XS PIN XLEFT XRIGHT W -> the resistance that a pin track W um
+# wide adds to its group when it joins the strings whose ends lie at XS (sorted), with
+# equal currents: an A track reaches the left edge XLEFT, a B track the right edge XRIGHT.
+# A segment that carries the fraction f of the group's current counts f^2 of its length.
+proc sic::resarray::bus_ohm {xs pin xleft xright w} {
+    set m [llength $xs]
+    set len 0.0
+    if {$pin eq "A"} {
+        set len [expr {[lindex $xs 0] - $xleft}]
+        for {set j 1} {$j < $m} {incr j} {
+            set f [expr {double($m - $j) / $m}]
+            set len [expr {$len + $f * $f * ([lindex $xs $j] - [lindex $xs $j-1])}]
+        }
+    } else {
+        set len [expr {$xright - [lindex $xs end]}]
+        for {set j 1} {$j < $m} {incr j} {
+            set f [expr {double($j) / $m}]
+            set len [expr {$len + $f * $f * ([lindex $xs $j] - [lindex $xs $j-1])}]
+        }
+    }
+    return [track_ohm $len $w]
+}
+
+# sic::resarray::offsets ROWS ORDER GAP -> dict side -> for each row (by index) its
+# distance from the row of heads: the widths of the rows placed nearer, each with GAP.
+# ROWS: dict side -> row widths; ORDER: dict side -> the row indices, nearest first.
+proc sic::resarray::offsets {rows order gap} {
+    set off [dict create]
+    foreach side {top bot} {
+        set widths [dict get $rows $side]
+        set want {}
+        for {set i 0} {$i < [llength $widths]} {incr i} { lappend want $i }
+        if {[catch {lsort -integer [dict get $order $side]} got] || $got ne $want} {
+            error "sic::resarray::offsets: the $side order [dict get $order $side] is not an order of [llength $widths] rows"
+        }
+        set l [lrepeat [llength $widths] 0.0]
+        set o 0.0
+        foreach r [dict get $order $side] {
+            lset l $r $o
+            set o [expr {$o + [lindex $widths $r] + $gap}]
+        }
+        dict set off $side $l
+    }
+    return $off
+}
+
+# sic::resarray::wiring ROWS ORDER HEADS FIXED COEF GAP -> dict group -> the wiring per
+# unit that moves with the rows' order and the tracks: COEF times the mean distance of
+# the group's heads from their rows (COEF = two stubs' ohm per um), plus FIXED (the
+# group's link and bus tracks per unit). HEADS: {group side row} for every head.
+proc sic::resarray::wiring {rows order heads fixed coef gap} {
+    set off [offsets $rows $order $gap]
+    set sum [dict create]; set cnt [dict create]
+    foreach h $heads {
+        lassign $h g side r
+        if {![dict exists $fixed $g]} {
+            error "sic::resarray::wiring: a head of group $g, which FIXED does not name"
+        }
+        dict incr cnt $g
+        dict set sum $g [expr {([dict exists $sum $g] ? [dict get $sum $g] : 0.0) + [lindex [dict get $off $side] $r]}]
+    }
+    set out [dict create]
+    dict for {g f} $fixed {
+        set mean [expr {[dict exists $cnt $g] ? [dict get $sum $g] / [dict get $cnt $g] : 0.0}]
+        dict set out $g [expr {$coef * $mean + $f}]
+    }
+    return $out
+}
+
+# sic::resarray::spread ... -> the largest difference of two groups' wiring per unit
+# (sic::resarray::wiring), ohm.
+proc sic::resarray::spread {rows order heads fixed coef gap} {
+    set v [dict values [wiring $rows $order $heads $fixed $coef $gap]]
+    if {[llength $v] < 2} { return 0.0 }
+    return [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]
+}
+
+# sic::resarray::depths WIRING PINFRAC ROOM COEF -> dict group -> how deep (um, on the
+# 0.005 um grid) its pin junctions go into their tracks: enough to bring the group's
+# wiring per unit (WIRING) up to the largest, each head of the fraction PINFRAC of its
+# heads gaining COEF/2 ohm per um, never past ROOM um.
+proc sic::resarray::depths {wiring pinfrac room coef} {
+    set top [tcl::mathfunc::max {*}[dict values $wiring]]
+    set out [dict create]
+    dict for {g w} $wiring {
+        set e [expr {($top - $w) / ($coef * [dict get $pinfrac $g])}]
+        set e [expr {min($e, [dict get $room $g])}]
+        dict set out $g [expr {max(0.0, floor($e / 0.005) * 0.005)}]
+    }
+    return $out
+}
+
+# sic::resarray::permutations LIST -> every order of LIST, LIST itself first.
+proc sic::resarray::permutations {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    for {set i 0} {$i < [llength $l]} {incr i} {
+        set rest [lreplace $l $i $i]
+        foreach p [permutations $rest] { lappend out [linsert $p 0 [lindex $l $i]] }
+    }
+    return $out
+}
+
+# sic::resarray::order ROWS HEADS FIXED COEF GAP -> dict side -> row indices, nearest
+# first: the order that makes the groups' wiring per unit (sic::resarray::wiring) least
+# apart. Each side in turn takes its best order with the other side held, three rounds;
+# a side of up to 6 rows tries every order, a longer one swaps pairs while that helps.
+# Ties keep the earlier order, so the result is the same on every run.
+proc sic::resarray::order {rows heads fixed coef gap} {
+    set order [dict create]
+    foreach side {top bot} {
+        set n [llength [dict get $rows $side]]
+        set l {}
+        for {set i 0} {$i < $n} {incr i} { lappend l $i }
+        dict set order $side $l
+    }
+    set best [spread $rows $order $heads $fixed $coef $gap]
+    for {set round 0} {$round < 3} {incr round} {
+        set before $best
+        foreach side {top bot} {
+            set cur [dict get $order $side]
+            if {[llength $cur] <= 6} {
+                foreach p [permutations $cur] {
+                    set try [dict replace $order $side $p]
+                    set s [spread $rows $try $heads $fixed $coef $gap]
+                    if {$s < $best - 1e-9} { set best $s; set order $try }
+                }
+            } else {
+                set better 1
+                while {$better} {
+                    set better 0
+                    set cur [dict get $order $side]
+                    for {set i 0} {$i < [llength $cur]} {incr i} {
+                        for {set j [expr {$i + 1}]} {$j < [llength $cur]} {incr j} {
+                            set p [lreplace [lreplace $cur $i $i [lindex $cur $j]] $j $j [lindex $cur $i]]
+                            set try [dict replace $order $side $p]
+                            set s [spread $rows $try $heads $fixed $coef $gap]
+                            if {$s < $best - 1e-9} { set best $s; set order $try; set cur $p; set better 1 }
+                        }
+                    }
+                }
+            }
+        }
+        if {$best >= $before - 1e-9} break
+    }
+    return $order
 }
 
 proc sic::resarray_options {arglist} {
@@ -136,7 +319,8 @@ proc sic::plan::tracks {spans gap} {
     return $out
 }
 
-# sic::resarray_plan OPTS -> plan: shapes, labels, pins, units (for the netlist).
+# sic::resarray_plan OPTS -> plan: shapes, labels, pins, units (for the netlist), wiring
+# (dict group -> the modelled wiring per unit that differs between groups, ohm).
 proc sic::resarray_plan {o} {
     set d [dict get $sic::kit::res [dict get $o dev]]
     set w [dict get $d w]
@@ -189,6 +373,7 @@ proc sic::resarray_plan {o} {
     set links {}
     set pins {}
     set units {}
+    set strings [dict create]
     set nodes [dict create]
     foreach grp [dict keys $active] {
         set idx [lsearch -all -exact $seq $grp]
@@ -205,14 +390,15 @@ proc sic::resarray_plan {o} {
             for {set i 0} {$i < [llength $str] - 1} {incr i} {
                 set side [expr {$i % 2 ? "bot" : "top"}]
                 set net "${grp}_n[expr {$s + $i}]"
-                lappend links [dict create net $net side $side \
+                lappend links [dict create net $net side $side grp $grp \
                     heads [list [list [lindex $str $i] $side] [list [lindex $str [expr {$i + 1}]] $side]] pin 0]
             }
             lappend ends [list [lindex $str end] [expr {[llength $str] % 2 ? "top" : "bot"}]]
         }
-        lappend links [dict create net ${grp}_A side bot heads $starts pin 1]
+        lappend links [dict create net ${grp}_A side bot grp $grp heads $starts pin A]
         set eside [lindex $ends 0 1]
-        lappend links [dict create net ${grp}_B side $eside heads $ends pin 1]
+        lappend links [dict create net ${grp}_B side $eside grp $grp heads $ends pin B]
+        dict set strings $grp [list [expr {[llength $idx] / $per}] $per]
         lappend pins ${grp}_A ${grp}_B
     }
     # the net of every head, for the netlist
@@ -224,71 +410,193 @@ proc sic::resarray_plan {o} {
     if {$dn ne "SUB"} {
         set dh {}
         foreach i [lsearch -all -exact $seq D] { lappend dh [list $i top] [list $i bot] }
-        lappend links [dict create net $dn side both heads $dh pin 1]
+        lappend links [dict create net $dn side both heads $dh pin D]
         lappend pins $dn
     }
 
-    # Track assignment per side.
-    set trackw 0.6; set tpitch 1.0; set tgap 0.6
-    set ytop0 [expr {$Ltop + $head + $tgap}]
-    set ybot0 [expr {-$head - $tgap}]
+    # Matched wiring: every unit carries the same wiring in series with it, so that a
+    # ratio of groups stays a ratio of unit counts.
+    # - Every head meets its track through the same stack: the head's metal1 continued
+    #   as a stub ws wide, one via1 area (ws x trackw, less 0.03 um a side) at the track.
+    # - Tracks are metal2. A link is trackw wide. A pin track that joins M strings in
+    #   parallel carries their current: M x busw wide. G_A ends at the left edge, G_B at
+    #   the right edge, so the strings of a group see the same bus length between the
+    #   two pins.
+    # - What still differs between heads is the stub's length (the rows between the
+    #   head and its track) and the tracks' resistance (link spans, buses). The rows'
+    #   order on each side and the depth of each group's pin junctions in its pin tracks
+    #   are chosen so that every group's modelled wiring per unit (the plan's "wiring",
+    #   sic::resarray::wiring) is the same.
+    set trackw $sic::resarray::trackw; set busw $sic::resarray::busw; set tgap $sic::resarray::tgap
+    set ws [sic::resarray::stubw $w]
+    set hj [expr {$ws / 2.0}]
+    set ytop0 [expr {$Ltop + $head + 0.6}]
+    set ybot0 [expr {-$head - 0.6}]
     set xleft -1.0
-    set ntrack [dict create top 0 bot 0]
-    foreach side {top bot} {
-        set spans {}; set ids {}
-        set i 0
-        foreach lk $links {
-            if {[dict get $lk side] eq $side} {
-                set xs [lmap h [dict get $lk heads] {lindex $cx [lindex $h 0]}]
-                set a [tcl::mathfunc::min {*}$xs]; set b [tcl::mathfunc::max {*}$xs]
-                if {[dict get $lk pin]} { set a $xleft }
-                lappend spans [list [expr {$a - 0.3}] [expr {$b + 0.3}]]
-                lappend ids $i
+    set xright [expr {$xmax + 1.0}]
+    # Rows, their order and the pin junctions' depth; a group whose pin tracks lack
+    # the depth it needs gets them widened, and the rows are laid out again (at most
+    # 8 rounds).
+    set extra [dict create]
+    for {set round 0} {$round < 8} {incr round} {
+        set rows [dict create top {} bot {}]
+        foreach side {top bot} {
+            # links take the rows nearest the heads; pin tracks the rows beyond them
+            set rw {}
+            foreach kind {links pins} {
+                set spans {}; set ids {}
+                set i 0
+                foreach lk $links {
+                    set pin [dict get $lk pin]
+                    if {[dict get $lk side] eq $side && (($kind eq "pins") == ($pin in {A B}))} {
+                        set xs [lmap h [dict get $lk heads] {lindex $cx [lindex $h 0]}]
+                        set a [expr {[tcl::mathfunc::min {*}$xs] - $hj - 0.15}]
+                        set b [expr {[tcl::mathfunc::max {*}$xs] + $hj + 0.15}]
+                        if {$pin eq "A"} { set a $xleft }
+                        if {$pin eq "B"} { set b $xright }
+                        lappend spans [list $a $b]
+                        lappend ids $i
+                    }
+                    incr i
+                }
+                set first [llength $rw]
+                foreach i $ids t [sic::plan::tracks $spans $tgap] s $spans {
+                    set lk [lindex $links $i]
+                    # a pin track that joins M strings carries their current: M x busw wide
+                    set tw [expr {$kind eq "pins" ? [llength [dict get $lk heads]] * $busw : $trackw}]
+                    set g [dict get $lk grp]
+                    if {$kind eq "pins" && [dict exists $extra $g]} { set tw [expr {max($tw, $trackw + [dict get $extra $g])}] }
+                    set t [expr {$first + $t}]
+                    lset links $i [dict replace $lk track $t span $s width $tw]
+                    while {[llength $rw] <= $t} { lappend rw 0 }
+                    lset rw $t [expr {max([lindex $rw $t], $tw)}]
+                }
             }
-            incr i
+            dict set rows $side $rw
         }
-        set tr [sic::plan::tracks $spans 0.4]
-        foreach i $ids t $tr s $spans {
-            lset links $i [dict replace [lindex $links $i] track $t span $s]
-            if {$t + 1 > [dict get $ntrack $side]} { dict set ntrack $side [expr {$t + 1}] }
+        # The rows' order on each side: the one that gives every group the same wiring
+        # per unit (sic::resarray::order). The heads of each group, and what does not
+        # move with the order: the links' and the pin tracks' resistance per unit.
+        set heads {}
+        set fixed [dict create]
+        dict for {grp ms} $strings {
+            lassign $ms m n
+            dict set fixed $grp 0.0
         }
+        foreach lk $links {
+            if {[dict get $lk side] eq "both"} continue
+            set grp [dict get $lk grp]
+            lassign [dict get $strings $grp] m n
+            foreach h [dict get $lk heads] { lappend heads [list $grp [dict get $lk side] [dict get $lk track]] }
+            set xs [lsort -real [lmap h [dict get $lk heads] {lindex $cx [lindex $h 0]}]]
+            switch -- [dict get $lk pin] {
+                0 {
+                    # a link: its span, once in one of m strings of n units
+                    # between the two via1 areas (Magic takes each as one node)
+                    set r [sic::resarray::track_ohm [expr {[lindex $xs end] - [lindex $xs 0] - ($ws - 0.06)}] $trackw]
+                    dict set fixed $grp [expr {[dict get $fixed $grp] + $r / ($m * $n)}]
+                }
+                A - B {
+                    set r [sic::resarray::bus_ohm $xs [dict get $lk pin] $xleft $xright [dict get $lk width]]
+                    dict set fixed $grp [expr {[dict get $fixed $grp] + $r * $m / double($n)}]
+                }
+            }
+        }
+        set order [sic::resarray::order $rows $heads $fixed [sic::resarray::stub_ohm 2.0 $ws] $tgap]
+        # row t starts off(t) from the row of heads: the rows nearer, each with its gap
+        set off [sic::resarray::offsets $rows $order $tgap]
+        foreach side {top bot} {
+            set o 0.0
+            foreach r [dict get $rows $side] { set o [expr {$o + $r + $tgap}] }
+            dict set rows ${side}_total [expr {max($o, $trackw + $tgap)}]
+        }
+        set coef [sic::resarray::stub_ohm 2.0 $ws]
+        set wiring [sic::resarray::wiring $rows $order $heads $fixed $coef $tgap]
+        # What the order leaves: a group below the others takes its pin junctions
+        # deeper into its pin tracks (up to the width past trackw), lengthening those
+        # stubs.
+        set pinfrac [dict create]; set room [dict create]
+        foreach lk $links {
+            if {[dict get $lk pin] ni {A B}} continue
+            set g [dict get $lk grp]
+            set r [expr {[dict get $lk width] - $trackw}]
+            dict set room $g [expr {[dict exists $room $g] ? min([dict get $room $g], $r) : $r}]
+        }
+        dict for {g ms} $strings {
+            lassign $ms m n
+            # pin heads: two of the 2n heads of each string
+            dict set pinfrac $g [expr {1.0 / $n}]
+        }
+        set depth [sic::resarray::depths $wiring $pinfrac $room $coef]
+        set need [sic::resarray::depths $wiring $pinfrac [dict map {g r} $room {set r 1e9}] $coef]
+        set short 0
+        dict for {g e} $need {
+            if {$e > [dict get $depth $g] + 0.005} {
+                set old [expr {[dict exists $extra $g] ? [dict get $extra $g] : 0.0}]
+                dict set extra $g [expr {max($old, $e + 0.005)}]
+                set short 1
+            }
+        }
+        dict for {g e} $depth {
+            dict set wiring $g [expr {[dict get $wiring $g] + $coef * [dict get $pinfrac $g] * $e}]
+        }
+        if {!$short} break
     }
     foreach lk $links {
         set side [dict get $lk side]
         if {$side eq "both"} continue
-        # track centre: the tracks stack up from ytop0 above the row, down from ybot0 below
+        # the track lies on the edge of its row nearer the heads
         set t [dict get $lk track]
-        set yc [expr {$side eq "top" ? $ytop0 + $t * $tpitch + $trackw / 2.0
-                                     : $ybot0 - $t * $tpitch - $trackw / 2.0}]
+        set tw [dict get $lk width]
+        set o [lindex [dict get $off $side] $t]
+        if {$side eq "top"} {
+            set ty0 [expr {$ytop0 + $o}]; set ty1 [expr {$ty0 + $tw}]
+        } else {
+            set ty1 [expr {$ybot0 - $o}]; set ty0 [expr {$ty1 - $tw}]
+        }
         lassign [dict get $lk span] a b
-        # the track overhangs its end vias by 0.25 um (via1 enclosure on metal2)
-        if {[dict get $lk pin]} { set a $xleft } else { set a [expr {$a + 0.05}] }
-        set b [expr {$b - 0.05}]
-        sic::plan::R metal2 $a [expr {$yc - $trackw / 2}] $b [expr {$yc + $trackw / 2}]
-        set lab [list metal2 [sic::kit::snap $a] [sic::kit::snap [expr {$yc - $trackw / 2}]] \
-            [sic::kit::snap [expr {$a + 0.3}]] [sic::kit::snap [expr {$yc + $trackw / 2}]] [dict get $lk net]]
-        if {[dict get $lk pin]} {
+        sic::plan::R metal2 $a $ty0 $b $ty1
+        set pin [dict get $lk pin]
+        # a pin's label at its track's end on the cell's edge
+        if {$pin eq "A"} {
+            set lab [list metal2 [sic::kit::snap $a] [sic::kit::snap $ty0] [sic::kit::snap [expr {$a + 0.3}]] \
+                [sic::kit::snap $ty1] [dict get $lk net]]
+        } elseif {$pin eq "B"} {
+            set lab [list metal2 [sic::kit::snap [expr {$b - 0.3}]] [sic::kit::snap $ty0] [sic::kit::snap $b] \
+                [sic::kit::snap $ty1] [dict get $lk net]]
+        } else {
+            set lab [list metal2 [sic::kit::snap $a] [sic::kit::snap $ty0] [sic::kit::snap [expr {$a + 0.3}]] \
+                [sic::kit::snap $ty1] [dict get $lk net]]
+        }
+        if {$pin ne "0"} {
             lappend labels $lab
         } else {
             # an inner link keeps its name (G_nK) in the extraction
             lappend netlabels $lab
         }
+        # every head's junction: the same via1 area, trackw long, on the track's edge
+        # nearer the heads (a pin junction deeper by its group's depth)
+        set e [expr {$pin in {A B} ? [dict get $depth [dict get $lk grp]] : 0.0}]
+        if {$side eq "top"} {
+            set jy0 [expr {$ty0 + $e}]; set jy1 [expr {$jy0 + $trackw}]
+        } else {
+            set jy1 [expr {$ty1 - $e}]; set jy0 [expr {$jy1 - $trackw}]
+        }
         foreach h [dict get $lk heads] {
             set x [lindex $cx [lindex $h 0]]
             if {$side eq "top"} {
-                sic::plan::R metal1 [expr {$x - $stub / 2}] [expr {$Ltop + 0.5}] [expr {$x + $stub / 2}] [expr {$yc + 0.16}]
+                sic::plan::R metal1 [expr {$x - $ws / 2}] [expr {$Ltop + 0.5}] [expr {$x + $ws / 2}] $jy1
             } else {
-                sic::plan::R metal1 [expr {$x - $stub / 2}] [expr {$yc - 0.16}] [expr {$x + $stub / 2}] -0.5
+                sic::plan::R metal1 [expr {$x - $ws / 2}] $jy0 [expr {$x + $ws / 2}] -0.5
             }
-            sic::plan::R via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
+            sic::plan::R via1 [expr {$x - $ws / 2 + 0.03}] [expr {$jy0 + 0.03}] [expr {$x + $ws / 2 - 0.03}] [expr {$jy1 - 0.03}]
         }
     }
     # The ring: p-tap around the row and its tracks, pin SUB; dummies strapped to it.
-    set nt [dict get $ntrack top]; set nb [dict get $ntrack bot]
-    set ytop [expr {$ytop0 + max($nt, 1) * $tpitch + 0.6}]
-    set ybot [expr {$ybot0 - max($nb, 1) * $tpitch - 0.6}]
+    set ytop [expr {$ytop0 + [dict get $rows top_total] + 0.6}]
+    set ybot [expr {$ybot0 - [dict get $rows bot_total] - 0.6}]
     set rx0 [expr {$xleft - 0.6 - 0.41}]
-    set rx1 [expr {$xmax + 1.0 + 0.41}]
+    set rx1 [expr {$xright + 0.6 + 0.41}]
     set ry0 [expr {$ybot - 0.41}]
     set ry1 [expr {$ytop + 0.41}]
     lappend shapes {*}[sic::guardring::ring psd psc $rx0 $ry0 $rx1 $ry1 0.41]
@@ -313,7 +621,7 @@ proc sic::resarray_plan {o} {
         incr k
     }
     return [dict create shapes $shapes labels $labels netlabels $netlabels pins $pins units $units seq $seq \
-        model [dict get $d model] w $w l $L pitch $pitch]
+        model [dict get $d model] w $w l $L pitch $pitch wiring $wiring]
 }
 
 proc sic::resarray {args} {

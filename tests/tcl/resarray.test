@@ -1,7 +1,9 @@
 # Tests of sic::resarray (lib/resarray.tcl sic::resarray_options, sic::plan::tracks,
 # sic::resarray_plan, sic::resarray): unit counts per group, dummies at the row ends,
 # the interdigit spread, the mirror-symmetric centroid row, the links of series,
-# parallel and Ns groups, the metal2 tracks, the pins of the three views, the SPICE
+# parallel and Ns groups, the metal2 tracks, the matched wiring (the model of each
+# group's wiring per unit, the rows' order, the pin junctions' depth, one via1 area of
+# one size per head, pins at the left and right edges), the pins of the three views, the SPICE
 # lines, the drawn and the extracted body length, and bad calls (a Tcl error naming
 # the option and the value, no file in the outdir).
 # resarray-* plan tests run in tclsh. resarray-magic-* and resarray-mag-* draw in one
@@ -442,6 +444,165 @@ namespace eval sictest::resarraytest {
         }
         set bad
     } -result {}
+
+    # --- matched wiring: every unit carries the same wiring (sic::resarray_plan) ---
+
+    test resarray-stubw-1 {stub width: w - 0.1 um, at least 0.32 (0p35: 0.32; w 0.41: 0.32; w 0.43: 0.33; 1p41: 1.31)} -body {
+        lmap w {0.35 0.41 0.43 1.41} {sic::resarray::stubw $w}
+    } -result {0.32 0.32 0.33 1.31}
+
+    # Strings end at x 2, 4, 6; edges at 0 and 8; 1 um of track 0.125 ohm. A: 2 um at
+    # the whole current, 2 um at 2/3, 2 um at 1/3: 2 + 2 (4/9) + 2 (1/9) = 3.1111 um.
+    test resarray-bus-1 {bus_ohm: three strings, A from the left edge and B to the right edge: 0.38889 ohm each} -body {
+        list [format %.5f [sic::resarray::bus_ohm {2 4 6} A 0 8 1.0]] [format %.5f [sic::resarray::bus_ohm {2 4 6} B 0 8 1.0]]
+    } -result {0.38889 0.38889}
+
+    test resarray-bus-2 {bus_ohm: one string at x 3, edges 0 and 8, 2 um wide: A 3 um, B 5 um of track} -body {
+        list [format %.5f [sic::resarray::bus_ohm {3} A 0 8 2.0]] [format %.5f [sic::resarray::bus_ohm {3} B 0 8 2.0]]
+    } -result {0.18750 0.31250}
+
+    test resarray-offsets-1 {offsets: rows 1, 2, 1 um placed 2, 0, 1 with gap 0.5: row 0 at 1.5, row 1 at 3.0, row 2 at 0} -body {
+        dict get [sic::resarray::offsets {top {1 2 1} bot {}} {top {2 0 1} bot {}} 0.5] top
+    } -result {1.5 3.0 0.0}
+
+    test resarray-offsets-2 {offsets: an order that repeats a row, or lacks one, is an error} -body {
+        list [catch {sic::resarray::offsets {top {1 1} bot {}} {top {0 0} bot {}} 0.5}] \
+             [catch {sic::resarray::offsets {top {1 1} bot {}} {top {0} bot {}} 0.5}] \
+             [catch {sic::resarray::offsets {top {1 1} bot {}} {top {1 x} bot {}} 0.5}]
+    } -result {1 1 1}
+
+    # Two rows of 1 um, gap 0.4, coef 1 ohm/um: the outer row is 1.4 um out.
+    test resarray-wiring-1 {wiring: group A on rows 0 and 1 (mean 0.7 um), B on row 0, fixed 0.1 and 0.2} -body {
+        set w [sic::resarray::wiring {top {1 1} bot {}} {top {0 1} bot {}} \
+            {{A top 0} {A top 1} {B top 0} {B top 0}} {A 0.1 B 0.2} 1.0 0.4]
+        lmap g {A B} {format %.3f [dict get $w $g]}
+    } -result {0.800 0.200}
+
+    test resarray-wiring-2 {wiring: a head of a group that FIXED does not name is an error} -body {
+        catch {sic::resarray::wiring {top {1} bot {}} {top {0} bot {}} {{C top 0}} {A 0.0} 1.0 0.4}
+    } -result 1
+
+    test resarray-spread-1 {spread: the largest difference, with the groups' values in either order (2.0)} -body {
+        set r {top {1} bot {}}; set o {top {0} bot {}}
+        list [sic::resarray::spread $r $o {} {A 1.0 B 3.0 C 2.0} 1.0 0.4] \
+             [sic::resarray::spread $r $o {} {A 3.0 B 1.0 C 2.0} 1.0 0.4]
+    } -result {2.0 2.0}
+
+    # A sits on row 1, B on row 0; A's tracks add 0.5 ohm. Row 1 nearer: A 0.5, B 1.4
+    # (spread 0.9), not A 1.9, B 0 (1.9). With B's tracks adding 0.5 instead, the
+    # first order is the better one.
+    test resarray-order-1 {order: two rows, fixed A 0.5: row 1 goes nearer; fixed B 0.5: rows stay 0 1} -body {
+        set heads {{A top 1} {A top 1} {B top 0} {B top 0}}
+        list [dict get [sic::resarray::order {top {1 1} bot {}} $heads {A 0.5 B 0.0} 1.0 0.4] top] \
+             [dict get [sic::resarray::order {top {1 1} bot {}} $heads {A 0.0 B 0.5} 1.0 0.4] top]
+    } -result {{1 0} {0 1}}
+
+    # Seven rows (over 6: pairs are swapped): A on row 6, B on row 0. The least
+    # spread puts them on neighbouring rows: 1.4 um apart, 1.4 ohm at 1 ohm/um.
+    test resarray-order-2 {order: seven rows, A on the outer row, B on the inner: the order leaves them one row apart (spread 1.4)} -body {
+        set rows {top {1 1 1 1 1 1 1} bot {}}
+        set heads {{A top 6} {B top 0}}
+        set o [sic::resarray::order $rows $heads {A 0.0 B 0.0} 1.0 0.4]
+        list [format %.3f [sic::resarray::spread $rows $o $heads {A 0.0 B 0.0} 1.0 0.4]] [lsort -integer [dict get $o top]]
+    } -result {1.400 {0 1 2 3 4 5 6}}
+
+    test resarray-permutations-1 {permutations of four rows: 24 different orders, the given order first} -body {
+        set p [sic::resarray::permutations {0 1 2 3}]
+        list [llength $p] [llength [lsort -unique $p]] [lindex $p 0]
+    } -result {24 24 {0 1 2 3}}
+
+    # A is 1 ohm below B; half of A's heads are pin heads; coef 1 ohm/um per head pair:
+    # A needs 2.0 um. With 2.005 um of room it gets 2.0; with 1.995 it gets 1.995.
+    test resarray-depths-1 {depths: A needs 2.0 um; room 2.005 gives 2.0, room 1.995 gives 1.995; B, the highest, 0} -body {
+        list [sic::resarray::depths {A 1.0 B 2.0} {A 0.5 B 0.5} {A 2.005 B 9} 1.0] \
+             [sic::resarray::depths {A 1.0 B 2.0} {A 0.5 B 0.5} {A 1.995 B 9} 1.0]
+    } -result {{A 2.0 B 0.0} {A 1.995 B 0.0}}
+
+    test resarray-depths-2 {depths: the same groups with the values swapped: B gets 2.0, A 0} -body {
+        sic::resarray::depths {A 2.0 B 1.0} {A 0.5 B 0.5} {A 9 B 9} 1.0
+    } -result {A 0.0 B 2.0}
+
+    test resarray-depths-3 {depths: a group missing from PINFRAC or ROOM, or a value not a number, is an error} -body {
+        list [catch {sic::resarray::depths {A 1.0 B 2.0} {A 0.5} {A 9 B 9} 1.0}] \
+             [catch {sic::resarray::depths {A 1.0 B 2.0} {A 0.5 B 0.5} {A 9} 1.0}] \
+             [catch {sic::resarray::depths {A x B 2.0} {A 0.5 B 0.5} {A 9 B 9} 1.0}]
+    } -result {1 1 1}
+
+    # shapes_of PLAN LAYER: the rectangles of LAYER.
+    proc shapes_of {p layer} {
+        return [lmap s [dict get $p shapes] {expr {[lindex $s 0] eq $layer ? [lrange $s 1 4] : [continue]}}]
+    }
+
+    test resarray-wiring-sweep-1 {every sweep point: the groups' modelled wiring per unit lies within 0.01 ohm} -body {
+        set bad {}
+        foreach c $sweep {
+            set v [dict values [dict get [sweep_plan $c] wiring]]
+            set d [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]
+            if {$d > 0.01} { lappend bad "$c: [format %.4f $d] ohm" }
+        }
+        set bad
+    } -result {}
+
+    test resarray-wiring-gain-1 {res_gain: R1 and R2 modelled within 0.01 ohm per unit} -body {
+        set w [dict get [sictest::resarray_plan {*}$gain] wiring]
+        expr {abs([dict get $w R1] - [dict get $w R2]) <= 0.01}
+    } -result 1
+
+    test resarray-junction-1 {every sweep point: one via1 area per head of every non-dummy unit, all (ws - 0.06) x (trackw - 0.06) um} -body {
+        set bad {}
+        foreach c $sweep {
+            set p [sweep_plan $c]
+            set ws [sic::resarray::stubw 0.35]
+            set want [format "%.3f %.3f" [expr {$ws - 0.06}] [expr {$sic::resarray::trackw - 0.06}]]
+            set v [shapes_of $p via1]
+            set sizes [lsort -unique [lmap r $v {format "%.3f %.3f" [expr {[lindex $r 2] - [lindex $r 0]}] [expr {[lindex $r 3] - [lindex $r 1]}]}]]
+            set heads [expr {2 * [llength [lmap u [dict get $p seq] {expr {$u eq "D" ? [continue] : 1}}]]}]
+            if {$sizes ne [list $want] || [llength $v] != $heads} { lappend bad "$c: [llength $v] via1 for $heads heads, sizes $sizes" }
+        }
+        set bad
+    } -result {}
+
+    # track_of PLAN NET: the metal2 rectangle under the label of NET.
+    proc track_of {p net} {
+        foreach l [concat [dict get $p labels] [dict get $p netlabels]] {
+            if {[lindex $l end] ne $net} continue
+            lassign $l - x0 y0 x1 y1
+            foreach r [shapes_of $p metal2] {
+                lassign $r a b c d
+                if {$a <= $x0 && $x1 <= $c && $b <= $y0 && $y1 <= $d} { return $r }
+            }
+        }
+        return {}
+    }
+
+    test resarray-pin-ends-1 {every sweep point: each G_A track and label start at x -1.0; each G_B track and label end at the row's end + 1.0} -body {
+        set bad {}
+        foreach c $sweep {
+            set p [sweep_plan $c]
+            set xright [sic::kit::snap [expr {[llength [dict get $p seq]] * [dict get $p pitch] - 0.48 + 1.0}]]
+            foreach l [dict get $p labels] {
+                set net [lindex $l end]
+                set t [track_of $p $net]
+                if {[string match *_A $net] && ([lindex $t 0] != -1.0 || [lindex $l 1] != -1.0)} {
+                    lappend bad "$c $net: track $t, label [lrange $l 1 4]"
+                }
+                if {[string match *_B $net] && ([lindex $t 2] != $xright || [lindex $l 3] != $xright)} {
+                    lappend bad "$c $net: track $t, label [lrange $l 1 4], edge $xright"
+                }
+            }
+        }
+        set bad
+    } -result {}
+
+    test resarray-bus-width-1 {res_gain: links trackw (1.0) wide; R1_A and R1_B, joining 3 strings, at least 3 x busw (4.8); R2_A, R2_B at least busw} -body {
+        set p [sictest::resarray_plan {*}$gain]
+        set out {}
+        foreach net {R1_n0 R2_n0 R1_A R1_B R2_A R2_B} {
+            lassign [track_of $p $net] x0 y0 x1 y1
+            lappend out [expr {$y1 - $y0 >= [dict get {R1_n0 1.0 R2_n0 1.0 R1_A 4.8 R1_B 4.8 R2_A 1.6 R2_B 1.6} $net] - 1e-6}]
+        }
+        lappend out [format %.3f [expr {[lindex [track_of $p R1_n0] 3] - [lindex [track_of $p R1_n0] 1]}]]
+    } -result {1 1 1 1 1 1 1.000}
 
     # --- pins ---
 
