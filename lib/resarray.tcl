@@ -491,9 +491,9 @@ proc sic::resarray_plan {o} {
             set xs [lsort -real [lmap h [dict get $lk heads] {lindex $cx [lindex $h 0]}]]
             switch -- [dict get $lk pin] {
                 0 {
-                    # a link: its span, once in one of m strings of n units
-                    # between the two via1 areas (Magic takes each as one node)
-                    set r [sic::resarray::track_ohm [expr {[lindex $xs end] - [lindex $xs 0] - ($ws - 0.06)}] $trackw]
+                    # a link: its span between the two via1 centres, once in one of m
+                    # strings of n units
+                    set r [sic::resarray::track_ohm [expr {[lindex $xs end] - [lindex $xs 0]}] $trackw]
                     dict set fixed $grp [expr {[dict get $fixed $grp] + $r / ($m * $n)}]
                 }
                 A - B {
