@@ -157,6 +157,21 @@ proc sic::resarray::depths {wiring pinfrac room coef} {
     return $out
 }
 
+# sic::resarray::residual ROWS ORDER HEADS FIXED COEF GAP PINFRAC ROOM -> the spread of
+# the groups' wiring per unit once each group's pin junctions take their depth
+# (sic::resarray::depths) within ROOM; with PINFRAC empty, the spread of the order alone.
+proc sic::resarray::residual {rows order heads fixed coef gap pinfrac room} {
+    set w [wiring $rows $order $heads $fixed $coef $gap]
+    if {[dict size $pinfrac]} {
+        dict for {g e} [depths $w $pinfrac $room $coef] {
+            dict set w $g [expr {[dict get $w $g] + $coef * [dict get $pinfrac $g] * $e}]
+        }
+    }
+    set v [dict values $w]
+    if {[llength $v] < 2} { return 0.0 }
+    return [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]
+}
+
 # sic::resarray::permutations LIST -> every order of LIST, LIST itself first.
 proc sic::resarray::permutations {l} {
     if {[llength $l] <= 1} { return [list $l] }
@@ -168,12 +183,13 @@ proc sic::resarray::permutations {l} {
     return $out
 }
 
-# sic::resarray::order ROWS HEADS FIXED COEF GAP -> dict side -> row indices, nearest
-# first: the order that makes the groups' wiring per unit (sic::resarray::wiring) least
-# apart. Each side in turn takes its best order with the other side held, three rounds;
+# sic::resarray::order ROWS HEADS FIXED COEF GAP ?PINFRAC ROOM? -> dict side -> row
+# indices, nearest first: the order that makes the groups' wiring per unit
+# (sic::resarray::wiring) least apart, after the pin junctions' depths when PINFRAC and
+# ROOM are given (sic::resarray::residual). Each side in turn takes its best order with the other side held, three rounds;
 # a side of up to 6 rows tries every order, a longer one swaps pairs while that helps.
 # Ties keep the earlier order, so the result is the same on every run.
-proc sic::resarray::order {rows heads fixed coef gap} {
+proc sic::resarray::order {rows heads fixed coef gap {pinfrac {}} {room {}}} {
     set order [dict create]
     foreach side {top bot} {
         set n [llength [dict get $rows $side]]
@@ -181,7 +197,7 @@ proc sic::resarray::order {rows heads fixed coef gap} {
         for {set i 0} {$i < $n} {incr i} { lappend l $i }
         dict set order $side $l
     }
-    set best [spread $rows $order $heads $fixed $coef $gap]
+    set best [residual $rows $order $heads $fixed $coef $gap $pinfrac $room]
     for {set round 0} {$round < 3} {incr round} {
         set before $best
         foreach side {top bot} {
@@ -189,7 +205,7 @@ proc sic::resarray::order {rows heads fixed coef gap} {
             if {[llength $cur] <= 6} {
                 foreach p [permutations $cur] {
                     set try [dict replace $order $side $p]
-                    set s [spread $rows $try $heads $fixed $coef $gap]
+                    set s [residual $rows $try $heads $fixed $coef $gap $pinfrac $room]
                     if {$s < $best - 1e-9} { set best $s; set order $try }
                 }
             } else {
@@ -201,7 +217,7 @@ proc sic::resarray::order {rows heads fixed coef gap} {
                         for {set j [expr {$i + 1}]} {$j < [llength $cur]} {incr j} {
                             set p [lreplace [lreplace $cur $i $i [lindex $cur $j]] $j $j [lindex $cur $i]]
                             set try [dict replace $order $side $p]
-                            set s [spread $rows $try $heads $fixed $coef $gap]
+                            set s [residual $rows $try $heads $fixed $coef $gap $pinfrac $room]
                             if {$s < $best - 1e-9} { set best $s; set order $try; set cur $p; set better 1 }
                         }
                     }
@@ -502,19 +518,9 @@ proc sic::resarray_plan {o} {
                 }
             }
         }
-        set order [sic::resarray::order $rows $heads $fixed [sic::resarray::stub_ohm 2.0 $ws] $tgap]
-        # row t starts off(t) from the row of heads: the rows nearer, each with its gap
-        set off [sic::resarray::offsets $rows $order $tgap]
-        foreach side {top bot} {
-            set o 0.0
-            foreach r [dict get $rows $side] { set o [expr {$o + $r + $tgap}] }
-            dict set rows ${side}_total [expr {max($o, $trackw + $tgap)}]
-        }
-        set coef [sic::resarray::stub_ohm 2.0 $ws]
-        set wiring [sic::resarray::wiring $rows $order $heads $fixed $coef $tgap]
-        # What the order leaves: a group below the others takes its pin junctions
-        # deeper into its pin tracks (up to the width past trackw), lengthening those
-        # stubs.
+        # What the order leaves is taken up by the pin junctions: a group below the
+        # others takes its pin junctions deeper into its pin tracks (up to the width
+        # past trackw), lengthening those stubs. The order is chosen with those depths.
         set pinfrac [dict create]; set room [dict create]
         foreach lk $links {
             if {[dict get $lk pin] ni {A B}} continue
@@ -527,6 +533,16 @@ proc sic::resarray_plan {o} {
             # pin heads: two of the 2n heads of each string
             dict set pinfrac $g [expr {1.0 / $n}]
         }
+        set coef [sic::resarray::stub_ohm 2.0 $ws]
+        set order [sic::resarray::order $rows $heads $fixed $coef $tgap $pinfrac $room]
+        # row t starts off(t) from the row of heads: the rows nearer, each with its gap
+        set off [sic::resarray::offsets $rows $order $tgap]
+        foreach side {top bot} {
+            set o 0.0
+            foreach r [dict get $rows $side] { set o [expr {$o + $r + $tgap}] }
+            dict set rows ${side}_total [expr {max($o, $trackw + $tgap)}]
+        }
+        set wiring [sic::resarray::wiring $rows $order $heads $fixed $coef $tgap]
         set depth [sic::resarray::depths $wiring $pinfrac $room $coef]
         set need [sic::resarray::depths $wiring $pinfrac [dict map {g r} $room {set r 1e9}] $coef]
         set short 0

@@ -506,6 +506,15 @@ namespace eval sictest::resarraytest {
         list [format %.3f [sic::resarray::spread $rows $o $heads {A 0.0 B 0.0} 1.0 0.4]] [lsort -integer [dict get $o top]]
     } -result {1.400 {0 1 2 3 4 5 6}}
 
+    # A 1.4 ohm above B; B's pin heads are half its heads: B needs 2.8 um of depth.
+    test resarray-residual-1 {residual: B deepens to meet A (0); with 1.0 um of room 0.9 left; with no PINFRAC the order's own 1.4} -body {
+        set r {top {1 1} bot {}}; set o {top {0 1} bot {}}
+        set h {{A top 1} {B top 0}}
+        lmap {pf room} {{A 0.5 B 0.5} {A 9 B 9} {A 0.5 B 0.5} {A 9 B 1.0} {} {}} {
+            format %.3f [sic::resarray::residual $r $o $h {A 0.0 B 0.0} 1.0 0.4 $pf $room]
+        }
+    } -result {0.000 0.900 1.400}
+
     test resarray-permutations-1 {permutations of four rows: 24 different orders, the given order first} -body {
         set p [sic::resarray::permutations {0 1 2 3}]
         list [llength $p] [llength [lsort -unique $p]] [lindex $p 0]
