@@ -156,10 +156,66 @@ metal on that layer. Pins, in order: the wrapped cell's pins, SUB or NWELL, then
 | -name | from every drawing parameter | cell name |
 
 Units stand side by side, 0.48 um apart, each a body between two contact heads. Each link
-of a group is a metal2 track above or below the row, reached from the heads by metal1;
-tracks are shared where their spans do not meet; inner links keep their names (G_nK) as
-labels. A p-tap ring closes the cell (pin SUB). Pins, in order: G_A G_B of each group,
-then SUB.
+of a group is a metal2 track above or below the row, reached from the heads by metal1
+stubs; tracks share a row where their spans do not meet; inner links keep their names
+(G_nK) as labels. G_A tracks end at the cell's left edge and G_B tracks at its right edge,
+each with its pin label at that end. A p-tap ring closes the cell (pin SUB). Pins, in
+order: G_A G_B of each group, then SUB.
+
+#### Matched wiring
+
+Every unit carries the same wiring in series with it. A group's resistance is then its
+series units over its parallel strings times one unit with its wiring, and a ratio of
+groups is a ratio of unit counts, for any -connect. The amplifier's gain network is drawn
+by this command, so it follows the same rule.
+
+| part | how it is drawn |
+|---|---|
+| head to track | the same in every head: the head's metal1 continued as a stub as wide as it (w - 0.1 um, at least 0.32 um); one via1 area, stub - 0.06 um by 0.94 um, at the track |
+| link | metal2, 1.0 um wide; it carries one string's current |
+| pin track | metal2, 1.6 um wide for each string it joins (res_gain R1_A and R1_B: 3 strings, 4.8 um); G_A from the left edge, G_B to the right edge, so the strings of a group see the same bus length between the pins |
+| what still differs between heads | the stub's length (the rows between a head and its track; 0.125 ohm/sq of metal1) and the tracks' resistance (link spans, pin tracks) |
+| how it is evened out | a model of each group's wiring per unit (stub lengths, link spans, pin tracks with their current shares; the sheet values of sky130A.tech) picks the rows' order on each side and how deep each group's pin junctions sit in its pin tracks; a pin track is widened where a group needs more depth than it has. The plan returns the model (`wiring`). Over the test sweep of tests/tcl/resarray.test (9 group sets, both patterns, series, parallel and Ns) every group's modelled wiring per unit lies within 0.004 ohm of the others. |
+
+Per-unit wiring resistance: the extracted resistance of a group (parasitics "rc") less the
+same group simulated on the cell's schematic (`signoff sim ... --schematic`, no wiring),
+over its units in series per string. Run: `signoff sim signoff/sicmatch.toml resarray` and
+`res_gain`, with and without --schematic, configuration signoff/sicmatch.toml, corner tt,
+commit 7da8736. The extracted wiring is the same netlist at every corner; only the units
+change.
+
+| cell | unit | group | with wiring | without | wiring per unit |
+|---|---|---|---|---|---|
+| res_gain | res_high_po_1p41, l 4 um | R1, 3 strings of 3 | 1213.4 ohm | 1199.1 ohm | 14.3 ohm |
+| res_gain | res_high_po_1p41, l 4 um | R2, 18 in series | 21841 ohm | 21584 ohm | 14.3 ohm |
+| reference (R1 2, R2 20) | res_high_po_0p35, l 0.51 um | R1, 2 in series | 3020.4 ohm | 2941.5 ohm | 39.5 ohm |
+
+Before the wiring was matched (commit def68f5 drawn, extracted "rc"), res_gain's R1 carried
+31.3 ohm and R2 23.4 ohm a unit: R2/R1 read 17.885 (-0.64 %) at tt. With matched wiring
+it reads 18.000 (0.0004 %) at tt, ss_cold and ff_hot (docs/results.md).
+
+Hand comparison, one unit's path: unit 3 of res_gain (in R2), its top head on link R2_n0
+(row 5.2 um out), its bottom head on link R2_n1 (row 8.6 um out). Values of Magic's
+extraction rules (sky130A.tech, extract section, typical); contact cuts counted by the
+kit's cut rules (mcon 0.17 um at 0.19 um; via1 0.15 um at 0.17 um, 0.055 um border):
+
+| segment | hand |
+|---|---|
+| bottom head: local interconnect from the body edge, where Magic places this head's terminal, to the head's contact centre: 1.08 um of 1.41 um at 12.8 ohm/sq | 9.80 ohm |
+| mcon: 24 cuts (1.25 x 1.99 um) at 9.3 ohm, each head | 2 x 0.39 ohm |
+| metal1 from the head's contact centre to the via1 centre, 1.31 um wide, 0.125 ohm/sq: 7.38 um (top), 10.78 um (bottom) | 0.70 + 1.03 ohm |
+| via1: 12 cuts (1.25 x 0.94 um) at 4.5 ohm, each head | 2 x 0.38 ohm |
+| metal2: half of each link, 3.78 um and 1.89 um between via1 centres, 1.0 um wide, 0.125 ohm/sq | 0.24 + 0.12 ohm |
+| total | 13.42 ohm |
+| extracted, that unit: half of link R2_n0 (4.17 ohm) and of link R2_n1 (24.19 ohm); `signoff extract signoff/sicmatch.toml res_gain`, commit 7da8736 | 14.18 ohm |
+| extracted / hand | 1.057 |
+
+Each head reads 0.38 ohm over the hand figure in the extraction, top and bottom alike; where
+it lies was not found. Magic places the top head's terminal at the head's centre and the
+bottom head's at the body edge, so only the bottom head carries the 9.8 ohm of local
+interconnect; the kit's model of the unit holds its heads already (rhead). That part is the
+same in every unit, so no ratio moves with it. A res_high_po_0p35 head reads about 20 ohm in
+the extraction, at both heads.
 
 ### sic::caparray
 
