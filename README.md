@@ -166,8 +166,8 @@ order: G_A G_B of each group, then SUB.
 
 Every unit carries the same wiring in series with it. A group's resistance is then its
 series units over its parallel strings times one unit with its wiring, and a ratio of
-groups is a ratio of unit counts, for any -connect. The amplifier's gain network is drawn
-by this command, so it follows the same rule.
+groups is a ratio of unit counts, for any -connect. The amplifier's gain network is to be
+drawn by this command, so it will follow the same rule.
 
 | part | how it is drawn |
 |---|---|
@@ -175,7 +175,7 @@ by this command, so it follows the same rule.
 | link | metal2, 1.0 um wide; it carries one string's current |
 | pin track | metal2, 1.6 um wide for each string it joins (res_gain R1_A and R1_B: 3 strings, 4.8 um); G_A from the left edge, G_B to the right edge, so the strings of a group see the same bus length between the pins |
 | what still differs between heads | the stub's length (the rows between a head and its track; 0.125 ohm/sq of metal1) and the tracks' resistance (link spans, pin tracks) |
-| how it is evened out | a model of each group's wiring per unit (stub lengths, link spans, pin tracks with their current shares; the sheet values of sky130A.tech) picks the rows' order on each side and how deep each group's pin junctions sit in its pin tracks; a pin track is widened where a group needs more depth than it has. The plan returns the model (`wiring`). Over the test sweep of tests/tcl/resarray.test (9 group sets, both patterns, series, parallel and Ns) every group's modelled wiring per unit lies within 0.004 ohm of the others. |
+| how it is evened out | a model of each group's wiring per unit (stub lengths, link spans, pin tracks with their current shares; the sheet values of sky130A.tech) picks the rows' order on each side and how deep each group's pin junctions sit in its pin tracks; a pin track is widened where a group needs more depth than it has. The plan returns the model (`wiring`). Over the test sweep of tests/tcl/resarray.test (9 group sets, both patterns, series, parallel and Ns) every group's modelled wiring per unit lies within 0.004 ohm of the others (test resarray-wiring-sweep-1 holds it to 0.01 ohm). |
 
 Per-unit wiring resistance: the extracted resistance of a group (parasitics "rc") less the
 same group simulated on the cell's schematic (`signoff sim ... --schematic`, no wiring),
@@ -192,7 +192,8 @@ change.
 
 Before the wiring was matched (commit def68f5 drawn, extracted "rc"), res_gain's R1 carried
 31.3 ohm and R2 23.4 ohm a unit: R2/R1 read 17.885 (-0.64 %) at tt. With matched wiring
-it reads 18.000 (0.0004 %) at tt, ss_cold and ff_hot (docs/results.md).
+it reads 18.000 (0.0005 % at most) at tt, ss_cold and ff_hot (sicmatch: bench results of the
+primitives, section "Wire resistance: before and after").
 
 Hand comparison, one unit's path: unit 3 of res_gain (in R2), its top head on link R2_n0
 (row 5.2 um out), its bottom head on link R2_n1 (row 8.6 um out). Values of Magic's

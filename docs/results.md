@@ -58,6 +58,15 @@ wiring is now the same for every unit (README, sic::resarray, matched wiring): t
 per unit of res_gain is 14.3 ohm in R1 and in R2 (it was 31.3 and 23.4 ohm), of the
 reference array 39.5 ohm.
 
+The matched wiring costs area (bounding box of the planned shapes, `sic::resarray_plan`,
+commit def68f5 against 7da8736; the sign-off's area figures of 7da8736 in brackets):
+
+| cell | before | after |
+|---|---|---|
+| res_gain | 1061 um2 | 1796 um2 (area_um2 1818.4) |
+| reference array | 363 um2 | 443 um2 (453.81) |
+| res_small | 153 um2 | 189 um2 (196.42) |
+
 ## Stretch rows under mismatch (tt, 30 samples)
 
 | row | least | largest | sigma |
@@ -71,8 +80,9 @@ per cent; a block that needs better sizes its own parameter point.
 
 ## Comparisons with a hand calculation
 
-Run: `make check-hand` after `make test`, commit 7da8736 (docs/hand_rc.md for the first
-three); the per-unit wiring from the README (sic::resarray, matched wiring).
+Run: `make check-hand` after `make test`, commit 7da8736 (hand_rc: two sign-off figures
+against a hand calculation, for r_unit_ohm and c_group_ff); the per-unit wiring from the
+README, section sic::resarray, matched wiring.
 
 | figure | simulated or extracted (tt) | hand | ratio |
 |---|---|---|---|
