@@ -29,17 +29,18 @@ It exits 2 when it cannot run.
 Totals: 2 figures at tt, 0 failed: PASS.
 
 Since commit 665b4d8 the reference resistor array is extracted with wire resistance
-(parasitics = "rc" in signoff/sicmatch.toml), and its links are 0.6 um wide. The same
-comparison on that configuration (make test, corner tt, working tree after 665b4d8):
+(parasitics = "rc" in signoff/sicmatch.toml). Since commit 7da8736 every unit carries the
+same wiring in series with it (README, sic::resarray, matched wiring). The same
+comparison on that configuration (make test, corner tt, the merge of 7da8736 into main):
 
 | figure | simulated | hand | ratio | bounds | verdict |
 |---|---|---|---|---|---|
-| r_unit_ohm | 1518.111811 ohm | 1470.734890 ohm | 1.0322 | 0.9 to 1.1 | PASS |
+| r_unit_ohm | 1510.215675 ohm | 1470.734890 ohm | 1.0268 | 0.9 to 1.1 | PASS |
 | c_group_ff | 832.799880 fF | 824.180000 fF | 1.0105 | 0.9 to 1.1 | PASS |
 
-The 47.4 ohm (3.2 %) over the hand figure is the unit's share of the extracted wiring
-(head contacts, metal1 stubs, metal2 links and pin tracks), which the hand figure leaves
-out.
+The 39.5 ohm (2.7 %) over the hand figure is the unit's wiring (head contacts, metal1
+stubs, its share of the metal2 links and pin tracks), which the hand figure leaves out;
+the README gives 39.5 ohm per unit of the reference array from the extracted netlist.
 
 | hand term | value |
 |---|---|
