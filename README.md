@@ -39,7 +39,8 @@ The bench figures of every primitive at the three corners are in docs/results.md
     sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 
 `package require sicmatch` works in tclsh 8.6 (planner and view writers) and in Magic 8.3
-(everything). The parameter points are drawn in one Magic run by `make lib` (19 cells).
+(everything). The parameter points and the example parent cell pair_tail with its three
+cells are drawn in one Magic run by `make lib`.
 A bad call (an unknown option, a device the kit lacks, a count the pattern
 cannot place, a size below the kit's minimum) is a Tcl error naming the option and the
 value, and writes no file.
@@ -439,7 +440,7 @@ that a library cell gives:
 | cells | step | message | lines per cell | state |
 |---|---|---|---|---|
 | resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit, res_small, res_gain | extraction | device missing 1 terminal; connecting remainder to node SUB | 2 (the two dummy units) | stands; harmless (below) |
-| inp, pair_large, mirror_large, and their wrappers inp_pdiff_nwell_met1, gr_pair_large | extraction | device missing 1 terminal; connecting remainder to node B | 2 (the outermost dummy finger at each row end) | open: the rows of sic::pair and sic::mirror (issue 9, section 4) |
+| inp, pair_large, mirror_large, and their wrappers inp_pdiff_nwell_met1, gr_pair_large | extraction | device missing 1 terminal; connecting remainder to node B | 2 (the outermost dummy finger at each row end) | stands; harmless (section sic::pair, extraction warning) |
 | gr_mirror, gr_pair_large | GDS | CIF error in cell CELL, layer HVI: parent and child disagree on CIF | 0 (2 at def68f5) | drawn away (below) |
 
 The 10 other cells extract with 0 warnings; all 18 cells write GDS with 0 feedback
