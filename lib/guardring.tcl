@@ -182,9 +182,17 @@ proc sic::guardring_plan {o mag} {
     lappend labels [list metal1 [sic::kit::snap [expr {$a + 0.06}]] [sic::kit::snap [expr {$b + 0.06}]] \
         [sic::kit::snap [expr {$a + 0.35}]] [sic::kit::snap [expr {$b + 0.35}]] $pin2]
 
-    # the inner cell's pins, labelled again on their own metal in the wrapper
+    # the inner cell's pins, labelled again on their own metal in the wrapper: each once
+    # (the body on its metal1), since two labels of one text on two pieces of the
+    # wrapper's own paint make Magic warn of a label on unconnected nodes. A parent
+    # reaches the inner cell's other labels with sic::pins on the inner cell, which the
+    # wrapper places unmoved.
+    set relabelled {}
     foreach {i l} $ports {
         lassign $l layer x0 y0 x1 y1 txt
+        if {$txt in $relabelled} continue
+        if {$txt eq [dict get $o body]} { lassign $body layer x0 y0 x1 y1 txt }
+        lappend relabelled $txt
         sic::plan::R $layer $x0 $y0 $x1 $y1
         lappend labels [list $layer $x0 $y0 $x1 $y1 $txt]
     }

@@ -30,7 +30,10 @@ namespace eval pair_tail {
     variable tail [sic::bbox pt_tail]
     variable dy [sic::kit::snap [expr {[lindex $ring 3] + 1.0 + [lindex $tail 3]}]]
 
-    variable p [sic::pins pt_ring]
+    # the ring labels each of the pair's pins once; the pair, placed unmoved in the
+    # ring, gives every track
+    variable p [sic::pins pt_pair]
+    variable r [sic::pins pt_ring]
     variable t [sic::pins pt_tail -at [list $dx $dy] -orient V]
 
     # the centre line (y) of the pin's metal2 label nearest to y NEAR: a row labels a
@@ -75,7 +78,7 @@ namespace eval pair_tail {
     # the ring's p-tap metal1
     variable labels {}
     foreach {pin net} {DA DA DB DB GA GA GB GB VSS SUB} {
-        lassign [lindex [dict get $p $net] 0] layer x0 y0 x1 y1
+        lassign [lindex [dict get $r $net] 0] layer x0 y0 x1 y1
         lappend shapes [list $layer $x0 $y0 $x1 $y1]
         lappend labels [list $layer $x0 $y0 $x1 $y1 $pin]
     }

@@ -1,0 +1,84 @@
+"""Magic's warnings on the library's cells (issue 9, section 4): every cell drawn by
+tools/make_lib.tcl (the parameter points and the example parent) is extracted by
+tools/extract.tcl and written to GDS by tools/gds.tcl; each cell's warning count must be
+the one the README states (section "Warnings of Magic"). A warning that no row of the
+table names fails, as does a stated one that is gone (the table is then stale). Without
+magic on PATH the test fails.
+"""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# Extraction warnings stated in the README, per cell; every other cell has none.
+# "device missing 1 terminal; connecting remainder to node SUB": the resistor arrays'
+# two dummy units (both heads on SUB). "... node B": the outermost dummy finger at each
+# end of a row drawn with -dummies 2 (both strips on B), also inside the wrappers and
+# the parent that place such a row.
+STATED = {
+    "resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit": 2,
+    "res_small": 2,
+    "res_gain": 2,
+    "res_three": 2,
+    "inp": 2,
+    "pair_large": 2,
+    "mirror_large": 2,
+    "inp_pdiff_nwell_met1": 2,
+    "gr_pair_large": 2,
+    "pt_pair": 2,
+    "pt_ring": 2,
+    "pair_tail": 2,
+}
+
+
+def magic(*args, cwd, env=None):
+    exe = shutil.which("magic")
+    assert exe, "magic is not on PATH: the warning counts cannot be read"
+    return subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), *args],
+                          capture_output=True, text=True, cwd=cwd, env=env,
+                          stdin=subprocess.DEVNULL, timeout=600)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    top = tmp_path_factory.mktemp("warnings")
+    lib = top / "lib"
+    lib.mkdir()
+    proc = magic(str(ROOT / "tools" / "make_lib.tcl"), cwd=ROOT,
+                 env={**os.environ, "SIC_OUTDIR": str(lib)})
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    cells = sorted(p.stem for p in lib.glob("*.mag"))
+    return top, lib, cells
+
+
+def test_extraction_warnings_as_stated(drawn):
+    top, lib, cells = drawn
+    ext = top / "ext"
+    ext.mkdir()
+    proc = magic(str(ROOT / "tools" / "extract.tcl"), "-libdir", str(lib), "-extdir", str(ext),
+                 *cells, cwd=ROOT)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    got = {m.group(1): int(m.group(2)) for m in
+           re.finditer(r"^extract: (\S+) -> \S+ \((\d+) warnings?\)$", proc.stdout, re.M)}
+    assert sorted(got) == cells
+    assert {c: n for c, n in got.items() if n} == STATED
+
+
+def test_gds_without_feedback(drawn):
+    top, lib, cells = drawn
+    gds = top / "gds"
+    gds.mkdir()
+    proc = magic(str(ROOT / "tools" / "gds.tcl"), "-libdir", str(lib), "-gdsdir", str(gds),
+                 *cells, cwd=ROOT)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    got = {m.group(1): int(m.group(2)) for m in
+           re.finditer(r"^gds: (\S+) -> \S+ \((\d+) feedback entr(?:y|ies)\)$", proc.stdout, re.M)}
+    assert sorted(got) == cells
+    assert {c: n for c, n in got.items() if n} == {}

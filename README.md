@@ -432,19 +432,19 @@ by `make examples`, a cell of signoff/sicmatch.toml):
 
 ## Warnings of Magic
 
-Every cell of build/lib extracted with tools/extract.tcl and written to GDS with
-tools/gds.tcl (Magic 8.3 revision 629, sky130A), and extracted by `signoff extract
-signoff/sicmatch.toml` (the flattened GDS), at commit 3a34849. Every warning line
-that a library cell gives:
+Every cell that `make lib` draws, extracted with tools/extract.tcl and written to GDS with
+tools/gds.tcl (Magic 8.3 revision 629, sky130A); tests/py/test_warnings.py holds each
+cell's count to this table, so a new warning fails `make test`. Every warning line that a
+library cell gives:
 
 | cells | step | message | lines per cell | state |
 |---|---|---|---|---|
-| resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit, res_small, res_gain | extraction | device missing 1 terminal; connecting remainder to node SUB | 2 (the two dummy units) | stands; harmless (below) |
-| inp, pair_large, mirror_large, and their wrappers inp_pdiff_nwell_met1, gr_pair_large | extraction | device missing 1 terminal; connecting remainder to node B | 2 (the outermost dummy finger at each row end) | stands; harmless (section sic::pair, extraction warning) |
+| resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit, res_small, res_gain, res_three | extraction | device missing 1 terminal; connecting remainder to node SUB | 2 (the two dummy units) | stands; harmless (below) |
+| inp, pair_large, mirror_large, pt_pair; the wrappers inp_pdiff_nwell_met1, gr_pair_large, pt_ring and the parent pair_tail that place such a row | extraction | device missing 1 terminal; connecting remainder to node B | 2 (the outermost dummy finger at each row end) | stands; harmless (section sic::pair, extraction warning) |
 | gr_mirror, gr_pair_large | GDS | CIF error in cell CELL, layer HVI: parent and child disagree on CIF | 0 (2 at def68f5) | drawn away (below) |
+| the wrappers, when a wrapped row labels a pin at two tracks | extraction | Label "S" attached to more than one unconnected node | 0 | drawn away: a wrapper labels each inner pin once (below) |
 
-The 10 other cells extract with 0 warnings; all 18 cells write GDS with 0 feedback
-entries.
+The other cells extract with 0 warnings; every cell writes GDS with 0 feedback entries.
 
 **device missing 1 terminal; connecting remainder to node SUB** (sic::resarray).
 - What it is: both heads of a dummy unit are strapped to the ring, on SUB. Magic takes
@@ -459,6 +459,13 @@ entries.
   one net, which is what a shorted dummy is. A dummy with one head on SUB leaves the
   other head on a net of its own; it is then no shorted dummy, and tools/centroid.py
   (a resistor dummy: both ends on one net) takes it for a unit of no side and cannot run.
+
+**Label "S" attached to more than one unconnected node** (sic::guardring). A row labels
+a pin at each of its tracks. A wrapper that labelled each of those again, on a patch of
+its own metal, had two patches of one name that its own paint does not join (the inner
+cell does); Magic's extraction of the wrapper warns once per patch (gr_mirror: 9). A
+wrapper now labels each inner pin once (the body on its metal1); the other labels stay
+in the inner cell, which a parent reads with sic::pins.
 
 **CIF error in cell CELL, layer HVI: parent and child disagree on CIF** (sic::guardring,
 ndiff_psub).
