@@ -102,8 +102,8 @@ of commit 66b665e:
 | before (gate B's pick-up row farther out; tracks S DA DB GA GB) | 85.635 | 87.094 | 1.68 % | 25.471 | 21.721 | 17.26 % |
 | after (mirror images) | 85.179 | 85.064 | 0.14 % | 25.679 | 21.670 | 18.50 % |
 
-The row pair_cap_sym (max 2 %) takes the larger of the two; at 18.50 % it stands on
-signoff/pending: inp keeps the brief's ABBA, and its drains differ by one strip. DA's
+The row pair_cap_sym (max 2 %) takes the larger of the two; at 18.50 % ("c") and 14.98 %
+(the sign-off's "rc", commit ff84c6c, tt) it stands on signoff/pending: inp keeps the brief's ABBA, and its drains differ by one strip. DA's
 fifth strip adds 4.01 fF at tt: 0.72 fF of junction area and outer sidewall, 2.42 fF at
 its two gate edges (overlap and gate-edge junction), 0.88 fF of wiring. The same call
 with -pattern CC2 reads 0.14 % and 0.07 % ("sicmatch: bench results of the primitives",

@@ -1,35 +1,39 @@
 # sicmatch: bench results of the primitives
 
-Run: `signoff sim signoff/sicmatch.toml BENCH` for each bench (extracted netlists; the
-same decks as `signoff run`), configuration signoff/sicmatch.toml, commit 7da8736,
-signoff 1.6c, ngspice-45. Every point of sic::pair, sic::mirror and sic::resarray is
-extracted with wire resistance (parasitics = "rc"); the other cells with "c". Corners: tt
-3.3 V 27 C; ss_cold ss 3.0 V -40 C res/cap high; ff_hot ff 3.6 V 125 C res/cap low.
-Mismatch rows: 30 fixed-seed samples at tt. `signoff run signoff/sicmatch.toml` on the
-same commit: SIGNOFF PASS.
+Run: `make test` (its `signoff run signoff/sicmatch.toml`; the figures from
+build/signoff/sicmatch/spec, extracted netlists), configuration signoff/sicmatch.toml,
+commit ff84c6c, signoff 1.6c, ngspice-45. Every point of sic::pair, sic::mirror and
+sic::resarray is extracted with wire resistance (parasitics = "rc"); the other cells with
+"c". Corners: tt 3.3 V 27 C; ss_cold ss 3.0 V -40 C res/cap high; ff_hot ff 3.6 V 125 C
+res/cap low. Mismatch rows: 30 fixed-seed samples at tt. The run ends SIGNOFF OPEN: every
+row passes but pair_cap_sym, which stands on signoff/pending.
 
-## Rows of the specification
+## Rows of the specification and of the project
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pair_imbalance | pair.imbalance_pct | <= 0.5 % | 0.0033 % | 0.0019 % | 0.0050 % |
-| mirror_ratio | mirror.ratio_err_pct | <= 1.0 % | 0.412 % | 0.497 % | 0.330 % |
+| pair_imbalance | pair.imbalance_pct | <= 0.5 % | 0.0032 % | 0.0018 % | 0.0049 % |
+| mirror_ratio | mirror.ratio_err_pct | <= 1.0 % | 0.237 % | 0.286 % | 0.189 % |
 | res_ratio | resarray.ratio_err_pct | <= 0.5 % | 0.00075 % | 0.00070 % | 0.00082 % |
 | res_gain_ratio (project row) | res_gain.ratio_err_pct | <= 0.5 % | 0.00042 % | 0.00038 % | 0.00046 % |
 | cap_ratio | caparray.ratio_err_pct | <= 2.0 % | 1.046 % | 0.921 % | 1.197 % |
 | pnp_dvbe | pnparray.dvbe_err_pct | <= 2.0 % | 1.232 % | 1.181 % | 1.388 % |
+| pair_cap_sym (project row) | pair_cap.sym_pct | <= 2.0 % | 14.98 % | 15.65 % | 14.62 % |
+| mirror_cap_sym (project row) | mirror_cap.sym_pct | <= 2.0 % | 0.256 % | 0.261 % | 0.250 % |
 
-The mirror's figure is its D2 branch (4 units against the reference's 1); D1 reads 0.026 %,
-0.031 % and 0.021 %.
+The mirror's figure is its D2 branch (4 units against the reference's 1); D1 reads 0.013 %,
+0.016 % and 0.011 %. pair_cap_sym is the drains of the brief's ABBA call (DA has 5 drain
+strips against DB's 4); the gates read 0.14 to 0.15 % (signoff/pending; section
+"Matched-net capacitance" below).
 
 ## Other figures the benches print
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pair | id_a_ua (either half) | 124.62 | 59.804 | 210.19 |
-| mirror | vd0 (V, reference at 20 uA) | 1.2538 | 1.2891 | 1.2118 |
-| mirror | err_1_pct (D1) | 0.0259 | 0.0311 | 0.0209 |
-| mirror | err_2_pct (D2) | 0.412 | 0.497 | 0.330 |
+| pair | id_a_ua (either half) | 124.67 | 59.825 | 210.28 |
+| mirror | vd0 (V, reference at 20 uA) | 1.2533 | 1.2887 | 1.2113 |
+| mirror | err_1_pct (D1) | 0.0131 | 0.0157 | 0.0105 |
+| mirror | err_2_pct (D2) | 0.237 | 0.286 | 0.189 |
 | resarray | r_unit_ohm (R1 / 2, wiring included) | 1510.2 | 1634.6 | 1387.2 |
 | res_gain | r1_ohm (3 strings of 3 units) | 1213.4 | 1334.6 | 1100.9 |
 | res_gain | r2_ohm (18 units in series) | 21841 | 24022 | 19815 |
@@ -38,6 +42,10 @@ The mirror's figure is its D2 branch (4 units against the reference's 1); D1 rea
 | caparray | c_unit_kit_ff (one kit MIM device, 10 x 10 um) | 206.04 | 234.06 | 179.96 |
 | pnparray | dvbe_mv | 54.447 | 42.272 | 72.336 |
 | pnparray | (kT/q) ln 8, mV | 53.785 | 41.779 | 71.345 |
+| pair_cap | ga_ff, gb_ff | 84.823, 84.703 | 81.519, 81.399 | 86.723, 86.605 |
+| pair_cap | da_ff, db_ff | 30.660, 26.665 | 30.094, 26.022 | 30.689, 26.775 |
+| mirror_cap | d0_ff, d1_ff | 11.253, 11.282 | 11.371, 11.401 | 11.124, 11.152 |
+| mirror_cap | d2_ff | 29.399 | 29.799 | 29.013 |
 
 ## Wire resistance: before and after
 
@@ -53,7 +61,8 @@ new, so its "before" is the def68f5 layout under this configuration.
 | res_gain_ratio | "rc", def68f5 layout | 0.638 % | 0.581 % | 0.702 % |
 
 With "c" a ratio of identical fingers cannot move; with "rc" the mirror's D2 branch reads
-0.33 to 0.50 %, within its 1.0 % row, and the pair 0.005 % at most. The resistor arrays'
+0.33 to 0.50 % on the routing of commit 7da8736 and 0.19 to 0.29 % on the mirror-image
+routing (commit ff84c6c), within its 1.0 % row, and the pair 0.005 % at most. The resistor arrays'
 wiring is now the same for every unit (README, sic::resarray, matched wiring): the wiring
 per unit of res_gain is 14.3 ohm in R1 and in R2 (it was 31.3 and 23.4 ohm), of the
 reference array 39.5 ohm.
@@ -67,12 +76,12 @@ commit def68f5 against 7da8736; the sign-off's area figures of 7da8736 in bracke
 | reference array | 363 um2 | 443 um2 (453.81) |
 | res_small | 153 um2 | 189 um2 (196.42) |
 
-## Stretch rows under mismatch (tt, 30 samples)
+## Stretch rows under mismatch (tt, 30 samples; run of commit ff84c6c)
 
 | row | least | largest | sigma |
 |---|---|---|---|
 | pair_imbalance_mc (pair.imbalance_pct) | 0.091 % | 3.24 % | 0.84 % |
-| mirror_ratio_mc (mirror.ratio_err_pct) | 0.253 % | 4.16 % | 0.98 % |
+| mirror_ratio_mc (mirror.ratio_err_pct) | 0.083 % | 4.18 % | 1.00 % |
 
 The locked rows are mismatch-free. Under mismatch the reference pair (8 fingers of
 4 x 1 um a side) and the reference mirror (units of 2 fingers of 2 x 2 um) move by a few
@@ -92,6 +101,11 @@ README, section sic::resarray, matched wiring.
 | res_gain wiring of R2's unit 3 | 14.18 ohm | 13.42 ohm (sky130A.tech sheet and contact values) | 1.057 |
 
 ## Matched-net capacitance (benches pair_cap, mirror_cap)
+
+The sign-off's figures, on "rc" netlists, are in the first table (commit ff84c6c). The
+study below ran on "c" netlists, before the pair and mirror points were extracted with
+wire resistance; the drains' difference, about 4.0 fF, is the same with "rc" (the gate
+nets' resistance adds 5.0 fF to each drain, last paragraph).
 
 Run: `signoff sim signoff/sicmatch.toml pair_cap` and `... mirror_cap` at each corner
 ("c" extraction). After: commit 66b665e. Before: the library of commit def68f5 with the
