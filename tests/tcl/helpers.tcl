@@ -161,9 +161,21 @@ proc sictest::sym_pins {text} {
 }
 
 # sictest::mag_ports TEXT: dict index -> {text layer x0 y0 x1 y1 use} of each port
-# in the << labels >> section (a label line, then its `port` line).
+# in the << labels >> section (a label line, then its `port` line); of a port with
+# several labels, the last.
 proc sictest::mag_ports {text} {
     set ports [dict create]
+    foreach p [sictest::mag_port_labels $text] {
+        lassign $p t layer x0 y0 x1 y1 idx use
+        dict set ports $idx [list $t $layer $x0 $y0 $x1 $y1 $use]
+    }
+    return $ports
+}
+
+# sictest::mag_port_labels TEXT: every port label of a .mag text, in file order, as
+# {text layer x0 y0 x1 y1 index use} (a port may have several labels).
+proc sictest::mag_port_labels {text} {
+    set out {}
     set inlabels 0
     set last {}
     foreach line [split $text \n] {
@@ -179,33 +191,7 @@ proc sictest::mag_ports {text} {
                 set i [expr {[lindex $f 2] eq "s" ? 3 : 2}]
                 set last [list [lindex $f end] [lindex $f 1] {*}[lrange $f $i [expr {$i + 3}]]]
             }
-            port {
-                dict set ports [lindex $f 1] [list {*}$last [lindex $f 3]]
-            }
-        }
-    }
-    return $ports
-}
-
-# sictest::mag_port_labels TEXT: every port label of a .mag text, in file order, as
-# {text layer x0 y0 x1 y1 index} (a port may have several labels).
-proc sictest::mag_port_labels {text} {
-    set out {}
-    set inlabels 0
-    set last {}
-    foreach line [split $text \n] {
-        if {[string match "<< * >>" $line]} {
-            set inlabels [expr {$line eq "<< labels >>"}]
-            continue
-        }
-        if {!$inlabels} continue
-        set f [regexp -all -inline {\S+} $line]
-        switch -- [lindex $f 0] {
-            rlabel - flabel {
-                set i [expr {[lindex $f 2] eq "s" ? 3 : 2}]
-                set last [list [lindex $f end] [lindex $f 1] {*}[lrange $f $i [expr {$i + 3}]]]
-            }
-            port { lappend out [list {*}$last [lindex $f 1]] }
+            port { lappend out [list {*}$last [lindex $f 1] [lindex $f 3]] }
         }
     }
     return $out
