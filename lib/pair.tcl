@@ -92,7 +92,7 @@ proc sic::pair_plan {o} {
     set plan [sic::plan::mosrow -dev $d -w [dict get $o w] -l [dict get $o l] \
         -seq $seq -dummies [dict get $o dummies] \
         -nets {A {drain DA gate GA} B {drain DB gate GB}} -source S -body B \
-        -below {S DA GA} -above {S DB GB}]
+        -below {S DA GA} -above {S DB GB} -balance {DA DB}]
     dict set plan pins {DA DB GA GB S B}
     dict set plan model [dict get $d model]
     return $plan

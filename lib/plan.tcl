@@ -335,6 +335,27 @@ proc sic::plan::mosrow {args} {
         }
         lset rows end [list $snets $fingers]
     }
+    # -balance {N1 N2}: two drains whose strip counts differ by one (an ABBA row ends on
+    # two drain strips of A) are given equal counts: with two or more dummies at each
+    # end, the strip between the two outermost dummies at the left end is the short
+    # drain's, with a dummy gate at each of its edges as the long drain's end strips have.
+    set balanced {}
+    if {[info exists o(-balance)] && [llength $o(-balance)] == 2 && $nd >= 2} {
+        set count [dict create]
+        foreach n $o(-balance) { dict set count $n 0 }
+        foreach row $rows {
+            foreach n [lindex $row 0] { if {[dict exists $count $n]} { dict incr count $n } }
+        }
+        lassign $o(-balance) n1 n2
+        set c1 [dict get $count $n1]; set c2 [dict get $count $n2]
+        if {abs($c1 - $c2) == 1} {
+            set short [expr {$c1 < $c2 ? $n1 : $n2}]
+            lassign [lindex $rows 0] snets fingers
+            lset snets 1 $short
+            lset rows 0 [list $snets $fingers]
+            set balanced $short
+        }
+    }
 
     # x positions: strip, gate, strip, ... per run; runs apart by break_gap.
     set pitch [expr {$L + $sd}]
@@ -353,7 +374,14 @@ proc sic::plan::mosrow {args} {
                 set s_l [lindex $snets $j]
                 set s_r [lindex $snets [expr {$j + 1}]]
                 if {$f eq "D"} {
-                    set g $body; set d [expr {$s_l eq $body ? $s_r : $s_l}]; set s $body
+                    # a dummy's gate is on the body; its strips are its drain and source
+                    # (the body's strip counted as its source)
+                    set g $body
+                    if {$s_l eq $body} {
+                        set d $s_r; set s $body
+                    } else {
+                        set d $s_l; set s $s_r
+                    }
                 } else {
                     set g [dict get $nets $f gate]
                     set d [dict get $nets $f drain]
@@ -613,7 +641,7 @@ proc sic::plan::mosrow {args} {
     foreach f $fingerl { lappend fx [dict get $f letter] }
     set dpad [expr {$p0 + ($nrow - 1) * $rowp + $pad_h}]
     return [dict create fingers $fingerl strips $strips letters $fx devices $devices \
-        shapes $shapes labels $labels pitch $pitch sides $sides \
+        shapes $shapes labels $labels pitch $pitch sides $sides balanced $balanced \
         devarea [lmap v [list 0 [expr {-$dpad}] $xmax [expr {$W + $dpad}]] {sic::kit::snap $v}] \
         bbox [lmap v $bbox {sic::kit::snap $v}]]
 }

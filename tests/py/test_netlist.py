@@ -42,9 +42,10 @@ def test_placed_symbol_brings_its_devices(tmp_path):
     text = (tmp_path / "place_inp.spice").read_text()
     assert re.search(r"^x1 da db ga gb s vdd inp$", text, re.M)
     devices = body(text, "inp")
-    # the committed subcircuit, device for device: 2 dummies' lines, A and B
+    # the committed subcircuit, device for device: 4 dummies' lines (the two at the
+    # left end beside the balancing DB strip), A and B
     assert devices == body((SYMBOLS / "inp.spice").read_text(), "inp")
-    assert len(devices) == 4
+    assert len(devices) == 6
     assert all("sky130_fd_pr__pfet_g5v0d10v5" in d for d in devices)
 
 

@@ -19,22 +19,23 @@ MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.t
 
 # Extraction warnings stated in the README, per cell; every other cell has none.
 # "device missing 1 terminal; connecting remainder to node SUB": the resistor arrays'
-# two dummy units (both heads on SUB). "... node B": the outermost dummy finger at each
-# end of a row drawn with -dummies 2 (both strips on B), also inside the wrappers and
-# the parent that place such a row.
+# two dummy units (both heads on SUB). "... node B": the outermost dummy finger at an
+# end of a row drawn with -dummies 2 whose two strips are both on B: at both ends of a
+# mirror, at the right end only of a pair (its left end carries the balancing drain
+# strip), also inside the wrappers and the parent that place such a row.
 STATED = {
     "resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit": 2,
     "res_small": 2,
     "res_gain": 2,
     "res_three": 2,
-    "inp": 2,
-    "pair_large": 2,
+    "inp": 1,
+    "pair_large": 1,
     "mirror_large": 2,
-    "inp_pdiff_nwell_met1": 2,
-    "gr_pair_large": 2,
-    "pt_pair": 2,
-    "pt_ring": 2,
-    "pair_tail": 2,
+    "inp_pdiff_nwell_met1": 1,
+    "gr_pair_large": 1,
+    "pt_pair": 1,
+    "pt_ring": 1,
+    "pair_tail": 1,
 }
 
 

@@ -128,9 +128,13 @@ namespace eval sictest::plantest {
         nets -pattern ABBA -nf 4 -dummies 0
     } -result {DA S DB S DA S DB S DA}
 
-    test plan-abba-strips-2 {ABBA -dummies 2: body strips outside, DA next to them} -body {
+    test plan-abba-strips-2 {ABBA -dummies 2: body strips outside, DA next to them, the balancing DB strip between the two left dummies} -body {
         nets -pattern ABBA -nf 2 -dummies 2
-    } -result {B B DA S DB S DA B B}
+    } -result {B DB DA S DB S DA B B}
+
+    test plan-abba-strips-3 {ABBA -dummies 1: no place for a balancing strip} -body {
+        list [nets -pattern ABBA -nf 2 -dummies 1] [dict get [plan -pattern ABBA -nf 2 -dummies 1] balanced]
+    } -result {{B DA S DB S DA B} {}}
 
     test plan-abba-strips-3 {ABBA: one diffusion rectangle} -body {
         llength [diffs [plan -pattern ABBA -nf 8 -dummies 2]]
@@ -140,14 +144,15 @@ namespace eval sictest::plantest {
         list [nets -pattern CC2 -nf 4 -dummies 1] [llength [diffs [plan -pattern CC2 -nf 8 -dummies 1]]]
     } -result {{B S DA S DB S DB S DA S B} 1}
 
-    test plan-drains-count-1 {drain strips: ABBA nf + 1 of A against nf of B (halves); CC2 nf/2 each} -body {
+    test plan-drains-count-1 {drain strips: ABBA nf/2 + 1 each with -dummies 2 (the balancing DB strip), one fewer of B with -dummies 1; CC2 nf/2 each} -body {
         set out {}
-        foreach {pat nf} {ABBA 8 ABBA 16 CC2 8 CC2 16} {
-            set n [nets -pattern $pat -nf $nf -dummies 2]
-            lappend out [list $pat $nf [count $n DA] [count $n DB]]
+        foreach {pat nf nd} {ABBA 8 2 ABBA 16 2 ABBA 8 1 CC2 8 2 CC2 16 2} {
+            set p [plan -pattern $pat -nf $nf -dummies $nd]
+            set n [lmap s [dict get $p strips] {dict get $s net}]
+            lappend out [list $pat $nf $nd [count $n DA] [count $n DB] [dict get $p balanced]]
         }
         set out
-    } -result {{ABBA 8 5 4} {ABBA 16 9 8} {CC2 8 4 4} {CC2 16 8 8}}
+    } -result {{ABBA 8 2 5 5 DB} {ABBA 16 2 9 9 DB} {ABBA 8 1 5 4 {}} {CC2 8 2 4 4 {}} {CC2 16 2 8 8 {}}}
 
     test plan-cc2-centroid-1 {CC2: the mean finger x of A equals that of B (1e-6 um)} -body {
         set bad {}
@@ -214,7 +219,10 @@ namespace eval sictest::plantest {
             foreach d [diffs $p] {
                 lassign $d x0 x1
                 set kinds {}
-                foreach s [dict get $p strips] {
+                set strips [dict get $p strips]
+                # the balancing strip lies between two dummies, outside the active strips
+                if {[dict get $p balanced] ne ""} { set strips [lreplace $strips 1 1] }
+                foreach s $strips {
                     set net [dict get $s net]
                     if {[dict get $s x0] >= $x0 - 1e-9 && [dict get $s x1] <= $x1 + 1e-9 && $net ne "B"} {
                         lappend kinds [expr {$net eq "S" ? "S" : "D"}]
@@ -280,15 +288,20 @@ namespace eval sictest::plantest {
         }
     } -result {{D B DA B} {A GA DA S} {B GB DB S} {B GB DB S} {A GA DA S} {D B DA B}}
 
-    test plan-finger-terminals-3 {dummy fingers: gate and source on the body} -body {
+    test plan-finger-terminals-3 {dummy fingers: gate on the body; source on the body but for the dummy right of the balancing strip (drain DB, source DA)} -body {
         set bad {}
         foreach c $sweep {
             lassign $c pat nf nd
-            foreach f [dict get [plan -pattern $pat -nf $nf -dummies $nd] fingers] {
+            set p [plan -pattern $pat -nf $nf -dummies $nd]
+            set i 0
+            foreach f [dict get $p fingers] {
+                set between [expr {[dict get $p balanced] ne "" && $i == 1}]
+                set want [expr {$between ? "B DB DA" : "B [dict get $f drain] B"}]
                 if {[dict get $f letter] eq "D"
-                        && ([dict get $f gate] ne "B" || [dict get $f source] ne "B")} {
+                        && [list [dict get $f gate] [dict get $f drain] [dict get $f source]] ne $want} {
                     lappend bad "$c: $f"
                 }
+                incr i
             }
         }
         set bad
@@ -504,12 +517,19 @@ namespace eval sictest::plantest {
             [route_problems -w 2.345 -l 0.995 -nf 4 -pattern ABAB -dummies 1]
     } -result {}
 
-    test plan-route-mirror-3 {ABBA -nf 8: DA is not DB mirrored (one more strip), so the check can fail} -body {
-        set n [sictest::netshapes [plan -pattern ABBA -nf 8 -dummies 2]]
+    test plan-route-mirror-3 {ABBA -nf 8 -dummies 1: DA is not DB mirrored (one more strip, no place to balance it), so the check can fail} -body {
+        set n [sictest::netshapes [plan -pattern ABBA -nf 8 -dummies 1]]
         list [expr {[sictest::mirrored [dict get $n DA] 1] eq [sictest::straight [dict get $n DB]]}] \
             [count [lmap s [dict get $n DA] {lindex $s 0}] mcon] \
             [count [lmap s [dict get $n DB] {lindex $s 0}] mcon]
     } -result {0 5 4}
+
+    test plan-route-mirror-4 {ABBA -nf 8 -dummies 2: with the balancing DB strip, DB is DA mirrored, 5 strips each} -body {
+        set n [sictest::netshapes [plan -pattern ABBA -nf 8 -dummies 2]]
+        list [expr {[sictest::mirrored [dict get $n DA] 1] eq [sictest::straight [dict get $n DB]]}] \
+            [count [lmap s [dict get $n DA] {lindex $s 0}] mcon] \
+            [count [lmap s [dict get $n DB] {lindex $s 0}] mcon]
+    } -result {1 5 5}
 
     test plan-route-mirror-4 {a gate bus one pitch short is caught: GA mirrored is then not GB} -body {
         set p [plan -pattern ABBA -nf 4 -dummies 1]

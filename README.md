@@ -84,40 +84,49 @@ from either side (sic::pins). Over the gates and diffusion lie only poly and loc
 interconnect, so a shield fits on metal1 or above.
 
 GA and GB, and DA and DB, have the same layers, lengths and neighbours, up to the x
-positions of their fingers and strips (tcltest plan-route-*). What the routing cannot
-move is the strip count of the pattern. With nf = 2n fingers a side, ABBA ends its row
-on drain strips of A shared with the dummies: DA has n + 1 drain strips against DB's n
-(inp: 5 against 4), each with its junction, two gate overlaps and its wiring. CC2
-(A A B B B B A A: two fingers of one device share each drain strip; the row ends on
-source strips) gives each drain n strips, with the same centroid. DC currents are equal
-either way.
+positions of their fingers and strips (tcltest plan-route-*). The strip count is the
+pattern's: with nf = 2n fingers a side, one ABBA diffusion ends on drain strips of A, so
+DA has n + 1 drain strips against DB's n (inp: 5 against 4), each with its junction, its
+gate edges and its wiring. With -dummies 2 or more the row balances them: the strip
+between the two outermost dummies at the left end is a drain strip of B, with a dummy
+gate (on the body, off) at each of its edges, as DA's end strips have. Both drains then
+have n + 1 strips and equal gate edges; the two dummies at that end are a B-DB device and
+a DB-DA device, both with the gate on B, in the .spice as in the layout (tcltest
+plan-abba-strips-2, plan-drains-count-1, plan-route-mirror-4). With -dummies 1 there is
+no place for it, and DA keeps its extra strip. CC2 (A A B B B B A A: two fingers of one
+device share each drain strip; the row ends on source strips) gives each drain n strips
+with no balancing strip. DC currents are equal either way.
 
 Capacitance of the matched nets of inp: bench pair_cap (AC at 1 MHz on the extracted
 cell, devices and wiring; the bias of tb_pair), configuration signoff/sicmatch.toml,
-corner tt; after: commit 66b665e; before: the library of commit def68f5 with the bench
-of commit 66b665e:
+corner tt. Before: the library of commit def68f5 with the bench of commit 66b665e ("c");
+mirror images: commit 66b665e ("c"); balanced: the sign-off's run, "rc", this commit's
+parent ff84c6c with the balancing strip (`make test`, tt):
 
 | inp | C(GA) fF | C(GB) fF | gates | C(DA) fF | C(DB) fF | drains |
 |---|---|---|---|---|---|---|
 | before (gate B's pick-up row farther out; tracks S DA DB GA GB) | 85.635 | 87.094 | 1.68 % | 25.471 | 21.721 | 17.26 % |
-| after (mirror images) | 85.179 | 85.064 | 0.14 % | 25.679 | 21.670 | 18.50 % |
+| mirror images | 85.179 | 85.064 | 0.14 % | 25.679 | 21.670 | 18.50 % |
+| balanced, "rc" | 84.743 | 84.661 | 0.10 % | 30.610 | 30.674 | 0.21 % |
 
-The row pair_cap_sym (max 2 %) takes the larger of the two; at 18.50 % ("c") and 14.98 %
-(the sign-off's "rc", commit ff84c6c, tt) it stands on signoff/pending: inp keeps the brief's ABBA, and its drains differ by one strip. DA's
-fifth strip adds 4.01 fF at tt: 0.72 fF of junction area and outer sidewall, 2.42 fF at
-its two gate edges (overlap and gate-edge junction), 0.88 fF of wiring. The same call
-with -pattern CC2 reads 0.14 % and 0.07 % ("sicmatch: bench results of the primitives",
-section "Matched-net capacitance").
+The row pair_cap_sym (max 2 %) takes the larger of the two: 0.21 % at tt, 0.19 % at
+ss_cold, 0.22 % at ff_hot. Before the balancing strip, DA's fifth strip added 4.01 fF at
+tt ("c"): 0.72 fF of junction area and outer sidewall, 2.42 fF at its two gate edges
+(overlap and gate-edge junction), 0.88 fF of wiring; no routing alone could take the
+drains under 2 %. Under "rc" each drain reads 5.0 fF more than under "c": a drain's swing
+reaches its gates through the gate-drain capacitance, and the gate bus's resistance
+(about 880 ohm, mostly the 0.17 um local-interconnect bus) lets them move ("sicmatch:
+bench results of the primitives", section "Matched-net capacitance").
 
-Extraction warning, -dummies 2 and more (inp, pair_large, mirror_large): each dummy
-finger but the innermost at a row end has the body on both of its diffusion strips, on
-its gate and on its well. The two strips are one node, so Magic extracts them as one
-terminal and prints "device missing 1 terminal; connecting remainder to node B" (once
-per such finger); it writes the device with drain and source on B (as=0 ps=0 on one
-side). That is the device as drawn and as the schematic lists it: every terminal on B.
-It carries no current, and its junctions and gate lie between B and B, so no other net
-sees it; LVS drops it as a shorted dummy. The innermost dummy has a drain or the source
-on its inner strip, and no warning.
+Extraction warning, -dummies 2 and more (inp, pair_large, mirror_large): a dummy finger
+whose two diffusion strips are both on the body (at both ends of a mirror, at the right
+end of a pair) has the body on its strips, its gate and its well. The two strips are one
+node, so Magic extracts them as one terminal and prints "device missing 1 terminal;
+connecting remainder to node B" (once per such finger); it writes the device with drain
+and source on B (as=0 ps=0 on one side). That is the device as drawn and as the
+schematic lists it: every terminal on B. It carries no current, and its junctions and
+gate lie between B and B, so no other net sees it; LVS drops it as a shorted dummy. The
+innermost dummy has a drain or the source on its inner strip, and no warning.
 
 The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 
@@ -440,7 +449,7 @@ library cell gives:
 | cells | step | message | lines per cell | state |
 |---|---|---|---|---|
 | resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit, res_small, res_gain, res_three | extraction | device missing 1 terminal; connecting remainder to node SUB | 2 (the two dummy units) | stands; harmless (below) |
-| inp, pair_large, mirror_large, pt_pair; the wrappers inp_pdiff_nwell_met1, gr_pair_large, pt_ring and the parent pair_tail that place such a row | extraction | device missing 1 terminal; connecting remainder to node B | 2 (the outermost dummy finger at each row end) | stands; harmless (section sic::pair, extraction warning) |
+| inp, pair_large, mirror_large, pt_pair; the wrappers inp_pdiff_nwell_met1, gr_pair_large, pt_ring and the parent pair_tail that place such a row | extraction | device missing 1 terminal; connecting remainder to node B | 2 in a mirror (the outermost dummy finger at each row end), 1 in a pair (its right end; the left end carries the balancing strip) | stands; harmless (section sic::pair, extraction warning) |
 | gr_mirror, gr_pair_large | GDS | CIF error in cell CELL, layer HVI: parent and child disagree on CIF | 0 (2 at def68f5) | drawn away (below) |
 | the wrappers, when a wrapped row labels a pin at two tracks | extraction | Label "S" attached to more than one unconnected node | 0 | drawn away: a wrapper labels each inner pin once (below) |
 
