@@ -100,8 +100,8 @@ with no balancing strip. DC currents are equal either way.
 Capacitance of the matched nets of inp: bench pair_cap (AC at 1 MHz on the extracted
 cell, devices and wiring; the bias of tb_pair), configuration signoff/sicmatch.toml,
 corner tt. Before: the library of commit def68f5 with the bench of commit 66b665e ("c");
-mirror images: commit 66b665e ("c"); balanced: the sign-off's run, "rc", this commit's
-parent ff84c6c with the balancing strip (`make test`, tt):
+mirror images: commit 66b665e ("c"); balanced: the sign-off's run of `make test` at
+commit 57620b8 ("rc", tt):
 
 | inp | C(GA) fF | C(GB) fF | gates | C(DA) fF | C(DB) fF | drains |
 |---|---|---|---|---|---|---|

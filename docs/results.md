@@ -2,11 +2,10 @@
 
 Run: `make test` (its `signoff run signoff/sicmatch.toml`; the figures from
 build/signoff/sicmatch/spec, extracted netlists), configuration signoff/sicmatch.toml,
-commit ff84c6c, signoff 1.6c, ngspice-45. Every point of sic::pair, sic::mirror and
+commit 57620b8, signoff 1.6c, ngspice-45. Every point of sic::pair, sic::mirror and
 sic::resarray is extracted with wire resistance (parasitics = "rc"); the other cells with
 "c". Corners: tt 3.3 V 27 C; ss_cold ss 3.0 V -40 C res/cap high; ff_hot ff 3.6 V 125 C
-res/cap low. Mismatch rows: 30 fixed-seed samples at tt. The run ends SIGNOFF OPEN: every
-row passes but pair_cap_sym, which stands on signoff/pending.
+res/cap low. Mismatch rows: 30 fixed-seed samples at tt. The run ends SIGNOFF PASS.
 
 ## Rows of the specification and of the project
 
@@ -18,13 +17,13 @@ row passes but pair_cap_sym, which stands on signoff/pending.
 | res_gain_ratio (project row) | res_gain.ratio_err_pct | <= 0.5 % | 0.00042 % | 0.00038 % | 0.00046 % |
 | cap_ratio | caparray.ratio_err_pct | <= 2.0 % | 1.046 % | 0.921 % | 1.197 % |
 | pnp_dvbe | pnparray.dvbe_err_pct | <= 2.0 % | 1.232 % | 1.181 % | 1.388 % |
-| pair_cap_sym (project row) | pair_cap.sym_pct | <= 2.0 % | 14.98 % | 15.65 % | 14.62 % |
+| pair_cap_sym (project row) | pair_cap.sym_pct | <= 2.0 % | 0.209 % | 0.186 % | 0.224 % |
 | mirror_cap_sym (project row) | mirror_cap.sym_pct | <= 2.0 % | 0.256 % | 0.261 % | 0.250 % |
 
 The mirror's figure is its D2 branch (4 units against the reference's 1); D1 reads 0.013 %,
-0.016 % and 0.011 %. pair_cap_sym is the drains of the brief's ABBA call (DA has 5 drain
-strips against DB's 4); the gates read 0.14 to 0.15 % (signoff/pending; section
-"Matched-net capacitance" below).
+0.016 % and 0.011 %. pair_cap_sym is the larger of the gates' (0.094 to 0.101 %) and the
+drains' figure; the drains are balanced by the strip between the two left dummies
+(README, sic::pair; section "Matched-net capacitance" below).
 
 ## Other figures the benches print
 
@@ -42,8 +41,8 @@ strips against DB's 4); the gates read 0.14 to 0.15 % (signoff/pending; section
 | caparray | c_unit_kit_ff (one kit MIM device, 10 x 10 um) | 206.04 | 234.06 | 179.96 |
 | pnparray | dvbe_mv | 54.447 | 42.272 | 72.336 |
 | pnparray | (kT/q) ln 8, mV | 53.785 | 41.779 | 71.345 |
-| pair_cap | ga_ff, gb_ff | 84.823, 84.703 | 81.519, 81.399 | 86.723, 86.605 |
-| pair_cap | da_ff, db_ff | 30.660, 26.665 | 30.094, 26.022 | 30.689, 26.775 |
+| pair_cap | ga_ff, gb_ff | 84.743, 84.661 | 81.439, 81.356 | 86.643, 86.562 |
+| pair_cap | da_ff, db_ff | 30.610, 30.674 | 30.044, 30.100 | 30.639, 30.708 |
 | mirror_cap | d0_ff, d1_ff | 11.253, 11.282 | 11.371, 11.401 | 11.124, 11.152 |
 | mirror_cap | d2_ff | 29.399 | 29.799 | 29.013 |
 
@@ -62,7 +61,7 @@ new, so its "before" is the def68f5 layout under this configuration.
 
 With "c" a ratio of identical fingers cannot move; with "rc" the mirror's D2 branch reads
 0.33 to 0.50 % on the routing of commit 7da8736 and 0.19 to 0.29 % on the mirror-image
-routing (commit ff84c6c), within its 1.0 % row, and the pair 0.005 % at most. The resistor arrays'
+routing (commit 57620b8), within its 1.0 % row, and the pair 0.005 % at most. The resistor arrays'
 wiring is now the same for every unit (README, sic::resarray, matched wiring): the wiring
 per unit of res_gain is 14.3 ohm in R1 and in R2 (it was 31.3 and 23.4 ohm), of the
 reference array 39.5 ohm.
@@ -76,7 +75,7 @@ commit def68f5 against 7da8736; the sign-off's area figures of 7da8736 in bracke
 | reference array | 363 um2 | 443 um2 (453.81) |
 | res_small | 153 um2 | 189 um2 (196.42) |
 
-## Stretch rows under mismatch (tt, 30 samples; run of commit ff84c6c)
+## Stretch rows under mismatch (tt, 30 samples; run of commit 57620b8)
 
 | row | least | largest | sigma |
 |---|---|---|---|
@@ -102,10 +101,11 @@ README, section sic::resarray, matched wiring.
 
 ## Matched-net capacitance (benches pair_cap, mirror_cap)
 
-The sign-off's figures, on "rc" netlists, are in the first table (commit ff84c6c). The
-study below ran on "c" netlists, before the pair and mirror points were extracted with
-wire resistance; the drains' difference, about 4.0 fF, is the same with "rc" (the gate
-nets' resistance adds 5.0 fF to each drain, last paragraph).
+The sign-off's figures, on "rc" netlists and with the balancing DB strip, are in the first
+table (commit 57620b8). The study below ran on "c" netlists, before the pair and mirror
+points were extracted with wire resistance and before the balancing strip; the drains'
+difference there, about 4.0 fF, is DA's fifth strip (the gate nets' resistance adds
+5.0 fF to each drain under "rc", last paragraph).
 
 Run: `signoff sim signoff/sicmatch.toml pair_cap` and `... mirror_cap` at each corner
 ("c" extraction). After: commit 66b665e. Before: the library of commit def68f5 with the
@@ -134,8 +134,9 @@ at its bias; C = -Im(I) / (2 pi f), devices and wiring.
 | mirror_cap | d2_ff | before | 18.968 | 19.107 | 18.828 |
 | | | after | 28.103 | 28.242 | 27.964 |
 
-pair_cap_sym stands on signoff/pending: inp keeps the brief's ABBA, whose DA has 5 drain
-strips against DB's 4. The same call with -pattern CC2 (cell drawn by
+At commit 66b665e pair_cap_sym stood on signoff/pending: inp keeps the brief's ABBA, whose
+DA had 5 drain strips against DB's 4 (commit 57620b8 adds the balancing DB strip). The
+same call with -pattern CC2 (cell drawn by
 `sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern CC2 -dummies 2`, put in place of
 inp in build/benches/tb_pair_cap.spice, commit 66b665e) reads:
 
