@@ -27,7 +27,6 @@ namespace eval sic::kit {
         riser_pitch 0.60 \
         row_gap     0.40 \
         band_gap    0.45 \
-        pc_gap      0.40 \
         pad_h       0.33 \
         poly_ext    0.13 \
         break_gap   0.42 \
