@@ -563,6 +563,11 @@ proc sic::resarray_plan {o} {
         }
         if {!$short} break
     }
+    if {$short} {
+        # the pin tracks still lack the depth that equal wiring needs: an error, not a
+        # drawing whose units carry unequal wiring
+        error "sic::resarray: option -groups [dict get $o groups] -connect {[dict get $o connect]}: the matched wiring did not settle in 8 rounds (pin track depth short for [join [dict keys $extra] {, }])"
+    }
     foreach lk $links {
         set side [dict get $lk side]
         if {$side eq "both"} continue
