@@ -59,27 +59,24 @@ def drawn(tmp_path_factory):
     return top, lib, cells
 
 
-def test_extraction_warnings_as_stated(drawn):
+def counts(drawn, tool, dirflag, pattern):
+    """Runs tools/TOOL on every drawn cell into a folder of its own; {cell: count}."""
     top, lib, cells = drawn
-    ext = top / "ext"
-    ext.mkdir()
-    proc = magic(str(ROOT / "tools" / "extract.tcl"), "-libdir", str(lib), "-extdir", str(ext),
+    out = top / tool
+    out.mkdir()
+    proc = magic(str(ROOT / "tools" / f"{tool}.tcl"), "-libdir", str(lib), dirflag, str(out),
                  *cells, cwd=ROOT)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    got = {m.group(1): int(m.group(2)) for m in
-           re.finditer(r"^extract: (\S+) -> \S+ \((\d+) warnings?\)$", proc.stdout, re.M)}
+    got = {m.group(1): int(m.group(2)) for m in re.finditer(pattern, proc.stdout, re.M)}
     assert sorted(got) == cells
+    return got
+
+
+def test_extraction_warnings_as_stated(drawn):
+    got = counts(drawn, "extract", "-extdir", r"^extract: (\S+) -> \S+ \((\d+) warnings?\)$")
     assert {c: n for c, n in got.items() if n} == STATED
 
 
 def test_gds_without_feedback(drawn):
-    top, lib, cells = drawn
-    gds = top / "gds"
-    gds.mkdir()
-    proc = magic(str(ROOT / "tools" / "gds.tcl"), "-libdir", str(lib), "-gdsdir", str(gds),
-                 *cells, cwd=ROOT)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    got = {m.group(1): int(m.group(2)) for m in
-           re.finditer(r"^gds: (\S+) -> \S+ \((\d+) feedback entr(?:y|ies)\)$", proc.stdout, re.M)}
-    assert sorted(got) == cells
+    got = counts(drawn, "gds", "-gdsdir", r"^gds: (\S+) -> \S+ \((\d+) feedback entr(?:y|ies)\)$")
     assert {c: n for c, n in got.items() if n} == {}
