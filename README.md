@@ -13,7 +13,7 @@ signoff/pending.
 |---|---|
 | Magic 8.3 with the sky130A kit ($PDK_ROOT/sky130A) | drawing, DRC, extraction |
 | netgen | LVS (run by signoff) |
-| xschem | testbench netlists |
+| xschem | testbench and example netlists (tools/netlist.sh) |
 | ngspice | benches (run by signoff) |
 | tclsh 8.6, python3 with the packages of requirements.txt (pytest, klayout) | unit tests, own checks (tools/rings.py reads GDS with klayout.db) |
 | `signoff` | the project's sign-off: `signoff run signoff/sicmatch.toml` |
@@ -23,10 +23,12 @@ means that all that failed is on signoff/pending.
 
 ## Set-up on a fresh machine
 
-    make lib     # draws every parameter point of lib/points.tcl into build/lib/
-    make test    # the test command: tcltest, pytest, lib, benches, centroid check,
-                 # ring and shield check, signoff run signoff/sicmatch.toml, the hand
-                 # comparisons (check-hand), then prints signoff/pending
+    make lib       # draws every parameter point of lib/points.tcl, then the example
+                   # parent cells (examples/*/layout.tcl), into build/lib/
+    make examples  # netlists the examples' schematics into build/examples/
+    make test      # the test command: tcltest, pytest, lib, benches, examples, centroid
+                   # check, ring and shield check, signoff run signoff/sicmatch.toml, the
+                   # hand comparisons (check-hand), then prints signoff/pending
 
 CI runs `.ci/run`, which installs requirements.txt and calls `make test`.
 The bench figures of every primitive at the three corners are in docs/results.md.
