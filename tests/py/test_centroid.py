@@ -123,23 +123,6 @@ ARRAY_CASES = [
 ]
 
 
-@pytest.mark.parametrize("case,sides,verdict,dist,pitch,dummies", ARRAY_CASES,
-                         ids=[c[0] for c in ARRAY_CASES])
-def test_array_case_in_both_side_orders(case, sides, verdict, dist, pitch, dummies):
-    ab = one_comparison(centroid(CASES / f"{case}.ext", *sides))
-    ba = one_comparison(centroid(CASES / f"{case}.ext", *reversed(sides)))
-    assert (ab["a"], ab["b"], ba["a"], ba["b"]) == (sides[0], sides[1], sides[1], sides[0])
-    for m in (ab, ba):
-        assert m["cell"] == case
-        assert m["noun"] == "units"
-        assert m["verdict"] == verdict
-        assert float(m["dist"]) == pytest.approx(dist, abs=1e-4)
-        assert float(m["pitch"]) == pytest.approx(pitch, abs=1e-4)
-        assert float(m["limit"]) == pytest.approx(pitch + 0.005, abs=1e-4)
-        assert int(m["dummies"]) == dummies
-    assert ab["dist"] == ba["dist"] and ab["pitch"] == ba["pitch"]
-
-
 def test_array_pitch_is_the_least_distance_first_and_last_record():
     # The closest matched pair, A (0, 0) and A (600, 800) units (1000 units = 5.000 um),
     # is the first and the last record in one case and the last and the first in the
@@ -159,9 +142,9 @@ PNP_CASES = [
 ]
 
 
-@pytest.mark.parametrize("case,sides,verdict,dist,pitch,dummies", PNP_CASES,
-                         ids=[c[0] for c in PNP_CASES])
-def test_pnp_case_in_both_side_orders(case, sides, verdict, dist, pitch, dummies):
+@pytest.mark.parametrize("case,sides,verdict,dist,pitch,dummies", ARRAY_CASES + PNP_CASES,
+                         ids=[c[0] for c in ARRAY_CASES + PNP_CASES])
+def test_array_case_in_both_side_orders(case, sides, verdict, dist, pitch, dummies):
     ab = one_comparison(centroid(CASES / f"{case}.ext", *sides))
     ba = one_comparison(centroid(CASES / f"{case}.ext", *reversed(sides)))
     assert (ab["a"], ab["b"], ba["a"], ba["b"]) == (sides[0], sides[1], sides[1], sides[0])
@@ -174,8 +157,10 @@ def test_pnp_case_in_both_side_orders(case, sides, verdict, dist, pitch, dummies
         assert float(m["limit"]) == pytest.approx(pitch + 0.005, abs=1e-4)
         assert int(m["dummies"]) == dummies
     assert ab["dist"] == ba["dist"] and ab["pitch"] == ba["pitch"]
-    # one unit on E1, two on E2
-    assert {ab["a"]: ab["na"], ab["b"]: ab["nb"]} == {"E1": "1", "E2": "2"}
+    if case.startswith("pnp_"):
+        # one unit on E1, two on E2
+        assert {ab["a"]: ab["na"], ab["b"]: ab["nb"]} == {"E1": "1", "E2": "2"}
+
 
 
 def test_pnp_pitch_is_euclidean_not_along_the_row():
