@@ -66,7 +66,7 @@ check-rings: lib
 	$(PYTHON) tools/rings.py --table tools/rings_cells.txt --gdsdir build/rings
 
 # Two sign-off figures at tt against a hand calculation from the kit's values
-# (docs/hand_rc.md); reads the last sign-off run.
+# (doc/hand_rc.md); reads the last sign-off run.
 check-hand:
 	$(PYTHON) tools/hand_rc.py build/signoff/sicmatch/spec/values.csv
 

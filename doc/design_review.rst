@@ -4,7 +4,7 @@ Design review: cases of the second review
 Cases from the second review of the plan (the issue "Cases from a second review of
 the plan"), found by reading the plan and the specification; nothing was simulated
 for them. Each case below held for the plan as written. Neither part is built yet:
-each rule stands in the block's description (docs/irs_amp.md) and each case in
+each rule stands in the block's description (doc/irs_amp.md) and each case in
 signoff/pending until its bench runs.
 
 R2-1. No row can show an unstable amplifier

@@ -4,7 +4,7 @@ the kit under $PDK_ROOT (default /opt/pdk).
 tests/fixtures/hand_rc/signoff_run/ (written by the sign-off tool, so a fixture) holds values.csv
 and the tt decks resarray/tt/run.sp and caparray/tt/run.sp of
 `signoff run signoff/sicmatch.toml --only spec` on commit 234b5eb with the stretch rows r_unit_ohm
-and c_group_ff (docs/hand_rc.md). The values_*.csv cases are that values.csv with one change
+and c_group_ff (doc/hand_rc.md). The values_*.csv cases are that values.csv with one change
 each. The bound and fault cases are written into tmp_path from the tool's own hand figures.
 The ngspice test fails when ngspice is not on PATH.
 """
@@ -38,7 +38,7 @@ HEADER = "row,where,value,unit,netlist"
 # The kit's hand figures at tt (sky130A of $PDK_ROOT, libs.tech/combined).
 HAND_R_UNIT_OHM = 1470.734890
 HAND_C_GROUP_FF = 824.180000
-# The libs.ref figure of one unit (the tool's former hand figure, docs/hand_rc.md).
+# The libs.ref figure of one unit (the tool's former hand figure, doc/hand_rc.md).
 LIBS_REF_R_UNIT_OHM = 1715.9845
 
 

@@ -31,7 +31,7 @@ means that all that failed is on signoff/pending.
                    # hand comparisons (check-hand), then prints signoff/pending
 
 CI runs `.ci/run`, which installs requirements.txt and calls `make test`.
-The bench figures of every primitive at the three corners are in docs/results.md.
+The bench figures of every primitive at the three corners are in doc/results.md.
 
 ## The library
 
@@ -508,4 +508,4 @@ ndiff_psub).
                 Magic batch scripts (extraction, GDS)
     signoff/    sicmatch.toml, the locked *.limits.toml, pending
     tests/      tcl/ (tcltest), py/ (pytest), cases/ (written here), faults/ (planted patches)
-    docs/       review table, block descriptions, results
+    doc/       review table, block descriptions, results

@@ -206,7 +206,7 @@ Every deck .include must be cells.spice or a file under $PDK_ROOT/sky130A/libs.t
 
 ```make
 # Two sign-off figures at tt against a hand calculation from the kit files the decks load
-# (docs/hand_rc.md); reads the values.csv and tt decks of the last sign-off run.
+# (doc/hand_rc.md); reads the values.csv and tt decks of the last sign-off run.
 check-hand:
 	$(PYTHON) tools/hand_rc.py build/signoff/sicmatch/spec/values.csv
 ```

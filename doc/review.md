@@ -21,7 +21,7 @@ stays open until that test has run on the built part and met its row.
 | section | what it asks | answered by | status |
 |---|---|---|---|
 | 1 placed symbols netlist their subcircuits (LR-1) | a placed symbol brings the cell's devices into the netlist; a parent of primitives through DRC, LVS and extraction; a fault on fewer fingers | symbols' spice_sym_def (lib/views.tcl), symbols/NAME.spice under [[rebuilt]]; tests/py/test_netlist.py; tools/netlist.sh; cell pair_tail of signoff/sicmatch.toml (examples/pair_tail); [[fault]] pair_tail_fewer_fingers (fails lvs:pair_tail); tcltest place-* | met: pair_tail DRC, LVS (12 devices a side), pex pass; the fault caught |
-| 2 matched cells with wire resistance (LR-2) | pair, mirror, resarray rows on "rc" netlists; res_gain ratio row; equal wiring per unit | [[cell]] parasitics "rc" for the 9 points; rows pair_imbalance, mirror_ratio, res_ratio, res_gain_ratio (3 corners); tcltest resarray-wiring-*; README, sic::resarray, matched wiring | met: res_gain_ratio 0.0005 % at most (was 0.64 %); docs/results.md |
+| 2 matched cells with wire resistance (LR-2) | pair, mirror, resarray rows on "rc" netlists; res_gain ratio row; equal wiring per unit | [[cell]] parasitics "rc" for the 9 points; rows pair_imbalance, mirror_ratio, res_ratio, res_gain_ratio (3 corners); tcltest resarray-wiring-*; README, sic::resarray, matched wiring | met: res_gain_ratio 0.0005 % at most (was 0.64 %); doc/results.md |
 | 3 centroid check over every pair and every device (LR-3) | arrays pairwise, mirrors against the reference; a device in no side exits 2; untested cannot-run paths; interdigit of three or more groups | tests/py/test_centroid.py (three sides in every order, real mirror cells, cannot-run cases, capacitor limit cases); [[fault]] centroid_branch_left_out; sic::plan::spread and the interdigit refusal (tcltest plan-*, mirror-interdigit-*, resarray-*); point res_three | met |
 | 4 what the project must not test, and what it must declare | no LVS in the project's tests; klayout declared, a missing module exits 2; every Magic warning drawn away or stated | tcltest of resarray, caparray, pnparray without extraction cases; tests/py/test_rings.py (module missing, pinned version); guardring.test gds feedback cases; README, section Warnings of Magic | met: the HVI disagreement drawn away (ndiff_psub -gap 1.2); the dummies' "missing 1 terminal" warnings stated as harmless |
 | 5 matched nets carry matched wiring | GA/GB and DA/DB routed alike; capacitance rows at 2 % | rows pair_cap_sym, mirror_cap_sym (benches pair_cap, mirror_cap, 3 corners, "rc"); tcltest plan-route-*, mirror-route-*, plan-abba-strips-2, plan-drains-count-1; tests/py/test_cap_benches.py; README, sic::pair | met: mirror_cap_sym 0.25 to 0.26 %; pair_cap_sym 0.19 to 0.22 % (gates 0.09 to 0.10 %; the drains balanced by a DB strip between the two left dummies, commit 57620b8; before it, 14.98 % at tt) |
