@@ -6,7 +6,8 @@
 #   make check-rings     the ring and shield rule script on the sic::guardring cells
 #   make signoff         signoff run signoff/sicmatch.toml
 #   make check-hand      two sign-off figures against a hand calculation (after signoff)
-#   make test            the test command: unit tests, lib, own checks, sign-off, pending list
+#   make test            the test command: unit tests, lib, own checks, sign-off, pending list,
+#                        then the sign-off's verdict line, last
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -83,10 +84,15 @@ pending:
 	@echo "signoff/pending: what is open"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
+# The sign-off's output goes to build/signoff.txt as well; its verdict line is printed
+# again as the last line of `make test`.
 test: test-tcl test-py lib benches examples check-centroid check-rings
-	signoff run signoff/sicmatch.toml
+	signoff run signoff/sicmatch.toml > build/signoff.txt 2>&1; rc=$$?; \
+	  cat build/signoff.txt; exit $$rc
 	$(MAKE) --no-print-directory check-hand
 	$(MAKE) --no-print-directory pending
+	@echo "verdict of signoff run signoff/sicmatch.toml (build/signoff.txt):"
+	@tail -n 1 build/signoff.txt
 
 clean:
 	rm -rf build

@@ -8,11 +8,21 @@
 # drawn out of IB sets the tail at twice that), VDD (the mirror's source and both
 # n-wells), VSS (the ring's p-tap).
 #
-# Run in Magic with [sic::outdir] set (make lib: tools/make_lib.tcl sources it after
-# lib/points.tcl). Writes pt_pair, pt_ring, pt_tail (each .mag, .sym, .spice) and
-# pair_tail.mag. The schematic is examples/pair_tail/pair_tail.sch, which places the
-# symbols of pt_ring and pt_tail.
+# Run by `make lib` (tools/make_lib.tcl sources it after lib/points.tcl, with
+# [sic::outdir] set), or alone, from the project's root:
+#   SIC_OUTDIR=build/pair_tail magic -dnull -noconsole \
+#     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc examples/pair_tail/layout.tcl
+# (SIC_OUTDIR defaults to build/pair_tail). Writes pt_pair, pt_ring, pt_tail (each .mag,
+# .sym, .spice) and pair_tail.mag. The schematic is examples/pair_tail/pair_tail.sch,
+# which places the symbols of pt_ring and pt_tail.
 
+if {[catch {package present sicmatch}]} {
+    # alone: the library beside this example, the cells into SIC_OUTDIR
+    lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. lib]
+    package require sicmatch
+    sic::outdir [expr {[info exists ::env(SIC_OUTDIR)] ? $::env(SIC_OUTDIR) : "build/pair_tail"}]
+    set pair_tail_alone 1
+}
 package require sicmatch
 
 sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name pt_pair
@@ -90,4 +100,9 @@ namespace eval pair_tail {
     sic::parent -name pair_tail -place [list {pt_ring 0 0 N} [list pt_tail $dx $dy V]] \
         -pins {DA DB GA GB IB VDD VSS} -shapes $shapes -labels $labels \
         -uses {VDD power VSS ground}
+}
+
+if {[info exists pair_tail_alone]} {
+    puts "pair_tail: drew pt_pair, pt_ring, pt_tail and pair_tail into [sic::outdir]"
+    quit -noprompt
 }
