@@ -1,37 +1,70 @@
 # sicmatch
 
-sicmatch is a Magic Tcl library of matched layout primitives for SKY130. Each command
-draws one .mag cell and writes an xschem symbol and a SPICE subcircuit with the same pins
-in the same order. The library is proved by one block laid out whole and signed off after
-extraction: the inherent-resistance current-sense amplifier (irs_amp) with its 6-bit trim
-DAC (trimdac). The plan is in the project's architecture page; what is open is in
-signoff/pending.
+sicmatch 0.2 is a Magic Tcl library of matched layout primitives for SKY130, under the
+Apache License 2.0 (LICENSE), as the sky130A kit is. Each command draws one .mag cell and
+writes an xschem symbol and a SPICE subcircuit with the same pins in the same order.
+
+What is built, and what is open:
+
+| part | state |
+|---|---|
+| the six commands (sic::pair, mirror, resarray, caparray, pnparray, guardring) and the placing commands (sic::pins, bbox, parent) | built; 19 parameter points and one example parent cell signed off in signoff/sicmatch.toml (DRC, LVS, extraction, one bench per primitive at 3 corners) |
+| irs_amp, the inherent-resistance current-sense amplifier | not built; every row in signoff/pending |
+| trimdac, its 6-bit trim DAC | not built; every row in signoff/pending |
+| the studies (sizing, gradient DNL), make mc, the datasheet | not built; rows in signoff/pending |
+
+The library is to be proved by the amplifier with its trim DAC, laid out whole and signed
+off after extraction; the plan is the project's architecture page. signoff/pending lists
+every row that is unmet or not built; `make pending` prints it.
 
 ## Tools this project needs
 
 | tool | for |
 |---|---|
-| Magic 8.3 with the sky130A kit ($PDK_ROOT/sky130A) | drawing, DRC, extraction |
+| Magic 8.3 with the sky130A kit in $PDK_ROOT (default /opt/pdk) | drawing, DRC, extraction |
 | netgen | LVS (run by signoff) |
-| xschem | testbench and example netlists (tools/netlist.sh) |
+| xschem | testbench and example netlists (tools/netlist.sh); it exits with no netlist when $HOME/.xschem is missing (tools/netlist.sh and .ci/run make it) |
 | ngspice | benches (run by signoff) |
-| tclsh 8.6, python3 with the packages of requirements.txt (pytest, klayout) | unit tests, own checks (tools/rings.py reads GDS with klayout.db) |
-| `signoff` | the project's sign-off: `signoff run signoff/sicmatch.toml` |
+| tclsh 8.6 | unit tests (tests/tcl) |
+| python3 with requirements.txt (pytest, klayout): `python3 -m pip install -r requirements.txt` | unit tests (tests/py), own checks (tools/rings.py reads GDS with klayout.db) |
+| `signoff`, the sign-off command of this machine | the project's sign-off: `signoff run signoff/sicmatch.toml` |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that all that failed is on signoff/pending.
+means that all that failed is on signoff/pending. `make test` prints that line again as
+its own last line (and keeps the run's output in build/signoff.txt).
 
 ## Set-up on a fresh machine
 
+    git clone ... sicmatch && cd sicmatch
+    export PDK_ROOT=/opt/pdk                     # where sky130A lies (the Makefile's default)
+    mkdir -p $HOME/.xschem                       # xschem needs it
+    python3 -m pip install -r requirements.txt   # pytest, klayout
     make lib       # draws every parameter point of lib/points.tcl, then the example
                    # parent cells (examples/*/layout.tcl), into build/lib/
+    make benches   # netlists the testbenches into build/benches/
     make examples  # netlists the examples' schematics into build/examples/
     make test      # the test command: tcltest, pytest, lib, benches, examples, centroid
                    # check, ring and shield check, signoff run signoff/sicmatch.toml, the
-                   # hand comparisons (check-hand), then prints signoff/pending
+                   # hand comparisons (check-hand), signoff/pending, then the verdict line
 
 CI runs `.ci/run`, which installs requirements.txt and calls `make test`.
-The bench figures of every primitive at the three corners are in doc/results.md.
+The bench figures of every primitive at the three corners are in the doc folder's page
+"sicmatch: bench results of the primitives".
+
+## Simulating one bench by hand
+
+The benches (benches/tb_*.sch, netlisted to build/benches/) hold no model lines and no
+cells: the sign-off supplies the kit's models at the corner, the temperature, the seed and
+the extracted cells. After `make lib benches examples`:
+
+    signoff sim signoff/sicmatch.toml pair --corner tt                 # one bench, one corner
+    signoff sim signoff/sicmatch.toml pair --corner tt --samples 300   # and 300 mismatch samples
+    signoff sim signoff/sicmatch.toml pair --corner tt --schematic     # on the cell's own .spice
+
+Each prints every figure the bench prints and the rows it meets, and says "Not a
+sign-off"; the decks and logs stay in build/signoff/sicmatch.sim.BENCH/. The benches'
+names are the [[bench]] entries of signoff/sicmatch.toml: pair, mirror, resarray,
+res_gain, caparray, pnparray, pair_cap, mirror_cap.
 
 ## The library
 
