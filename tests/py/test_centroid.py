@@ -752,12 +752,22 @@ def test_extract_fails_on_an_unreadable_cell(tmp_path):
     assert "FAIL junk:" in proc.stderr
 
 
+def test_extract_fails_on_a_missing_subcell(tmp_path):
+    proc = magic(str(EXTRACT), "-libdir", str(ROOT / "tests" / "cases" / "magic_batch"),
+                 "-extdir", str(tmp_path), "parent_of_missing")
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    assert re.search(r"FAIL parent_of_missing: .*no_such_child\.mag couldn't be read", proc.stderr)
+
+
 @pytest.mark.parametrize("args,message", [
-    ((), "no cell named"),
-    (("-libdir",), "needs a folder"),
+    ((), "option -libdir is required"),
+    (("-libdir",), "option -libdir has no value"),
+    (("-libdir", "x", "inp"), "option -extdir is required"),
     (("-outdir", "x", "inp"), "unknown option -outdir"),
+    (("-libdir", "x", "-extdir", "y"), "no cell named"),
 ])
-def test_extract_usage_errors(args, message):
-    proc = magic(str(EXTRACT), *args)
+def test_extract_usage_errors(args, message, tmp_path):
+    proc = magic(str(EXTRACT), *args, cwd=tmp_path)
     assert proc.returncode == 2, proc.stdout + proc.stderr
-    assert message in proc.stderr
+    assert "extract: usage: " in proc.stderr and message in proc.stderr
+    assert proc.stderr.rstrip().endswith("FAIL")

@@ -423,3 +423,18 @@ def test_the_three_library_cells_pass(tmp_path):
     assert all(p["verdict"] == "PASS" for p in passed)
     for ln in lines[:-1]:
         assert RULE.match(ln) or CELL.match(ln), ln
+
+
+@pytest.mark.parametrize("libdir,cell,message", [
+    ("lib", "no_such_cell", r"FAIL no_such_cell: no such cell: \S+no_such_cell\.mag does not exist"),
+    ("tests/cases/magfile", "not_magic", r"FAIL not_magic: File not_magic contained format error"),
+    ("tests/cases/magic_batch", "parent_of_missing", r"FAIL parent_of_missing: .*no_such_child\.mag couldn't be read"),
+], ids=["no_mag", "not_magic", "subcell_missing"])
+def test_gds_fails_on_a_cell_it_cannot_write(tmp_path, libdir, cell, message):
+    assert shutil.which("magic"), "magic is not on PATH"
+    write = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(GDS_TCL),
+                            "-libdir", str(ROOT / libdir), "-gdsdir", str(tmp_path), cell],
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    assert write.returncode == 1, write.stdout + write.stderr
+    assert re.search(message, write.stderr), write.stderr
+    assert not (tmp_path / f"{cell}.gds").exists()
