@@ -28,15 +28,20 @@ namespace eval sic::kit {
     ]
 }
 
+sic::command sic::caparray -synopsis "sic::caparray -dev DEVICE -unit WxL -groups {NAME COUNT ...} ?-option value ...?" \
+    -draws "matched MIM capacitor units in a point-symmetric grid, one bus per group on each row" \
+    -pins "one top plate per group (in -groups order, D left out), then BOT" \
+    -spec [list \
+        [list dev {} required "[join [dict keys $sic::kit::mim] {, }]"] \
+        [list unit {} required "WxL of one unit, um: each side [dict get $sic::kit::mim cap_mim_m3_1 wmin] to [dict get $sic::kit::mim cap_mim_m3_1 wmax], on the 0.005 um grid"] \
+        {groups {} required "group names and unit counts, {C 4 D 2}; D is the dummies (an even count, the outermost places)"} \
+        {rows {} any "rows of the grid, a divisor of the unit count" "1 up to 8 units, else the divisor nearest the square root"} \
+        {pattern centroid {oneof centroid} "centroid: every group point-symmetric about the grid's centre"} \
+        {name {} any "cell name: letters, digits and _; default caparray_DEV_WxL_GROUPS_rROWS, a decimal point written p" "from every drawing parameter"} \
+    ]
+
 proc sic::caparray_options {arglist} {
-    set o [sic::options sic::caparray {
-        {dev {} required}
-        {unit {} required}
-        {groups {} required}
-        {rows {} any}
-        {pattern centroid {oneof centroid}}
-        {name {} any}
-    } $arglist]
+    set o [sic::options sic::caparray [sic::spec sic::caparray] $arglist]
     set dev [dict get $o dev]
     if {![dict exists $sic::kit::mim $dev]} {
         error "sic::caparray: option -dev $dev is not a MIM capacitor drawn by sicmatch (known: [join [dict keys $sic::kit::mim] {, }])"
@@ -275,6 +280,7 @@ proc sic::caparray_plan {o} {
 }
 
 proc sic::caparray {args} {
+    if {[sic::helpcall sic::caparray $args]} return
     set o [sic::caparray_options $args]
     set plan [sic::caparray_plan $o]
     set name [dict get $o name]

@@ -9,6 +9,24 @@ proc sic::draw::inmagic {} {
         && [info commands ::box] ne ""}]
 }
 
+# sic::draw::free NAME PATH: frees the name NAME, and the name Magic gives a cell that
+# `save PATH` wrote (PATH without .mag), of any cell in memory from an earlier call, so
+# that the cell is drawn afresh and saved under PATH. A cell placed in another cell in
+# memory is renamed sic_replaced_N (the other cell keeps it as it was); any other cell
+# is deleted. Names that no cell has are left alone: Magic prints nothing.
+proc sic::draw::free {name path} {
+    foreach c [lsort -unique [list $name [file rootname $path]]] {
+        if {[cellname list exists $c] eq "0"} continue
+        if {[llength [cellname list parents $c]]} {
+            set i 0
+            while {[cellname list exists sic_replaced_$i] ne "0"} { incr i }
+            cellname rename $c sic_replaced_$i
+        } else {
+            cellname delete $c
+        }
+    }
+}
+
 # sic::draw::cell NAME PLAN PINS PATH ?USES?: paints every shape, labels each pin on
 # its metal, makes the pins ports in the order of PINS, and saves the cell to PATH.
 # USES maps a pin to its port use (power, ground); every other pin is a signal.
@@ -19,7 +37,7 @@ proc sic::draw::inmagic {} {
 proc sic::draw::cell {name plan pins path {uses {}} {children {}}} {
     # A fresh cell in memory, never one read from an older NAME.mag on the path.
     load sic_scratch -silent
-    catch {cellname delete $name}
+    sic::draw::free $name $path
     cellname create $name
     load $name -silent
     foreach child $children {

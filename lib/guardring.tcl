@@ -20,16 +20,21 @@
 
 namespace eval sic {}
 
+sic::command sic::guardring -synopsis "sic::guardring -around CELL ?-option value ...?" \
+    -draws "wraps a drawn cell in two guard rings of tap diffusion and an optional shield plate over its devices" \
+    -pins "the wrapped cell's pins, then SUB (pdiff_nwell) or NWELL (ndiff_psub), then SH (with a shield)" \
+    -spec {
+        {around {} required "the cell to wrap, drawn before into [sic::outdir]: CELL.mag (drawn in Magic) and CELL.spice"}
+        {kind pdiff_nwell {oneof pdiff_nwell ndiff_psub} "pdiff_nwell (pfet cells: n-tap ring in the n-well, p-tap ring outside) or ndiff_psub (nfet cells: p-tap ring, n-tap ring in an n-well ring)"}
+        {shield none {oneof met1 met2 met3 none} "met1, met2, met3 or none: a plate on that metal over the cell's gates and diffusion, pin SH"}
+        {body B any "the wrapped cell's body pin, with a label on metal1; the inner ring is strapped to it"}
+        {gap {} any "um from the wrapped cell's outline to the inner ring, on the 0.005 um grid; default by -kind" "0.5 (pdiff_nwell), 1.2 (ndiff_psub)"}
+        {shield_margin 0.1 posnum "um by which the plate overhangs the gates and diffusion"}
+        {name {} any "cell name: letters, digits and _; default CELL_KIND_SHIELD" "CELL_KIND_SHIELD"}
+    }
+
 proc sic::guardring_options {arglist} {
-    set o [sic::options sic::guardring {
-        {around {} required}
-        {kind pdiff_nwell {oneof pdiff_nwell ndiff_psub}}
-        {shield none {oneof met1 met2 met3 none}}
-        {body B any}
-        {gap {} any}
-        {shield_margin 0.1 posnum}
-        {name {} any}
-    } $arglist]
+    set o [sic::options sic::guardring [sic::spec sic::guardring] $arglist]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $o around]]} {
         error "sic::guardring: option -around must be a cell name of letters, digits and _ (given: [dict get $o around])"
     }
@@ -227,15 +232,20 @@ proc sic::guardring_plan {o mag} {
 }
 
 proc sic::guardring {args} {
+    if {[sic::helpcall sic::guardring $args]} return
     set o [sic::guardring_options $args]
     set dir [sic::outdir]
     set around [dict get $o around]
     set magpath [file join $dir $around.mag]
     set sppath [file join $dir $around.spice]
-    foreach p [list $magpath $sppath] {
-        if {![file readable $p]} {
-            error "sic::guardring: option -around $around: no cell $p in [sic::outdir]"
-        }
+    # the wrapped cell's layout and subcircuit, both drawn before into the folder
+    if {![file readable $magpath]} {
+        set how [expr {[sic::draw::inmagic] ? "draw $around first"
+            : "in tclsh a command writes no .mag: draw $around in Magic first"}]
+        error "sic::guardring: option -around $around: needs the wrapped cell's layout $magpath; $how"
+    }
+    if {![file readable $sppath]} {
+        error "sic::guardring: option -around $around: needs the wrapped cell's subcircuit $sppath beside $magpath"
     }
     set plan [sic::guardring_plan $o [sic::magfile::read $magpath]]
     set name [dict get $o name]

@@ -44,7 +44,7 @@ namespace eval sic::kit {
 proc sic::kit::device {name} {
     variable mos
     if {![dict exists $mos $name]} {
-        error "-dev $name: no such device in sky130A (known: [join [dict keys $mos] {, }])"
+        error "-dev $name: not a MOS device that sicmatch draws in sky130A (known: [join [dict keys $mos] {, }])"
     }
     return [dict get $mos $name]
 }

@@ -21,17 +21,51 @@
 
 namespace eval sic {}
 
-# sic::mos_options CMD SPEC ARGS: the common checks of -dev, -w, -l and -name.
-# NAMEFMT builds the default name from the options.
-proc sic::mos_options {cmd spec arglist namefmt} {
-    set o [sic::options $cmd [concat {
-        {dev {} required}
-        {w 1 posnum}
-        {l {} any}
-        {dummies 1 nonneg_int}
-        {name {} any}
-    } $spec] $arglist]
-    set d [sic::kit::device [dict get $o dev]]
+# The kit's least finger width and length over its MOS devices, for the help.
+proc sic::mos_least {key} {
+    return [lsort -unique -real [lmap {n d} $sic::kit::mos {dict get $d $key}]]
+}
+
+# The option rows shared by sic::pair and sic::mirror: -dev, -w, -l.
+proc sic::mos_rows {} {
+    set devs [join [dict keys $sic::kit::mos] " or "]
+    set lmin [join [sic::mos_least lmin] ", "]
+    return [list \
+        [list dev {} required "$devs"] \
+        [list w 1 posnum "finger width, um: at least the kit's [join [sic::mos_least wmin] {, }], on the $sic::kit::grid um grid"] \
+        [list l {} any "finger length, um: at least the kit's minimum for -dev, on the $sic::kit::grid um grid" \
+            "the kit's minimum ($lmin)"] \
+    ]
+}
+
+sic::command sic::pair -synopsis "sic::pair -dev DEVICE ?-option value ...?" \
+    -draws "two matched MOS devices in one row of fingers, dummies at both ends, a body tap on each side" \
+    -pins "DA DB GA GB S B (drain A, drain B, gate A, gate B, common source, body)" \
+    -spec [concat [sic::mos_rows] {
+        {nf 2 posint "fingers of each device: ABBA, ABAB and AABB take an even count, CC2 a multiple of 4"}
+        {pattern ABBA {oneof ABBA ABAB AABB CC2} "finger order, letters per finger: ABBA, ABAB, AABB or CC2 (AABBBBAA)"}
+        {dummies 1 nonneg_int "dummy fingers at each row end"}
+        {name {} any "cell name: letters, digits and _; default pair_DEV_wW_lL_nfNF_PATTERN, a decimal point written p" "from the parameters"}
+    }]
+
+sic::command sic::mirror -synopsis "sic::mirror -dev DEVICE ?-option value ...?" \
+    -draws "a current mirror of 2 to 24 branches in one row of fingers, the reference D0 first" \
+    -pins "D0 D1 ... (one drain per branch), G, S, B" \
+    -spec [concat [sic::mos_rows] {
+        {ratio {1 1} any "units of each branch, the reference (D0) first: 2 to 24 positive integers"}
+        {nf 2 posint "fingers of one unit; centroid needs an even count (ratio x nf) in every branch"}
+        {pattern centroid {oneof centroid interdigit sidebyside} "centroid (mirror-symmetric row), interdigit (every two branches' centroids within one finger pitch, else an error) or sidebyside (each branch's units together, in branch order)"}
+        {dummies 1 nonneg_int "dummy fingers at each row end"}
+        {name {} any "cell name: letters, digits and _; default mirror_DEV_wW_lL_rRATIO_PATTERN (_nfNF before _PATTERN when -nf is not 2), a decimal point written p" "from the parameters"}
+    }]
+
+# sic::mos_options CMD ARGS NAMEFMT: the options of CMD (sic::spec CMD) with the common
+# checks of -dev, -w, -l and -name. NAMEFMT builds the default name from the options.
+proc sic::mos_options {cmd arglist namefmt} {
+    set o [sic::options $cmd [sic::spec $cmd] $arglist]
+    if {[catch {sic::kit::device [dict get $o dev]} d]} {
+        error "$cmd: option $d"
+    }
     if {[dict get $o l] eq ""} { dict set o l [dict get $d lmin] }
     foreach k {w l} {
         set v [dict get $o $k]
@@ -65,11 +99,17 @@ proc sic::mos_emit {cmd o plan keys} {
 }
 
 proc sic::pair_options {arglist} {
-    sic::mos_options sic::pair {
-        {nf 2 posint}
-        {pattern ABBA {oneof ABBA ABAB AABB CC2}}
-    } $arglist {format "pair_%s_w%s_l%s_nf%d_%s" [dict get $o dev] [dict get $o w] \
-        [dict get $o l] [dict get $o nf] [dict get $o pattern]}
+    set o [sic::mos_options sic::pair $arglist {format "pair_%s_w%s_l%s_nf%d_%s" [dict get $o dev] \
+        [dict get $o w] [dict get $o l] [dict get $o nf] [dict get $o pattern]}]
+    # each repeat of the pattern holds k fingers of each device: -nf a multiple of k
+    set pat [dict get $o pattern]
+    set k [regexp -all A [sic::pair_letters $pat]]
+    set nf [dict get $o nf]
+    if {$nf % $k} {
+        set what [expr {$k == 2 ? "an even finger count" : "a finger count that is a multiple of $k"}]
+        error "sic::pair: option -nf $nf: -pattern $pat needs $what ($k, [expr {2 * $k}], [expr {3 * $k}], ...)"
+    }
+    return $o
 }
 
 # sic::pair_letters PATTERN -> the letters of one repeat of the pattern (CC2: AABBBBAA).
@@ -99,6 +139,7 @@ proc sic::pair_plan {o} {
 }
 
 proc sic::pair {args} {
+    if {[sic::helpcall sic::pair $args]} return
     set o [sic::pair_options $args]
     sic::mos_emit sic::pair $o [sic::pair_plan $o] {dev w l nf pattern dummies name}
 }
@@ -118,11 +159,7 @@ proc sic::mirror_options {arglist} {
             }
         }
     }
-    set o [sic::mos_options sic::mirror {
-        {ratio {1 1} any}
-        {nf 2 posint}
-        {pattern centroid {oneof centroid interdigit sidebyside}}
-    } $arglist {format "mirror_%s_w%s_l%s_r%s%s_%s" [dict get $o dev] [dict get $o w] \
+    set o [sic::mos_options sic::mirror $arglist {format "mirror_%s_w%s_l%s_r%s%s_%s" [dict get $o dev] [dict get $o w] \
         [dict get $o l] [join [dict get $o ratio] _] \
         [expr {[dict get $o nf] == 2 ? "" : "_nf[dict get $o nf]"}] [dict get $o pattern]}]
     return $o
@@ -182,6 +219,10 @@ proc sic::mirror_plan {o} {
             lassign [lrange $ec 2 end] a b p
             set da [dict get $nets $a drain]; set db [dict get $nets $b drain]
             set seq "-pattern interdigit: branches $da and $db lie $p finger pitches apart, centroid to centroid (at most 1); use -pattern centroid"
+        } elseif {[lrange $ec 0 1] eq {SIC ODD}} {
+            # a branch of an odd finger count, named by its drain
+            lassign [lrange $ec 2 end] k f n
+            set seq "-pattern centroid: branch [dict get $nets $k drain] has $f finger[expr {$f == 1 ? "" : "s"}] ($n unit[expr {$n == 1 ? "" : "s"}] of -nf [dict get $o nf]); a mirror-symmetric row needs an even count (ratio x nf) in every branch"
         }
         error "sic::mirror: option $seq (-ratio {$r} -nf [dict get $o nf])"
     }
@@ -208,13 +249,20 @@ proc sic::mirror_plan {o} {
 }
 
 proc sic::mirror {args} {
+    if {[sic::helpcall sic::mirror $args]} return
     set o [sic::mirror_options $args]
     sic::mos_emit sic::mirror $o [sic::mirror_plan $o] {dev w l ratio nf pattern dummies name}
 }
 
+sic::command sic::outdir -synopsis "sic::outdir ?DIR?" \
+    -draws "the folder the commands write into and read drawn cells from (the current folder at first); with DIR, sets it" \
+    -pins {}
+
 # sic::outdir ?DIR?: where the commands write; the current folder by default.
+# `sic::outdir -help` prints its usage and leaves the folder as it is.
 proc sic::outdir {args} {
     variable outdir
+    if {[sic::helpcall sic::outdir $args]} return
     if {[llength $args] > 1} { error "sic::outdir: usage: sic::outdir ?DIR?" }
     if {[llength $args] == 1} { set outdir [lindex $args 0] }
     return $outdir

@@ -28,13 +28,38 @@ proc sic::place::xform {rect x y orient} {
         sic::kit::snap $v}]
 }
 
-# sic::place::options CMD ARGS -> dict at, orient, layers; checks each.
+sic::command sic::pins -synopsis "sic::pins CELL ?-at {X Y}? ?-orient N|V|H|R180?" \
+    -draws "every port label of CELL.mag in \[sic::outdir\] (tclsh or Magic), {LAYER X0 Y0 X1 Y1} in um in the parent's frame" \
+    -pins {} \
+    -spec {
+        {at {0 0} any "{X Y}: where the cell's own origin lands in the parent, um, on the 0.005 um grid"}
+        {orient N {oneof N V H R180} "N (as drawn), V (upside down: y to -y), H (left-right: x to -x) or R180 (both)"}
+    }
+
+sic::command sic::bbox -synopsis "sic::bbox CELL ?-at {X Y}? ?-orient N|V|H|R180? ?-layers {LAYER ...}?" \
+    -draws "the box {X0 Y0 X1 Y1} of the own shapes of CELL.mag in \[sic::outdir\] (tclsh or Magic), in the parent's frame" \
+    -pins {} \
+    -spec {
+        {at {0 0} any "{X Y}: where the cell's own origin lands in the parent, um, on the 0.005 um grid"}
+        {orient N {oneof N V H R180} "N (as drawn), V (upside down: y to -y), H (left-right: x to -x) or R180 (both)"}
+        {layers {} any "the Magic layers whose shapes make the box; every layer when empty" "every layer"}
+    }
+
+sic::command sic::parent -synopsis "sic::parent -name NAME -place {{CELL X Y ?ORIENT?} ...} -pins {PIN ...} -labels {...} ?-option value ...?" \
+    -draws "NAME.mag in Magic only: the placed cells, the parent's own shapes, its pin labels in the order of -pins" \
+    -pins "those of -pins, in order" \
+    -spec {
+        {name {} required "cell name: letters, digits and _"}
+        {place {} required "{{CELL X Y ?N|V|H|R180?} ...}: cells drawn before into [sic::outdir], each with its own origin at X Y um"}
+        {pins {} required "the parent's pins, in port order; each needs a label"}
+        {shapes {} any "{{LAYER X0 Y0 X1 Y1} ...}: the parent's own shapes, um" "none"}
+        {labels {} any "{{LAYER X0 Y0 X1 Y1 PIN} ...}: pin labels, each on a pin of -pins" "none"}
+        {uses {} any "{PIN power|ground ...}: port uses; every other pin is a signal" "none"}
+    }
+
+# sic::place::options CMD ARGS -> dict at, orient (and layers for sic::bbox); checks each.
 proc sic::place::options {cmd arglist} {
-    set o [sic::options $cmd {
-        {at {0 0} any}
-        {orient N {oneof N V H R180}}
-        {layers {} any}
-    } $arglist]
+    set o [sic::options $cmd [sic::spec $cmd] $arglist]
     set at [dict get $o at]
     if {[catch {llength $at} n] || $n != 2 || ![string is double -strict [lindex $at 0]]
             || ![string is double -strict [lindex $at 1]]} {
@@ -61,6 +86,7 @@ proc sic::place::read {cmd cell} {
 # sic::pins CELL ?options? -> dict PIN -> {{LAYER X0 Y0 X1 Y1} ...}: every port label
 # of the cell (a pin may have several), in the order of the ports.
 proc sic::pins {cell args} {
+    if {[sic::helpcall sic::pins [concat [list $cell] $args]]} return
     set o [sic::place::options sic::pins $args]
     lassign [dict get $o at] x y
     set m [sic::place::read sic::pins $cell]
@@ -81,6 +107,7 @@ proc sic::pins {cell args} {
 # sic::bbox CELL ?options? -> {X0 Y0 X1 Y1}: the box of the cell's own shapes (of
 # -layers, all when none), in the parent's frame.
 proc sic::bbox {cell args} {
+    if {[sic::helpcall sic::bbox [concat [list $cell] $args]]} return
     set o [sic::place::options sic::bbox $args]
     lassign [dict get $o at] x y
     set m [sic::place::read sic::bbox $cell]
@@ -94,14 +121,8 @@ proc sic::bbox {cell args} {
 # labels; an error and no file when a placed cell is missing, a pin has no label, a
 # label names no pin, or outside Magic.
 proc sic::parent {args} {
-    set o [sic::options sic::parent {
-        {name {} required}
-        {place {} required}
-        {pins {} required}
-        {shapes {} any}
-        {labels {} any}
-        {uses {} any}
-    } $args]
+    if {[sic::helpcall sic::parent $args]} return
+    set o [sic::options sic::parent [sic::spec sic::parent] $args]
     set name [dict get $o name]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "sic::parent: option -name must be a cell name of letters, digits and _ (given: $name)"
@@ -134,7 +155,7 @@ proc sic::parent {args} {
         if {$p ni $labelled} { error "sic::parent: option -pins: pin $p has no label" }
     }
     if {![sic::draw::inmagic]} {
-        error "sic::parent: drawing needs Magic (tclsh plans only)"
+        error "sic::parent: draws in Magic only (tclsh writes no .mag)"
     }
     set shapes [lmap s [dict get $o shapes] {
         concat [lindex $s 0] [lmap v [lrange $s 1 4] {sic::kit::snap $v}]}]

@@ -149,7 +149,8 @@ proc sic::plan::spread {seq {xs {}}} {
 #               {SIC SPREAD A B PITCHES}.
 #   centroid:   a mirror-symmetric row (every branch's centroid on the row's centre):
 #               half of each branch's fingers spread in proportion over the left
-#               half, and the right half its mirror image.
+#               half, and the right half its mirror image. A branch of an odd
+#               finger count is an error with the error code {SIC ODD K FINGERS UNITS}.
 proc sic::plan::branches {pattern counts nf} {
     switch -- $pattern {
         sidebyside {
@@ -182,7 +183,8 @@ proc sic::plan::branches {pattern counts nf} {
             dict for {k n} $counts {
                 set f [expr {$n * $nf}]
                 if {$f % 2} {
-                    error "-pattern centroid: branch $k has $f fingers ($n units of $nf); a mirror-symmetric row needs an even count"
+                    return -code error -errorcode [list SIC ODD $k $f $n] \
+                        "-pattern centroid: branch $k has $f fingers ($n units of $nf); a mirror-symmetric row needs an even count"
                 }
                 dict set half $k [expr {$f / 2}]
             }

@@ -28,15 +28,20 @@ namespace eval sic::kit {
     ]
 }
 
+sic::command sic::pnparray -synopsis "sic::pnparray -dev DEVICE ?-option value ...?" \
+    -draws "a 1-in-N array of vertical pnp units: one unit in the middle of an s x s grid, N around it" \
+    -pins "E1 EN B C (the single emitter, the N emitters, common base, common collector; EN is E8 for 1-in-8)" \
+    -spec [list \
+        [list dev {} required "[join [dict keys $sic::kit::pnp] {, }]"] \
+        {n 8 posint "N, the units around the single one: N + 1 the square of an odd number of 3 or more (8, 24, 48)"} \
+        {pattern 1-in-8 any "1-in-N, N equal to -n"} \
+        {dummies 0 nonneg_int "rings of dummy units (emitter on the base) around the grid, at most 2"} \
+        {emitter 3p40 {oneof 3p40 0p68} "3p40 (3.40 um emitter) or 0p68 (0.68 um)"} \
+        {name {} any "cell name: letters, digits and _; default pnparray_DEV_1inN(_dDUMMIES)(_e0p68)" "from the parameters"} \
+    ]
+
 proc sic::pnparray_options {arglist} {
-    set o [sic::options sic::pnparray {
-        {dev {} required}
-        {n 8 posint}
-        {pattern 1-in-8 any}
-        {dummies 0 nonneg_int}
-        {emitter 3p40 {oneof 3p40 0p68}}
-        {name {} any}
-    } $arglist]
+    set o [sic::options sic::pnparray [sic::spec sic::pnparray] $arglist]
     set dev [dict get $o dev]
     if {![dict exists $sic::kit::pnp $dev]} {
         error "sic::pnparray: option -dev $dev is not a pnp of sky130A drawn by sicmatch (known: [join [dict keys $sic::kit::pnp] {, }])"
@@ -196,6 +201,7 @@ proc sic::pnparray_plan {o} {
 }
 
 proc sic::pnparray {args} {
+    if {[sic::helpcall sic::pnparray $args]} return
     set o [sic::pnparray_options $args]
     set plan [sic::pnparray_plan $o]
     set name [dict get $o name]

@@ -230,17 +230,22 @@ proc sic::resarray::order {rows heads fixed coef gap {pinfrac {}} {room {}}} {
     return $order
 }
 
+sic::command sic::resarray -synopsis "sic::resarray -dev DEVICE -groups {NAME COUNT ...} ?-option value ...?" \
+    -draws "matched poly resistor units in one row, joined into groups by matched wiring, in a p-tap ring" \
+    -pins "G_A G_B of each group (its two ends), SUB, then -dummy_net when it is not SUB" \
+    -spec [list \
+        [list dev {} required "[join [dict keys $sic::kit::res] {, }]"] \
+        {units {} any "unit count; equal to the sum of -groups" "the sum of -groups"} \
+        {groups {} required "group names and unit counts, {R1 2 R2 20 D 2}; D is the dummies (an even count, half at each row end)"} \
+        {l {} any "extracted unit length, um: at least 0.51, on the 0.005 um grid; default one square, the unit's width + 0.16" "one square (w + 0.16, at least 0.51)"} \
+        {pattern interdigit {oneof interdigit centroid} "interdigit (every two groups' centroids within one unit pitch, else an error) or centroid (mirror-symmetric row; every group an even count)"} \
+        {connect {} any "{GROUP series|parallel|Ns ...}: series (one chain), parallel, or Ns (strings of N units in series, in parallel)" "every group series"} \
+        {dummy_net SUB any "the net of both heads of every dummy unit (only SUB is drawn)"} \
+        {name {} any "cell name: letters, digits and _; default resarray_DEV_GROUPS_lL_PATTERN(_cCONNECT), a decimal point written p" "from every drawing parameter"} \
+    ]
+
 proc sic::resarray_options {arglist} {
-    set o [sic::options sic::resarray {
-        {dev {} required}
-        {units {} any}
-        {groups {} required}
-        {l {} any}
-        {pattern interdigit {oneof interdigit centroid}}
-        {connect {} any}
-        {dummy_net SUB any}
-        {name {} any}
-    } $arglist]
+    set o [sic::options sic::resarray [sic::spec sic::resarray] $arglist]
     set u [dict get $o units]
     if {$u ne "" && ![regexp {^[1-9][0-9]*$} $u]} {
         error "sic::resarray: option -units must be a positive integer (given: $u)"
@@ -651,6 +656,7 @@ proc sic::resarray_plan {o} {
 }
 
 proc sic::resarray {args} {
+    if {[sic::helpcall sic::resarray $args]} return
     set o [sic::resarray_options $args]
     set plan [sic::resarray_plan $o]
     set name [dict get $o name]

@@ -19,18 +19,44 @@ proc sic::views::subckt {name pins call lines {tail ""}} {
     return $out
 }
 
-# sic::emit CMD NAME PLAN SPICE USES ?CHILDREN?: draws the planned cell in Magic and
-# writes NAME.mag, NAME.spice and NAME.sym into [sic::outdir]; outside Magic an error,
-# and no file. USES and CHILDREN as for sic::draw::cell.
+# sic::emit CMD NAME PLAN SPICE USES ?CHILDREN?: writes the planned cell's views into
+# [sic::outdir]. In Magic: draws NAME.mag, then writes NAME.spice and NAME.sym. In
+# tclsh: writes NAME.spice and NAME.sym and no .mag (schematic work before layout).
+# An older NAME.mag in the folder, which tclsh cannot redraw, is kept only when the
+# NAME.spice and NAME.sym beside it hold the texts this call writes (the same call,
+# drawn before); then no file is written. Else the call is an error naming the .mag,
+# and no file is written: the three views never disagree in silence.
+# USES and CHILDREN as for sic::draw::cell. Returns NAME.
 proc sic::emit {cmd name plan spice uses {children {}}} {
-    if {![sic::draw::inmagic]} {
-        error "$cmd: drawing needs Magic (tclsh plans only)"
-    }
     set dir [sic::outdir]
+    set mag [file join $dir $name.mag]
+    set sp [file join $dir $name.spice]
+    set sy [file join $dir $name.sym]
+    set sym [sic::views::symbol $name [dict get $plan pins]]
+    if {![sic::draw::inmagic]} {
+        if {[file exists $mag]} {
+            # true when the file PATH holds TEXT exactly
+            set holds {{path text} {
+                if {![file isfile $path]} { return 0 }
+                set f [open $path r]
+                set have [read $f]
+                close $f
+                return [expr {$have eq $text}]
+            }}
+            if {[apply $holds $sp $spice] && [apply $holds $sy $sym]} {
+                return $name
+            }
+            error "$cmd: $mag is in the folder, drawn by another call; tclsh writes no .mag, so the new $name.spice and $name.sym would disagree with it: delete $mag, or make the call in Magic"
+        }
+        file mkdir $dir
+        sic::views::write $sp $spice
+        sic::views::write $sy $sym
+        return $name
+    }
     file mkdir $dir
-    sic::draw::cell $name $plan [dict get $plan pins] [file join $dir $name.mag] $uses $children
-    sic::views::write [file join $dir $name.spice] $spice
-    sic::views::write [file join $dir $name.sym] [sic::views::symbol $name [dict get $plan pins]]
+    sic::draw::cell $name $plan [dict get $plan pins] $mag $uses $children
+    sic::views::write $sp $spice
+    sic::views::write $sy $sym
     return $name
 }
 

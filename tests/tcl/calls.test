@@ -72,14 +72,14 @@ namespace eval sictest::callstest {
         } -result {}
     }
 
-    test calls-tclsh-good-1 {a good call in tclsh: error "drawing needs Magic", no file} -body {
+    test calls-tclsh-good-1 {a good call in tclsh: bad_call.spice and bad_call.sym, no .mag} -body {
         set dir [sictest::tmpdir calls]
         sic::outdir $dir
         set rc [catch {sic::pair {*}$base} msg]
-        list $rc [string match "*drawing needs Magic*" $msg] [sictest::listing $dir]
+        list $rc $msg [sictest::listing $dir]
     } -cleanup {
         sic::outdir $outdir0
-    } -result {1 1 {}}
+    } -result {0 bad_call {bad_call.spice bad_call.sym}}
 
     test calls-w-nonfinite-1 {-w Inf and -w NaN: error names -w and the value} -body {
         set out {}

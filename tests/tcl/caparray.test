@@ -343,14 +343,14 @@ namespace eval sictest::caparraytest {
         } -result {}
     }
 
-    test caparray-call-tclsh-good-1 {the reference call in tclsh: error "drawing needs Magic", no file} -body {
+    test caparray-call-tclsh-good-1 {the reference call in tclsh: NAME.spice and NAME.sym, no .mag} -body {
         set dir [sictest::tmpdir caparray-calls]
         sic::outdir $dir
         set rc [catch {sic::caparray {*}$ref} msg]
-        list $rc [string match "*drawing needs Magic*" $msg] [sictest::listing $dir]
+        list $rc $msg [sictest::listing $dir]
     } -cleanup {
         sic::outdir $outdir0
-    } -result {1 1 {}}
+    } -result [list 0 $drawnref [list $drawnref.spice $drawnref.sym]]
 
     # --- Magic run: the bad calls, the three cells drawn ---
 
@@ -384,6 +384,17 @@ namespace eval sictest::caparraytest {
     proc view {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
     }
+
+    test caparray-call-tclsh-good-2 {the reference call in tclsh writes the .spice and .sym that Magic writes} -body {
+        set dir [sictest::tmpdir caparray-calls]
+        sic::outdir $dir
+        sic::caparray {*}$ref
+        lmap ext {spice sym} {
+            expr {[sictest::read [file join $dir $drawnref.$ext]] eq [view $drawnref $ext]}
+        }
+    } -cleanup {
+        sic::outdir $outdir0
+    } -result {1 1}
 
     # tops LINES: the top-plate net of each X line, counted: dict net -> lines.
     proc tops {lines} {

@@ -161,13 +161,28 @@ namespace eval sictest::guardringtest {
         } -result {}
     }
 
-    test guardring-call-tclsh-good-1 {the reference call in tclsh: error "drawing needs Magic", no new file} -body {
+    test guardring-call-tclsh-good-1 {the reference call in tclsh: the wrapper's .spice and .sym as Magic writes them, no .mag; the other files unchanged} -body {
         set cells [dict get [magic] cells]
         set dir [sictest::copy_cells $cells [file join [sictest::tmpdir guardring-call] out]]
         sic::outdir $dir
         set rc [catch {sic::guardring -around inp -kind pdiff_nwell -shield met1} msg]
-        list $rc [string match "*drawing needs Magic*" $msg] \
-            [expr {[sictest::snapshot $dir] eq [sictest::snapshot $cells]}]
+        set after [sictest::snapshot $dir]
+        set new [lmap f [dict keys $after] {expr {[dict exists [sictest::snapshot $cells] $f] ? [continue] : $f}}]
+        list $rc $msg $new [expr {[dict remove $after {*}$new] eq [sictest::snapshot $cells]}] \
+            [lmap ext {spice sym} {expr {[dict get $after inp_pdiff_nwell_met1.$ext] eq [view inp_pdiff_nwell_met1 $ext]}}]
+    } -cleanup {
+        sic::outdir $outdir0
+    } -result {0 inp_pdiff_nwell_met1 {inp_pdiff_nwell_met1.spice inp_pdiff_nwell_met1.sym} 1 {1 1}}
+
+    test guardring-call-tclsh-nomag-1 {in tclsh, the wrapped cell's .spice without its .mag: error naming the .mag and Magic; no new file} -body {
+        set cells [dict get [magic] cells]
+        set dir [sictest::copy_cells $cells [file join [sictest::tmpdir guardring-call] out]]
+        file delete [file join $dir inp.mag]
+        set before [sictest::snapshot $dir]
+        sic::outdir $dir
+        set rc [catch {sic::guardring -around inp -kind pdiff_nwell -shield met1} msg]
+        list $rc [string match "sic::guardring: option -around inp: needs the wrapped cell's layout [file join $dir inp.mag]; *Magic*" $msg] \
+            [expr {[sictest::snapshot $dir] eq $before}]
     } -cleanup {
         sic::outdir $outdir0
     } -result {1 1 1}

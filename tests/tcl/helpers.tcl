@@ -5,7 +5,8 @@
 #   sictest::plan ARGS          the plan of `sic::pair ARGS` (tclsh, no Magic)
 #   sictest::tmpdir TAG         a new empty folder, deleted by sictest::cleanup
 #   sictest::magic DIR BODY     runs BODY in Magic (sky130A), cwd DIR; returns the dict
-#                               of the `SIC KEY VALUE` lines BODY prints with sictest_out
+#                               of the `SIC KEY VALUE` lines BODY prints with sictest_out;
+#                               sictest::said holds all that Magic printed
 #   sictest::names MSG OPT VAL  true when MSG names option OPT and the value VAL
 
 package require tcltest 2.5
@@ -65,7 +66,8 @@ proc sictest::read {path} {
 
 # sictest::magic DIR BODY: writes DIR/run.tcl (sicmatch loaded, then BODY), runs
 # `magic -dnull -noconsole -rcfile sky130A.magicrc run.tcl` in DIR, and returns the dict
-# of the lines `SIC KEY VALUE` (BODY prints them with `sictest_out KEY VALUE`).
+# of the lines `SIC KEY VALUE` (BODY prints them with `sictest_out KEY VALUE`). All
+# that Magic printed stays in sictest::said until the next run.
 # Magic missing from PATH, a missing startup file, a Magic that does not finish in
 # 300 s, or an error in BODY is an error: the calling test fails.
 proc sictest::magic {dir body} {
@@ -91,6 +93,7 @@ proc sictest::magic {dir body} {
         -rcfile $rc $script < /dev/null 2>@1} out]
     cd $here
     if {$code} { error "magic failed: $out" }
+    variable said $out
     set res [dict create]
     foreach line [split $out \n] {
         if {[string match "SIC *" $line] && [llength $line] == 3} {

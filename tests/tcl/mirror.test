@@ -625,14 +625,14 @@ namespace eval sictest::mirrortest {
         } -result {}
     }
 
-    test mirror-call-tclsh-good-1 {the reference call in tclsh: error "drawing needs Magic", no file} -body {
+    test mirror-call-tclsh-good-1 {the reference call in tclsh: NAME.spice and NAME.sym, no .mag} -body {
         set dir [sictest::tmpdir mirror-calls]
         sic::outdir $dir
         set rc [catch {sic::mirror {*}$ref} msg]
-        list $rc [string match "*drawing needs Magic*" $msg] [sictest::listing $dir]
+        list $rc $msg [sictest::listing $dir]
     } -cleanup {
         sic::outdir $outdir0
-    } -result {1 1 {}}
+    } -result [list 0 $drawnref [list $drawnref.spice $drawnref.sym]]
 
     # --- Magic: the reference call and mirror_small drawn, the bad calls, one run ---
 
@@ -666,6 +666,17 @@ namespace eval sictest::mirrortest {
     proc drawn {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
     }
+
+    test mirror-call-tclsh-good-2 {the reference call in tclsh writes the .spice and .sym that Magic writes} -body {
+        set dir [sictest::tmpdir mirror-calls]
+        sic::outdir $dir
+        sic::mirror {*}$ref
+        lmap ext {spice sym} {
+            expr {[sictest::read [file join $dir $drawnref.$ext]] eq [drawn $drawnref $ext]}
+        }
+    } -cleanup {
+        sic::outdir $outdir0
+    } -result {1 1}
 
     foreach {name what args checks cons} $bad {
         test mirror-magic-$name-1 "in Magic, $what: error names [join $checks {, }]; no file" -constraints $cons -body {

@@ -112,9 +112,9 @@ namespace eval sictest::placetest {
              [lindex [refused -name two -place {{two 0 0}} -pins {A} -labels {{metal2 0 0 1 1 A}}] 1]
     } -result {{sic::parent: option -name is required (given: none)} {sic::parent: option -place: two cannot place itself}}
 
-    test place-parent-6 {a well-formed call in tclsh: refused, drawing needs Magic} -body {
+    test place-parent-6 {a well-formed call in tclsh: refused, sic::parent draws in Magic only} -body {
         refused -name p1 -place {{two 0 0 V}} -pins {A} -labels {{metal2 0 0 1 1 A}}
-    } -result {1 {sic::parent: drawing needs Magic (tclsh plans only)} 1}
+    } -result {1 {sic::parent: draws in Magic only (tclsh writes no .mag)} 1}
 
     sic::outdir $saved
 

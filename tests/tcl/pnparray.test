@@ -287,14 +287,14 @@ namespace eval sictest::pnparraytest {
         } -result {}
     }
 
-    test pnparray-call-tclsh-good-1 {the reference call in tclsh: error "drawing needs Magic", no file} -body {
+    test pnparray-call-tclsh-good-1 {the reference call in tclsh: NAME.spice and NAME.sym, no .mag} -body {
         set dir [sictest::tmpdir pnparray-calls]
         sic::outdir $dir
         set rc [catch {sic::pnparray {*}$ref} msg]
-        list $rc [string match "*drawing needs Magic*" $msg] [sictest::listing $dir]
+        list $rc $msg [sictest::listing $dir]
     } -cleanup {
         sic::outdir $outdir0
-    } -result {1 1 {}}
+    } -result [list 0 $drawnref [list $drawnref.spice $drawnref.sym]]
 
     # --- Magic run: the bad calls, the three points drawn, the 0p68 reference ---
 
@@ -333,6 +333,17 @@ namespace eval sictest::pnparraytest {
     proc view {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
     }
+
+    test pnparray-call-tclsh-good-2 {the reference call in tclsh writes the .spice and .sym that Magic writes} -body {
+        set dir [sictest::tmpdir pnparray-calls]
+        sic::outdir $dir
+        sic::pnparray {*}$ref
+        lmap ext {spice sym} {
+            expr {[sictest::read [file join $dir $drawnref.$ext]] eq [view $drawnref $ext]}
+        }
+    } -cleanup {
+        sic::outdir $outdir0
+    } -result {1 1}
 
     # emitters LINES: the emitter net of each X line (nodes C B E), counted.
     proc emitters {lines} {

@@ -749,14 +749,14 @@ namespace eval sictest::resarraytest {
         } -result {}
     }
 
-    test resarray-call-tclsh-good-1 {the reference call in tclsh: error "drawing needs Magic", no file} -body {
+    test resarray-call-tclsh-good-1 {the reference call in tclsh: NAME.spice and NAME.sym, no .mag} -body {
         set dir [sictest::tmpdir resarray-calls]
         sic::outdir $dir
         set rc [catch {sic::resarray {*}$ref} msg]
-        list $rc [string match "*drawing needs Magic*" $msg] [sictest::listing $dir]
+        list $rc $msg [sictest::listing $dir]
     } -cleanup {
         sic::outdir $outdir0
-    } -result {1 1 {}}
+    } -result [list 0 $drawnref [list $drawnref.spice $drawnref.sym]]
 
     # --- Magic run: the bad calls, the three cells drawn ---
 
@@ -790,6 +790,17 @@ namespace eval sictest::resarraytest {
     proc view {name ext} {
         return [sictest::read [file join [dict get [magic] cells] $name.$ext]]
     }
+
+    test resarray-call-tclsh-good-2 {the reference call in tclsh writes the .spice and .sym that Magic writes} -body {
+        set dir [sictest::tmpdir resarray-calls]
+        sic::outdir $dir
+        sic::resarray {*}$ref
+        lmap ext {spice sym} {
+            expr {[sictest::read [file join $dir $drawnref.$ext]] eq [view $drawnref $ext]}
+        }
+    } -cleanup {
+        sic::outdir $outdir0
+    } -result {1 1}
 
     # call NAME: the call that drew NAME.
     proc call {name} {

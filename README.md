@@ -40,12 +40,46 @@ The bench figures of every primitive at the three corners are in doc/results.md.
     sic::outdir build/lib
     sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 
-`package require sicmatch` works in tclsh 8.6 (planner and view writers) and in Magic 8.3
-(everything). The parameter points and the example parent cell pair_tail with its three
-cells are drawn in one Magic run by `make lib`.
-A bad call (an unknown option, a device the kit lacks, a count the pattern
-cannot place, a size below the kit's minimum) is a Tcl error naming the option and the
-value, and writes no file.
+`package require sicmatch` works in Magic 8.3 and in tclsh 8.6. The parameter points and
+the example parent cell pair_tail with its three cells are drawn in one Magic run by
+`make lib`.
+
+| where | a primitive's call writes into [sic::outdir] |
+|---|---|
+| Magic 8.3 | NAME.mag, NAME.sym, NAME.spice |
+| tclsh 8.6 | NAME.sym and NAME.spice, the same texts as Magic writes for the call; no NAME.mag (schematic work before layout) |
+
+- tclsh, an older NAME.mag in the folder: kept when the NAME.spice and NAME.sym beside it
+  hold the texts the call writes (the same call, drawn before); the call then writes
+  nothing and returns NAME. Beside any other views, or none, the call is a Tcl error
+  naming the .mag, and writes no file: the three views never disagree in silence.
+- tclsh, sic::guardring: reads the wrapped cell's CELL.mag, which Magic draws; without
+  it, a Tcl error naming that file.
+- sic::parent draws in Magic only; sic::pins and sic::bbox run in both.
+- Magic, a name drawn before in the same session: drawn afresh. The older cell of that
+  name in memory is deleted or, when another cell in memory places it, renamed
+  sic_replaced_N (that cell keeps it as it was).
+- A good call prints nothing in tclsh; in Magic no line of error, No such, not found,
+  Can't or not saved (tcltest help-magic-quiet-1: inp drawn three times in one session,
+  with a wrapper around it before the third).
+
+`sic::help` lists the commands, each with what it draws and its pins. `sic::CMD -help`,
+alone, prints that command's option table (option, default, meaning) and draws nothing.
+The table is printed from the option list that the command's parser checks; tcltest
+help-table-1 to help-table-3 hold the printed tables to it, and help-readme-1 holds the
+option column of each table below to it.
+
+A bad call is a Tcl error that starts with the command and the option, names the value
+given, and writes no file:
+
+| bad call | message |
+|---|---|
+| an unknown option | `sic::pair: unknown option -nff (given: 8); did you mean -nf? options: -dev, -w, -l, -nf, -pattern, -dummies, -name; sic::pair -help prints each option's default and meaning`; the suggestion: the options at the least edit distance (Levenshtein, case ignored), at most half the option's length; none when every option is farther (-foo) |
+| a device the kit lacks | `sic::pair: option -dev nokit_pfet: not a MOS device that sicmatch draws in sky130A (known: pfet_g5v0d10v5, nfet_g5v0d10v5)` |
+| a count the pattern cannot place | `sic::pair: option -nf 3: -pattern ABBA needs an even finger count (2, 4, 6, ...)`; ABAB and AABB the same; CC2 a multiple of 4 (4, 8, 12, ...) |
+| a size below the kit's minimum | `sic::pair: option -l 0.4 is below the minimum 0.5 um of nfet_g5v0d10v5` |
+| a mirror branch the pattern cannot place | named by its drain, as the pins: `sic::mirror: option -pattern centroid: branch D1 has 1 finger (1 unit of -nf 1); a mirror-symmetric row needs an even count (ratio x nf) in every branch (-ratio {2 1} -nf 1)` |
+| `-help` with other options | no help: the option -help is unknown, or has no value |
 
 ### sic::pair
 
@@ -347,6 +381,7 @@ between A and B); A 1, B 1, C 3 is refused (C and A 1.33 unit pitches apart).
 | -unit | required | WxL in um, each side 3.2 to 30 |
 | -groups | required | group names and unit counts; D is the dummies (even count) |
 | -rows | 1 up to 8 units, else the divisor nearest the square root | rows of the grid |
+| -pattern | centroid | centroid, the only pattern: every group point-symmetric about the grid's centre |
 | -name | from every drawing parameter | cell name |
 
 Placement is point-symmetric about the grid's centre: dummies take the outermost mirror
@@ -366,8 +401,8 @@ over a plate as coupling to its bottom plate, on top of the MIM device.
 |---|---|---|
 | -dev | required | pnp_05v5 |
 | -n, -pattern | 8, 1-in-8 | 1-in-N: an s x s grid, s odd, s*s = N + 1 (8, 24, 48) |
+| -dummies | 0 | rings of dummy units (emitter on the base) around the grid, at most 2 |
 | -emitter | 3p40 | 3p40 (3.40 um emitter) or 0p68 (0.68 um) |
-| -dummies | 0 | rings of dummy units (emitter on the base) around the grid |
 | -name | from the parameters | cell name |
 
 Each unit is drawn by the library: a square p+ emitter in its own n-base, an n-tap base
