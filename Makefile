@@ -6,6 +6,8 @@
 #   make check-rings     the ring and shield rule script on the sic::guardring cells
 #   make signoff         signoff run signoff/sicmatch.toml
 #   make check-hand      two sign-off figures against a hand calculation (after signoff)
+#   make pictures        doc/pictures/CELL.png of every cell of tools/points.py (KLayout)
+#   make area-table      doc/area.md: the area of every cell, from the last sign-off run
 #   make test            the test command: unit tests, lib, own checks, sign-off, pending list
 
 PDK_ROOT ?= /opt/pdk
@@ -17,7 +19,7 @@ BENCHES  := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/tb
 EXAMPLES := $(patsubst %.sch,build/examples/%.spice,$(notdir $(wildcard examples/*/*.sch)))
 SYMVIEWS := $(wildcard symbols/*.sym symbols/*.spice)
 
-.PHONY: lib benches examples check-centroid check-rings check-hand signoff test test-tcl test-py pending clean
+.PHONY: lib benches examples check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
 
 lib: build/lib/.stamp
 
@@ -69,6 +71,28 @@ check-rings: lib
 # (doc/hand_rc.md); reads the last sign-off run.
 check-hand:
 	$(PYTHON) tools/hand_rc.py build/signoff/sicmatch/spec/values.csv
+
+# The GDS of every cell of tools/points.py (the parameter points of lib/points.tcl, then
+# the example parent cells), for the pictures and the area table; the cell names in
+# build/pictures/cells.txt.
+build/pictures/.stamp: build/lib/.stamp tools/points.py tools/gds.tcl tools/magic_batch.tcl
+	rm -rf build/pictures && mkdir -p build/pictures
+	$(PYTHON) tools/points.py --libdir build/lib --names > build/pictures/cells.txt
+	$(MAGIC) tools/gds.tcl -libdir build/lib -gdsdir build/pictures $$(cat build/pictures/cells.txt) \
+	  < /dev/null > build/pictures/gds.log 2>&1 || { cat build/pictures/gds.log; exit 1; }
+	grep '^gds:' build/pictures/gds.log | tail -n 1
+	touch $@
+
+# doc/pictures/CELL.png and doc/pictures/README.md, rendered by KLayout from the GDS.
+pictures: build/pictures/.stamp
+	rm -f doc/pictures/*.png
+	$(PYTHON) tools/render_cells.py --gdsdir build/pictures --outdir doc/pictures \
+	  $$(cat build/pictures/cells.txt)
+
+# doc/area.md from the last sign-off run (make signoff or make test writes its report).
+area-table: build/pictures/.stamp
+	$(PYTHON) tools/area_table.py --report build/signoff/sicmatch/report.json \
+	  --config signoff/sicmatch.toml --gdsdir build/pictures --libdir build/lib --out doc/area.md
 
 test-tcl:
 	tclsh tests/tcl/all.tcl

@@ -1,0 +1,2 @@
+# An option given twice.
+sic::pair -dev nfet_g5v0d10v5 -w 1 -w 2 -l 0.5 -nf 2 -pattern ABAB -dummies 1 -name pa
