@@ -40,6 +40,8 @@ The bench figures of every primitive at the three corners are in doc/results.md.
     sic::outdir build/lib
     sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 
+![inp](doc/pictures/inp.png)
+
 `package require sicmatch` works in tclsh 8.6 (planner and view writers) and in Magic 8.3
 (everything). The parameter points and the example parent cell pair_tail with its three
 cells are drawn in one Magic run by `make lib`.
@@ -154,9 +156,13 @@ The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 | pnp_1in24 | `sic::pnparray -dev pnp_05v5 -n 24 -pattern 1-in-24 -name pnp_1in24` |
 | pnp_dummy | `sic::pnparray -dev pnp_05v5 -n 8 -pattern 1-in-8 -dummies 1 -name pnp_dummy` |
 
+Area of every parameter point: the doc folder's area table, from the sign-off run of commit 85933ca.
+
 ### sic::mirror
 
     sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 2 -ratio {1 1 4} -pattern centroid
+
+![mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid](doc/pictures/mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.png)
 
 | option | default | meaning |
 |---|---|---|
@@ -229,6 +235,8 @@ saying to use -pattern centroid; no file is written. Examples:
 
     sic::guardring -around inp -kind pdiff_nwell -shield met1
 
+![inp_pdiff_nwell_met1](doc/pictures/inp_pdiff_nwell_met1.png)
+
 | option | default | meaning |
 |---|---|---|
 | -around | required | a cell drawn before into the same [sic::outdir] |
@@ -255,6 +263,8 @@ metal on that layer. Pins, in order: the wrapped cell's pins, SUB or NWELL, then
 ### sic::resarray
 
     sic::resarray -dev res_high_po_0p35 -units 24 -groups {R1 2 R2 20 D 2} -pattern interdigit
+
+![resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit](doc/pictures/resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit.png)
 
 | option | default | meaning |
 |---|---|---|
@@ -341,6 +351,8 @@ between A and B); A 1, B 1, C 3 is refused (C and A 1.33 unit pitches apart).
 
     sic::caparray -dev cap_mim_m3_1 -unit 10x10 -groups {C 4 D 2}
 
+![caparray_cap_mim_m3_1_10x10_C_4_D_2_r1](doc/pictures/caparray_cap_mim_m3_1_10x10_C_4_D_2_r1.png)
+
 | option | default | meaning |
 |---|---|---|
 | -dev | required | cap_mim_m3_1 |
@@ -361,6 +373,8 @@ over a plate as coupling to its bottom plate, on top of the MIM device.
 ### sic::pnparray
 
     sic::pnparray -dev pnp_05v5 -n 8 -pattern 1-in-8
+
+![pnparray_pnp_05v5_1in8](doc/pictures/pnparray_pnp_05v5_1in8.png)
 
 | option | default | meaning |
 |---|---|---|
@@ -440,6 +454,8 @@ by `make examples`, a cell of signoff/sicmatch.toml):
   them before (no spice_sym_def), the schematic's netlist holds empty subcircuits, and
   the sign-off's lvs refuses it: "the schematic holds no device" (a copy of the
   project with spice_sym_def deleted from symbols/*.sym, `signoff run --only lvs`).
+
+![pair_tail](doc/pictures/pair_tail.png)
 
 ## Warnings of Magic
 
