@@ -525,6 +525,46 @@ by `make examples`, a cell of signoff/sicmatch.toml):
 
 ![pair_tail](doc/pictures/pair_tail.png)
 
+### Worked example, by hand: examples/pair_tail
+
+Each step from the project's root, after the set-up above. The same steps serve a parent of
+your own: copy the folder, change the calls and the schematic.
+
+1. Draw the cells and the parent in one Magic batch run. examples/pair_tail/layout.tcl
+   calls sic::pair, sic::guardring and sic::mirror, reads their pins with sic::pins and
+   sic::bbox, and places the ring and the mirror in the parent pair_tail with sic::parent:
+
+       SIC_OUTDIR=build/pair_tail magic -dnull -noconsole \
+         -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc examples/pair_tail/layout.tcl
+
+   It ends with "pair_tail: drew pt_pair, pt_ring, pt_tail and pair_tail into
+   build/pair_tail" and writes each cell's .mag, .sym and .spice there.
+2. Netlist the schematic. examples/xschemrc is the xschem set-up that finds the library's
+   symbols:
+
+       source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+       append XSCHEM_LIBRARY_PATH :<the project>/symbols
+       set top_is_subckt 1
+
+   examples/pair_tail/pair_tail.sch places pt_ring.sym and pt_tail.sym (committed in
+   symbols/ with their .spice). To netlist it:
+
+       tools/netlist.sh examples/xschemrc build/examples examples/pair_tail/pair_tail.sch
+
+   which writes build/examples/pair_tail.spice, a .subckt pair_tail holding the device lines
+   of both cells' subcircuits (9 lines, 28 fingers with the dummies). To open it: `xschem --rcfile examples/xschemrc
+   examples/pair_tail/pair_tail.sch`.
+3. LVS of the layout against the schematic: the sign-off's extraction and match of one
+   cell of signoff/sicmatch.toml (it reads the cells that `make lib` drew in build/lib):
+
+       make lib examples
+       signoff extract signoff/sicmatch.toml pair_tail
+
+   It prints "wrote build/extracted/pair_tail.spice" when the layout matches, and a FAIL
+   line naming the first devices that differ when it does not (the fault
+   pair_tail_fewer_fingers: "x1/X1/XA2 is pfet_g5v0d10v5 W=32 L=1 in the schematic and
+   W=16 L=1 in the layout"), exit 1.
+
 ## Warnings of Magic
 
 Every cell that `make lib` draws, extracted with tools/extract.tcl and written to GDS with
