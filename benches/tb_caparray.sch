@@ -7,9 +7,9 @@ E {}
 T {tb_caparray: sic::caparray reference point, -unit 10x10 -groups \{C 4 D 2\}, wiring included} 40 -600 0 0 0.4 0.4 {}
 T {C(group) and C(kit MIM 10 x 10 um) from the imaginary part of the current at 1 MHz, 1 V AC; BOT and the kit device's lower plate at VDD/2 (AC ground), as a sampling capacitor sits} 40 -560 0 0 0.3 0.3 {}
 T {ratio_err_pct = |C(C) / (4 x C(kit MIM)) - 1| x 100, the 4 units from the call} 40 -530 0 0 0.3 0.3 {}
-C {caparray_cap_mim_m3_1_10x10_C_4_D_2_r1.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=p1 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=p2 sig_type=std_logic lab=vmid}
+C {caparray_cap_mim_m3_1_10x10_C_4_D_2_r1.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 320 -340 0 0 {name=p1 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 480 -300 0 1 {name=p2 sig_type=std_logic lab=vmid}
 C {devices/vsource.sym} 100 -150 0 0 {name=VC value="\{vdd/2\} AC 1"}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p3 sig_type=std_logic lab=c}
 C {devices/gnd.sym} 100 -120 0 0 {name=l1 lab=GND}

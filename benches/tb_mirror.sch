@@ -6,13 +6,13 @@ S {}
 E {}
 T {tb_mirror: sic::mirror reference point, -ratio \{1 1 4\}: D0 diode-connected on Iref = 20 uA; D1, D2 held at V(D0)} 40 -600 0 0 0.4 0.4 {}
 T {ratio_err_pct = largest |I(Dk) / (ratio_k x Iref) - 1| x 100, ratio_k from the call: 1 for D1, 4 for D2} 40 -560 0 0 0.3 0.3 {}
-C {mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -320 0 0 {name=p1 sig_type=std_logic lab=d0}
-C {devices/lab_pin.sym} 550 -320 0 1 {name=p2 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=p3 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=p4 sig_type=std_logic lab=d0}
-C {devices/lab_pin.sym} 250 -280 0 0 {name=p5 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 550 -280 0 1 {name=p6 sig_type=std_logic lab=GND}
+C {mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 260 -380 0 0 {name=p1 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 540 -420 0 1 {name=p2 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 540 -380 0 1 {name=p3 sig_type=std_logic lab=d2}
+N 260 -400 260 -380 {lab=d0}
+C {devices/lab_pin.sym} 420 -240 3 0 {name=p5 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 400 -460 1 0 {name=p6 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 100 -150 0 0 {name=VDD value=\{vdd\}}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p7 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 100 -120 0 0 {name=l1 lab=GND}

@@ -8,20 +8,20 @@ T {tb_mirror_cap: capacitance of the drains of the sic::mirror reference point, 
 T {Bias as tb_mirror: x2 diode-connected on Iref = 20 uA sets V(ref); x1 has G, D0, D1 and D2 at V(ref) through ideal sources, S and B at ground} 40 -640 0 0 0.3 0.3 {}
 T {One AC run per drain of x1: 1 V AC on that drain, every other net at AC ground; C(net) = -Im(I) / (2 pi f) at f = 1 MHz, I the AC current of the source, devices and wiring included} 40 -610 0 0 0.3 0.3 {}
 T {sym_pct = |C(D0) / C(D1) - 1| x 100: D0 and D1 are the branches of equal unit count (1 unit each); D2 (4 units) is printed only} 40 -580 0 0 0.3 0.3 {}
-C {mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -320 0 0 {name=p1 sig_type=std_logic lab=d0}
-C {devices/lab_pin.sym} 550 -320 0 1 {name=p2 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=p3 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=p4 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 250 -280 0 0 {name=p5 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 550 -280 0 1 {name=p6 sig_type=std_logic lab=GND}
-C {mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.sym} 400 -460 0 0 {name=x2}
-C {devices/lab_pin.sym} 250 -480 0 0 {name=p7 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 550 -480 0 1 {name=p8 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 250 -460 0 0 {name=p9 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 550 -460 0 1 {name=p10 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 250 -440 0 0 {name=p11 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 550 -440 0 1 {name=p12 sig_type=std_logic lab=GND}
+C {mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 260 -380 0 0 {name=p1 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 540 -420 0 1 {name=p2 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 540 -380 0 1 {name=p3 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 260 -400 0 0 {name=p4 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 420 -240 3 0 {name=p5 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 400 -460 1 0 {name=p6 sig_type=std_logic lab=GND}
+C {mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid.sym} 800 -340 0 0 {name=x2}
+C {devices/lab_pin.sym} 660 -380 0 0 {name=p7 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 940 -420 0 1 {name=p8 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 940 -380 0 1 {name=p9 sig_type=std_logic lab=ref}
+N 660 -400 660 -380 {lab=ref}
+C {devices/lab_pin.sym} 820 -240 3 0 {name=p11 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 800 -460 1 0 {name=p12 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 100 -150 0 0 {name=VDD value=\{vdd\}}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p13 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 100 -120 0 0 {name=l1 lab=GND}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 700 -120 0 0 {name=p27 sig_type=std_logic lab=d1}
 C {devices/vsource.sym} 820 -150 0 0 {name=VD2 value="0 AC 0"}
 C {devices/lab_pin.sym} 820 -180 0 0 {name=p28 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=p29 sig_type=std_logic lab=d2}
-C {devices/code_shown.sym} 900 -340 0 0 {name=MEASURE only_toplevel=false value="
+C {devices/code_shown.sym} 1100 -340 0 0 {name=MEASURE only_toplevel=false value="
 .control
 op
 let vref = v(ref)

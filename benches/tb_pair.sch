@@ -6,13 +6,13 @@ S {}
 E {}
 T {tb_pair: sic::pair reference point (inp), both halves at one gate and one drain voltage} 40 -560 0 0 0.4 0.4 {}
 T {imbalance_pct = |I(A)/I(B) - 1| x 100; expected 0: the call gives both halves -nf 8 of -w 4 -l 1} 40 -520 0 0 0.3 0.3 {}
-C {inp.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -320 0 0 {name=p1 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 550 -320 0 1 {name=p2 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=p3 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=p4 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 250 -280 0 0 {name=p5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 550 -280 0 1 {name=p6 sig_type=std_logic lab=vdd}
+C {inp.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 500 -300 0 1 {name=p1 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 500 -280 0 1 {name=p2 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 300 -360 0 0 {name=p3 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 300 -320 0 0 {name=p4 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 400 -440 1 0 {name=p5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -240 3 0 {name=p6 sig_type=std_logic lab=vdd}
 C {devices/vsource.sym} 100 -150 0 0 {name=VDD value=\{vdd\}}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p7 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 100 -120 0 0 {name=l1 lab=GND}

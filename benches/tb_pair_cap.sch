@@ -8,13 +8,13 @@ T {tb_pair_cap: capacitance of each matched net of the sic::pair reference point
 T {Bias as tb_pair: S and B at VDD, GA and GB at VDD - 1.4 V, DA and DB at 1.0 V. One AC run per net: 1 V AC on that net, every other net at AC ground} 40 -600 0 0 0.3 0.3 {}
 T {C(net) = -Im(I) / (2 pi f) at f = 1 MHz, I the AC current into the source's + terminal; devices and wiring included} 40 -570 0 0 0.3 0.3 {}
 T {sym_pct = the larger of |C(GA) / C(GB) - 1| and |C(DA) / C(DB) - 1|, x 100} 40 -540 0 0 0.3 0.3 {}
-C {inp.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -320 0 0 {name=p1 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 550 -320 0 1 {name=p2 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=p3 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=p4 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 250 -280 0 0 {name=p5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 550 -280 0 1 {name=p6 sig_type=std_logic lab=vdd}
+C {inp.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 500 -300 0 1 {name=p1 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 500 -280 0 1 {name=p2 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 300 -360 0 0 {name=p3 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 300 -320 0 0 {name=p4 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 400 -440 1 0 {name=p5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -240 3 0 {name=p6 sig_type=std_logic lab=vdd}
 C {devices/vsource.sym} 100 -150 0 0 {name=VDD value=\{vdd\}}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p7 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 100 -120 0 0 {name=l1 lab=GND}

@@ -6,11 +6,11 @@ S {}
 E {}
 T {tb_pnparray: sic::pnparray reference point, 1-in-8: 2 uA from VDD into E1 and 2 uA into E8, base and collector at 0 V} 40 -600 0 0 0.4 0.4 {}
 T {dvbe_err_pct = |dVbe / ((kT/q) ln 8) - 1| x 100, T the run's temperature (temper, in a behavioural source)} 40 -560 0 0 0.3 0.3 {}
-C {pnparray_pnp_05v5_1in8.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -310 0 0 {name=p1 sig_type=std_logic lab=e1}
-C {devices/lab_pin.sym} 550 -310 0 1 {name=p2 sig_type=std_logic lab=e8}
-C {devices/lab_pin.sym} 250 -290 0 0 {name=p3 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 550 -290 0 1 {name=p4 sig_type=std_logic lab=GND}
+C {pnparray_pnp_05v5_1in8.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 360 -420 1 0 {name=p1 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 440 -420 0 1 {name=p2 sig_type=std_logic lab=e8}
+C {devices/lab_pin.sym} 280 -340 0 0 {name=p3 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 400 -240 3 0 {name=p4 sig_type=std_logic lab=GND}
 C {devices/isource.sym} 100 -150 0 0 {name=IE1 value=2u}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 -120 0 0 {name=p5 sig_type=std_logic lab=e1}

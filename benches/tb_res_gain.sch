@@ -7,12 +7,12 @@ E {}
 T {tb_res_gain: sic::resarray gain network point, -groups \{R1 9 R2 18 D 2\} -connect \{R1 3s\}, res_high_po_1p41, -l 4} 40 -600 0 0 0.4 0.4 {}
 T {Both groups from VDD/2, where the gain network sits (the VOCM of irs_amp); 50 mV across each unit (R1: 3 strings of 3, 0.15 V; R2: 18 in series, 0.9 V); SUB at 0 V} 40 -560 0 0 0.3 0.3 {}
 T {From the call: R1 = 3 strings of 3 units in parallel = 1 unit; R2 = 18 units in series. ratio_err_pct = |(R2/R1) / 18 - 1| x 100} 40 -530 0 0 0.3 0.3 {}
-C {res_gain.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 250 -320 0 0 {name=p1 sig_type=std_logic lab=r1a}
-C {devices/lab_pin.sym} 550 -320 0 1 {name=p2 sig_type=std_logic lab=r1b}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=p3 sig_type=std_logic lab=r2a}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=p4 sig_type=std_logic lab=r2b}
-C {devices/lab_pin.sym} 250 -280 0 0 {name=p5 sig_type=std_logic lab=GND}
+C {res_gain.sym} 400 -340 0 0 {name=x1}
+C {devices/lab_pin.sym} 320 -360 0 0 {name=p1 sig_type=std_logic lab=r1a}
+C {devices/lab_pin.sym} 480 -360 0 1 {name=p2 sig_type=std_logic lab=r1b}
+C {devices/lab_pin.sym} 320 -320 0 0 {name=p3 sig_type=std_logic lab=r2a}
+C {devices/lab_pin.sym} 480 -320 0 1 {name=p4 sig_type=std_logic lab=r2b}
+C {devices/lab_pin.sym} 400 -260 3 0 {name=p5 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 100 -150 0 0 {name=V1 value=\{vdd/2+0.15\}}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=p6 sig_type=std_logic lab=r1a}
 C {devices/gnd.sym} 100 -120 0 0 {name=l1 lab=GND}

@@ -8,21 +8,50 @@ spice_sym_def="tcleval([read_data_nonewline [abs_sym_path pnp_dummy.spice]])"
 V {}
 S {}
 E {}
-L 4 -130 -30 130 -30 {}
-L 4 -130 30 130 30 {}
-L 4 -130 -30 -130 30 {}
-L 4 130 -30 130 30 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=E1 dir=inout}
-L 4 -150 -10 -130 -10 {}
-T {E1} -125 -14 0 0 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=E8 dir=inout}
-L 4 130 -10 150 -10 {}
-T {E8} 125 -14 0 1 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=B dir=inout}
-L 4 -150 10 -130 10 {}
-T {B} -125 6 0 0 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=C dir=inout}
-L 4 130 10 150 10 {}
-T {C} 125 6 0 1 0.2 0.2 {}
-T {@symname} -60 35 0 0 0.3 0.3 {}
-T {@name} 135 -50 0 0 0.2 0.2 {}
+L 4 -100 -60 80 -60 {}
+L 4 -100 80 80 80 {}
+L 4 -100 -60 -100 80 {}
+L 4 80 -60 80 80 {}
+L 4 -80 0 -60 0 {}
+L 4 -60 -17.5 -60 17.5 {}
+L 4 -60 -7.5 -40 -27.5 {}
+L 4 -40 -27.5 -40 -30 {}
+L 4 -60 7.5 -40 27.5 {}
+L 4 -40 27.5 -40 30 {}
+P 4 4 -57 -10.5 -48.5 -14 -53.5 -19 -57 -10.5 {fill=true}
+L 4 0 0 20 0 {}
+L 4 20 -17.5 20 17.5 {}
+L 4 20 -7.5 40 -27.5 {}
+L 4 40 -27.5 40 -30 {}
+L 4 20 7.5 40 27.5 {}
+L 4 40 27.5 40 30 {}
+P 4 4 23 -10.5 31.5 -14 26.5 -19 23 -10.5 {fill=true}
+T {1} -30 0 0 0 0.15 0.15 {vcenter=true}
+T {8} 50 0 0 0 0.15 0.15 {vcenter=true}
+L 4 -100 0 -80 0 {}
+L 4 -90 0 -90 40 {}
+L 4 -90 40 -20 40 {}
+L 4 -20 40 -20 0 {}
+L 4 -20 0 0 0 {}
+A 4 -90 0 2.5 0 360 {fill=true}
+L 4 -40 -30 -40 -60 {}
+L 4 40 -30 40 -60 {}
+L 4 -40 30 -40 60 {}
+L 4 40 30 40 60 {}
+L 4 -40 60 40 60 {}
+L 4 0 60 0 80 {}
+A 4 0 60 2.5 0 360 {fill=true}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=E1 dir=inout}
+L 4 -40 -80 -40 -60 {}
+T {E1} -36 -58 0 0 0.15 0.15 {layer=7}
+B 5 37.5 -82.5 42.5 -77.5 {name=E8 dir=inout}
+L 4 40 -80 40 -60 {}
+T {E8} 44 -58 0 0 0.15 0.15 {layer=7}
+B 5 -122.5 -2.5 -117.5 2.5 {name=B dir=inout}
+L 4 -120 0 -100 0 {}
+T {B} -96 -12 0 0 0.15 0.15 {layer=7}
+B 5 -2.5 97.5 2.5 102.5 {name=C dir=inout}
+L 4 0 100 0 80 {}
+T {C} 4 68 0 0 0.15 0.15 {layer=7}
+T {@symname} 8 86 0 0 0.2 0.2 {}
+T {@name} -100 -84 0 0 0.2 0.2 {}

@@ -8,30 +8,73 @@ spice_sym_def="tcleval([read_data_nonewline [abs_sym_path pt_ring.spice]])"
 V {}
 S {}
 E {}
-L 4 -130 -50 130 -50 {}
-L 4 -130 50 130 50 {}
-L 4 -130 -50 -130 50 {}
-L 4 130 -50 130 50 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=DA dir=inout}
-L 4 -150 -30 -130 -30 {}
-T {DA} -125 -34 0 0 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=DB dir=inout}
-L 4 130 -30 150 -30 {}
-T {DB} 125 -34 0 1 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=GA dir=inout}
-L 4 -150 -10 -130 -10 {}
-T {GA} -125 -14 0 0 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=GB dir=inout}
-L 4 130 -10 150 -10 {}
-T {GB} 125 -14 0 1 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=S dir=inout}
-L 4 -150 10 -130 10 {}
-T {S} -125 6 0 0 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=B dir=inout}
-L 4 130 10 150 10 {}
-T {B} 125 6 0 1 0.2 0.2 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=SUB dir=inout}
-L 4 -150 30 -130 30 {}
-T {SUB} -125 26 0 0 0.2 0.2 {}
-T {@symname} -60 55 0 0 0.3 0.3 {}
-T {@name} 135 -70 0 0 0.2 0.2 {}
+L 4 -100 -100 100 -100 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -100 -100 100 {}
+L 4 100 -100 100 100 {}
+L 4 -10 -10 -10 2.5 {}
+L 4 -10 37.5 -10 50 {}
+L 4 -22.5 37.5 -10 37.5 {}
+L 4 -17.5 2.5 -10 2.5 {}
+L 4 -50 20 -42.5 20 {}
+L 4 -22.5 -2.5 -22.5 42.5 {}
+A 4 -37.5 20 5 180 360 {}
+P 4 4 -17.5 0 -22.5 2.5 -17.5 5 -17.5 0 {fill=true}
+P 4 5 -32.5 35 -32.5 5 -27.5 5 -27.5 35 -32.5 35 {}
+L 4 -22.5 20 -10 20 {}
+T {B} -7.5 14 0 0 0.15 0.15 {layer=7 vcenter=true}
+L 4 60 -50 60 -37.5 {}
+L 4 60 -2.5 60 10 {}
+L 4 47.5 -2.5 60 -2.5 {}
+L 4 52.5 -37.5 60 -37.5 {}
+L 4 20 -20 27.5 -20 {}
+L 4 47.5 -42.5 47.5 2.5 {}
+A 4 32.5 -20 5 180 360 {}
+P 4 4 52.5 -40 47.5 -37.5 52.5 -35 52.5 -40 {fill=true}
+P 4 5 37.5 -5 37.5 -35 42.5 -35 42.5 -5 37.5 -5 {}
+L 4 47.5 -20 60 -20 {}
+T {B} 62.5 -26 0 0 0.15 0.15 {layer=7 vcenter=true}
+L 4 -80 20 -50 20 {}
+L 4 -80 -20 20 -20 {}
+L 4 -10 50 -10 60 {}
+L 4 -10 60 80 60 {}
+L 4 60 10 60 40 {}
+L 4 60 40 80 40 {}
+L 4 -10 -10 -10 -60 {}
+L 4 60 -50 60 -60 {}
+L 4 -10 -60 60 -60 {}
+L 4 0 -60 0 -80 {}
+A 4 0 -60 2.5 0 360 {fill=true}
+L 4 -100 20 -80 20 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 60 100 60 {}
+L 4 80 40 100 40 {}
+L 4 0 -100 0 -80 {}
+L 4 -85 -85 85 -85 {dash=3}
+L 4 -85 85 85 85 {dash=3}
+L 4 -85 -85 -85 85 {dash=3}
+L 4 85 -85 85 85 {dash=3}
+L 4 -40 85 -40 100 {}
+B 5 117.5 37.5 122.5 42.5 {name=DA dir=inout}
+L 4 120 40 100 40 {}
+T {DA} 96 28 0 1 0.15 0.15 {layer=7}
+B 5 117.5 57.5 122.5 62.5 {name=DB dir=inout}
+L 4 120 60 100 60 {}
+T {DB} 96 48 0 1 0.15 0.15 {layer=7}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=GA dir=in}
+L 4 -120 -20 -100 -20 {}
+T {GA} -96 -32 0 0 0.15 0.15 {layer=7}
+B 5 -122.5 17.5 -117.5 22.5 {name=GB dir=in}
+L 4 -120 20 -100 20 {}
+T {GB} -96 8 0 0 0.15 0.15 {layer=7}
+B 5 -2.5 -122.5 2.5 -117.5 {name=S dir=inout}
+L 4 0 -120 0 -100 {}
+T {S} 4 -98 0 0 0.15 0.15 {layer=7}
+B 5 -2.5 117.5 2.5 122.5 {name=B dir=inout}
+L 4 0 120 0 100 {}
+T {B} 4 88 0 0 0.15 0.15 {layer=7}
+B 5 -42.5 117.5 -37.5 122.5 {name=SUB dir=inout}
+L 4 -40 120 -40 100 {}
+T {SUB} -36 88 0 0 0.15 0.15 {layer=7}
+T {@symname} 8 106 0 0 0.2 0.2 {}
+T {@name} -100 -124 0 0 0.2 0.2 {}

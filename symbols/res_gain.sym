@@ -8,24 +8,37 @@ spice_sym_def="tcleval([read_data_nonewline [abs_sym_path res_gain.spice]])"
 V {}
 S {}
 E {}
-L 4 -130 -40 130 -40 {}
-L 4 -130 40 130 40 {}
-L 4 -130 -40 -130 40 {}
-L 4 130 -40 130 40 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=R1_A dir=inout}
-L 4 -150 -20 -130 -20 {}
-T {R1_A} -125 -24 0 0 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=R1_B dir=inout}
-L 4 130 -20 150 -20 {}
-T {R1_B} 125 -24 0 1 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=R2_A dir=inout}
-L 4 -150 0 -130 0 {}
-T {R2_A} -125 -4 0 0 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=R2_B dir=inout}
-L 4 130 0 150 0 {}
-T {R2_B} 125 -4 0 1 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=SUB dir=inout}
-L 4 -150 20 -130 20 {}
-T {SUB} -125 16 0 0 0.2 0.2 {}
-T {@symname} -60 45 0 0 0.3 0.3 {}
-T {@name} 135 -60 0 0 0.2 0.2 {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -60 -20 -20 -20 {}
+P 4 10 -20 -20 -17.5 -26 -12.5 -14 -7.5 -26 -2.5 -14 2.5 -26 7.5 -14 12.5 -26 17.5 -14 20 -20 {}
+L 4 20 -20 60 -20 {}
+T {R1} 0 -34 0 0 0.15 0.15 {hcenter=true vcenter=true}
+L 4 -60 20 -20 20 {}
+P 4 10 -20 20 -17.5 14 -12.5 26 -7.5 14 -2.5 26 2.5 14 7.5 26 12.5 14 17.5 26 20 20 {}
+L 4 20 20 60 20 {}
+T {R2} 0 6 0 0 0.15 0.15 {hcenter=true vcenter=true}
+L 4 -50 -50 50 -50 {dash=3}
+L 4 -50 40 50 40 {dash=3}
+L 4 -50 -50 -50 40 {dash=3}
+L 4 50 -50 50 40 {dash=3}
+L 4 0 40 0 60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=R1_A dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {R1_A} -56 -32 0 0 0.15 0.15 {layer=7}
+B 5 77.5 -22.5 82.5 -17.5 {name=R1_B dir=inout}
+L 4 80 -20 60 -20 {}
+T {R1_B} 56 -32 0 1 0.15 0.15 {layer=7}
+B 5 -82.5 17.5 -77.5 22.5 {name=R2_A dir=inout}
+L 4 -80 20 -60 20 {}
+T {R2_A} -56 8 0 0 0.15 0.15 {layer=7}
+B 5 77.5 17.5 82.5 22.5 {name=R2_B dir=inout}
+L 4 80 20 60 20 {}
+T {R2_B} 56 8 0 1 0.15 0.15 {layer=7}
+B 5 -2.5 77.5 2.5 82.5 {name=SUB dir=inout}
+L 4 0 80 0 60 {}
+T {SUB} 4 48 0 0 0.15 0.15 {layer=7}
+T {@symname} 8 66 0 0 0.2 0.2 {}
+T {@name} -60 -84 0 0 0.2 0.2 {}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {netlist case: one placed symbol of the library (symbols/inp.sym)} 0 -200 0 0 0.3 0.3 {}
+T {netlist case: one placed symbol of the library (symbols/inp.sym); its gates (pins dir=in) on input pins, which drive them} 0 -200 0 0 0.3 0.3 {}
 C {inp.sym} 300 -100 0 0 {name=x1}
-C {devices/lab_pin.sym} 150 -120 0 0 {name=l1 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 450 -120 0 1 {name=l2 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 150 -100 0 0 {name=l3 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 450 -100 0 1 {name=l4 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 150 -80 0 0 {name=l5 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 450 -80 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -60 0 1 {name=l1 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 400 -40 0 1 {name=l2 sig_type=std_logic lab=db}
+C {devices/ipin.sym} 200 -120 0 0 {name=l3 lab=ga}
+C {devices/ipin.sym} 200 -80 0 0 {name=l4 lab=gb}
+C {devices/lab_pin.sym} 300 -200 1 0 {name=l5 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 300 0 3 0 {name=l6 sig_type=std_logic lab=vdd}

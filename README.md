@@ -407,6 +407,36 @@ NAME.sym and NAME.spice of every parameter point, held equal to build/lib's by t
 sign-off's [[rebuilt]] check. A symbol whose NAME.spice is not found netlists as a line
 `?`; tools/netlist.sh, which netlists the benches and the examples, fails on it.
 
+Each symbol draws its cell as the kit's own xschem symbols draw a device (MOS, poly
+resistor, MIM capacitor, pnp), and puts each pin on a fixed side (sic::views::symbol):
+
+| kind | left | right | top | bottom |
+|---|---|---|---|---|
+| sic::pair, nfet | GA GB | DA DB | B | S |
+| sic::pair, pfet | GA GB | DA DB | S | B |
+| sic::mirror, nfet | G, D0 below it | D1 D2 ... | B | S |
+| sic::mirror, pfet | D0, G below it | D1 D2 ... | S | B |
+| sic::resarray | G_A of each group | G_B of each group | | SUB, the -dummy_net pin |
+| sic::caparray | each group's top plate | BOT | | |
+| sic::pnparray | B | | E1 EN | C |
+| sic::guardring | as the wrapped cell | as the wrapped cell | NWELL, SH (nfet cells) | SUB, SH (pfet cells) |
+| sic::guardring around a cell that sicmatch did not draw | the cell's first half of the pins | the others | NWELL, SH | SUB, SH |
+
+- GA lies above GB and DA above DB; D1, D2, ... run down the right side in order.
+- The mirror's D0 is 20 units from G on the same side: the diode connection is a
+  20-unit wire (tb_mirror, pair_tail).
+- A pair's second gate wire crosses the first device's source lead, and a mirror's
+  output drains (all but the last) cross the G wire: a crossing without a dot is no
+  connection. Each MOS body is marked B at the device and joins pin B by name.
+- Pin ends lie on the 20-unit grid. The file lists the pins in the .subckt order, which
+  @pinlist follows.
+- Gates (GA GB G) are dir=in, every other pin dir=inout, as the kit's MOS symbols' G
+  and D/S. A gate net that nothing drives (labels alone) is an xschem error
+  ("undriven node"); tools/netlist.sh then fails. A testbench drives it from a source,
+  a parent from an ipin or iopin (tests/cases/netlist/place_inp_undriven.sch).
+- A symbol grows with its pin count: a mirror by 60 units in x an output (and 20 in y
+  an output from the second on), an array by 40 units in y a group.
+
 A designer's xschemrc adds the folder of the symbols after the kit's:
 
     source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
