@@ -7,7 +7,7 @@
 # (sic::emit). sic::help lists the commands; `sic::CMD -help` prints CMD's options.
 
 namespace eval sic {
-    variable version 0.1
+    variable version 0.2
     variable libdir [file dirname [file normalize [info script]]]
     variable outdir .
     namespace export pair mirror guardring resarray caparray pnparray outdir pins bbox parent help
