@@ -1,4 +1,4 @@
-* cap_large: written by sicmatch 0.1 from the call
+* cap_large: written by sicmatch 0.2 from the call
 * sic::caparray -dev cap_mim_m3_1 -unit 5x5 -groups {A 4 B 4 C 8 D 20} -rows 6 -pattern centroid -name cap_large
 .subckt cap_large A B C BOT
 XCD_0 BOT BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1

@@ -1,10 +1,10 @@
-* gr_pair_large: written by sicmatch 0.1 from the call
+* gr_pair_large: written by sicmatch 0.2 from the call
 * sic::guardring -around pair_large -kind ndiff_psub -shield met2 -body B -gap 1.2 -shield_margin 0.1 -name gr_pair_large
 .subckt gr_pair_large DA DB GA GB S B NWELL SH
 X1 DA DB GA GB S B pair_large
 .ends gr_pair_large
 
-* pair_large: written by sicmatch 0.1 from the call
+* pair_large: written by sicmatch 0.2 from the call
 * sic::pair -dev nfet_g5v0d10v5 -w 2 -l 1 -nf 16 -pattern ABBA -dummies 2 -name pair_large
 .subckt pair_large DA DB GA GB S B
 XDUM0 B B B B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 m=1

@@ -1,4 +1,4 @@
-* inp: written by sicmatch 0.1 from the call
+* inp: written by sicmatch 0.2 from the call
 * sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 .subckt inp DA DB GA GB S B
 XDUM0 B B B B sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 m=1

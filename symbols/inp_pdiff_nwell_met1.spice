@@ -1,10 +1,10 @@
-* inp_pdiff_nwell_met1: written by sicmatch 0.1 from the call
+* inp_pdiff_nwell_met1: written by sicmatch 0.2 from the call
 * sic::guardring -around inp -kind pdiff_nwell -shield met1 -body B -gap 0.5 -shield_margin 0.1 -name inp_pdiff_nwell_met1
 .subckt inp_pdiff_nwell_met1 DA DB GA GB S B SUB SH
 X1 DA DB GA GB S B inp
 .ends inp_pdiff_nwell_met1
 
-* inp: written by sicmatch 0.1 from the call
+* inp: written by sicmatch 0.2 from the call
 * sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name inp
 .subckt inp DA DB GA GB S B
 XDUM0 B B B B sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 m=1

@@ -1,4 +1,4 @@
-* mirror_large: written by sicmatch 0.1 from the call
+* mirror_large: written by sicmatch 0.2 from the call
 * sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 4 -ratio {1 2 4 8} -nf 2 -pattern centroid -dummies 2 -name mirror_large
 .subckt mirror_large D0 D1 D2 D3 G S B
 XDUM0 B B B B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2

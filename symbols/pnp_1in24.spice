@@ -1,4 +1,4 @@
-* pnp_1in24: written by sicmatch 0.1 from the call
+* pnp_1in24: written by sicmatch 0.2 from the call
 * sic::pnparray -dev pnp_05v5 -n 24 -pattern 1-in-24 -dummies 0 -emitter 3p40 -name pnp_1in24
 .subckt pnp_1in24 E1 E24 B C
 XQN_0 C B E24 sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,4 +1,4 @@
-* pnp_dummy: written by sicmatch 0.1 from the call
+* pnp_dummy: written by sicmatch 0.2 from the call
 * sic::pnparray -dev pnp_05v5 -n 8 -pattern 1-in-8 -dummies 1 -emitter 3p40 -name pnp_dummy
 .subckt pnp_dummy E1 E8 B C
 XQD_0 C B B sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,4 +1,4 @@
-* pnparray_pnp_05v5_1in8: written by sicmatch 0.1 from the call
+* pnparray_pnp_05v5_1in8: written by sicmatch 0.2 from the call
 * sic::pnparray -dev pnp_05v5 -n 8 -pattern 1-in-8 -dummies 0 -emitter 3p40 -name pnparray_pnp_05v5_1in8
 .subckt pnparray_pnp_05v5_1in8 E1 E8 B C
 XQN_0 C B E8 sky130_fd_pr__pnp_05v5_W3p40L3p40

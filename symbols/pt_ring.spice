@@ -1,10 +1,10 @@
-* pt_ring: written by sicmatch 0.1 from the call
+* pt_ring: written by sicmatch 0.2 from the call
 * sic::guardring -around pt_pair -kind pdiff_nwell -shield none -body B -gap 0.5 -shield_margin 0.1 -name pt_ring
 .subckt pt_ring DA DB GA GB S B SUB
 X1 DA DB GA GB S B pt_pair
 .ends pt_ring
 
-* pt_pair: written by sicmatch 0.1 from the call
+* pt_pair: written by sicmatch 0.2 from the call
 * sic::pair -dev pfet_g5v0d10v5 -w 4 -l 1 -nf 8 -pattern ABBA -dummies 2 -name pt_pair
 .subckt pt_pair DA DB GA GB S B
 XDUM0 B B B B sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 m=1

@@ -1,4 +1,4 @@
-* res_gain: written by sicmatch 0.1 from the call
+* res_gain: written by sicmatch 0.2 from the call
 * sic::resarray -dev res_high_po_1p41 -units 29 -groups {R1 9 R2 18 D 2} -l 4 -pattern interdigit -connect {R1 3s} -dummy_net SUB -name res_gain
 .subckt res_gain R1_A R1_B R2_A R2_B SUB
 XD_0 SUB SUB SUB sky130_fd_pr__res_high_po_1p41 W=1.41 L=4 mult=1

@@ -1,4 +1,4 @@
-* res_three: written by sicmatch 0.1 from the call
+* res_three: written by sicmatch 0.2 from the call
 * sic::resarray -dev res_high_po_0p69 -units 14 -groups {A 4 B 4 C 4 D 2} -l 2 -pattern interdigit -connect {} -dummy_net SUB -name res_three
 .subckt res_three A_A A_B B_A B_B C_A C_B SUB
 XD_0 SUB SUB SUB sky130_fd_pr__res_high_po_0p69 W=0.69 L=2 mult=1

@@ -1,4 +1,4 @@
-* resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit: written by sicmatch 0.1 from the call
+* resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit: written by sicmatch 0.2 from the call
 * sic::resarray -dev res_high_po_0p35 -units 24 -groups {R1 2 R2 20 D 2} -l 0.51 -pattern interdigit -connect {} -dummy_net SUB -name resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit
 .subckt resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit R1_A R1_B R2_A R2_B SUB
 XD_0 SUB SUB SUB sky130_fd_pr__res_high_po_0p35 W=0.35 L=0.51 mult=1
