@@ -645,7 +645,8 @@ ndiff_psub).
   spacing). Measured: -gap 1.05 gives the 2 entries on gr_mirror and on gr_pair_large;
   -gap 1.1, 1.15, 1.2, 1.25 and 1.5 give none. The bounding box of gr_mirror grows from
   679.8 um2 (def68f5) to 765.7 um2, that of gr_pair_large from 928.4 to 1034.4 um2 (the
-  sign-off's area_um2 at 3a34849).
+  sign-off's area_um2 at 3a34849); with the later relabelling and routing changes they
+  are 836.4 and 997.9 um2 in the area table (doc/area.md, its run named in its first line).
   pdiff_nwell keeps 0.5 um: its n-well makes one thick-oxide area of the ring and the
   cell. tests/tcl/guardring.test writes every wrapper to GDS in Magic and holds 0
   feedback entries at the default gap, and the disagreement at -gap 1.05.
@@ -662,4 +663,7 @@ ndiff_psub).
                 Magic batch scripts (extraction, GDS)
     signoff/    sicmatch.toml, the locked *.limits.toml, pending
     tests/      tcl/ (tcltest), py/ (pytest), cases/ (written here), faults/ (planted patches)
-    doc/       review table, block descriptions, results
+    doc/        review table (review.md), design review cases (design_review.rst), block
+                pages, bench results, hand comparisons, the area table (area.md,
+                generated) and pictures/ (generated PNGs of every cell, make pictures)
+    LICENSE     Apache License 2.0
