@@ -26,3 +26,14 @@ stays open until that test has run on the built part and met its row.
 | 4 what the project must not test, and what it must declare | no LVS in the project's tests; klayout declared, a missing module exits 2; every Magic warning drawn away or stated | tcltest of resarray, caparray, pnparray without extraction cases; tests/py/test_rings.py (module missing, pinned version); guardring.test gds feedback cases; README, section Warnings of Magic | met: the HVI disagreement drawn away (ndiff_psub -gap 1.2); the dummies' "missing 1 terminal" warnings stated as harmless |
 | 5 matched nets carry matched wiring | GA/GB and DA/DB routed alike; capacitance rows at 2 % | rows pair_cap_sym, mirror_cap_sym (benches pair_cap, mirror_cap, 3 corners, "rc"); tcltest plan-route-*, mirror-route-*, plan-abba-strips-2, plan-drains-count-1; tests/py/test_cap_benches.py; README, sic::pair | met: mirror_cap_sym 0.25 to 0.26 %; pair_cap_sym 0.19 to 0.22 % (gates 0.09 to 0.10 %; the drains balanced by a DB strip between the two left dummies, commit 57620b8; before it, 14.98 % at tt) |
 
+
+## Issue 10: the library as a new user meets it
+
+| section | what it asks | answered by | status |
+|---|---|---|---|
+| README true and complete | what is built and open; what tclsh gives; where the verdict line is; set-up names signoff, PDK_ROOT, $HOME/.xschem, requirements.txt; one bench by hand; a worked parent example; figures name their runs; version; LICENSE | README sections "What is built", "Tools", "Set-up", "Simulating one bench by hand", "Worked example, by hand"; `make test` prints the verdict line last (build/signoff.txt); examples/pair_tail/layout.tcl runs alone in Magic; LICENSE (Apache-2.0); sicmatch 0.2 (lib/sicmatch.tcl, pkgIndex.tcl) | met: the README's commands run on a fresh clone with an empty HOME (closing note of the issue) |
+| help and messages | sic::help; sic::CMD -help from the parser's own list; messages start with the command and option; nearest option; mirror branches named D0, D1; no "No such cell" | lib/options.tcl (rows with meaning); tests/tcl/help.test (help-table-*, help-readme-1 holds the README's option tables to the parser, help-magic-quiet-1, help-magic-redraw-1, nearest-option cases in both orders) | met |
+| tclsh writes the views | a call in tclsh writes NAME.sym and NAME.spice, no .mag; an older .mag is kept only beside the same views | sic::emit (lib/views.tcl); tcltest cases per primitive (byte-equal to Magic's views) | met |
+| readable symbols | gates left, drains right, source and body top and bottom, D0 beside G, pin directions, a drawing per kind | sic::views::symbol and its layout procs; tests/tcl/views.test (sides per kind, D0 next to G, directions, grid); tests/py/test_netlist.py (every committed symbol netlists each pin on its net; a pin 10 units off floats) | met; crossings of the G wire in a mirror and of a pair's second gate lead stand (no dot) |
+| pictures and numbers | a KLayout picture of every reference cell, by a make target; an area table from a named run | tools/render_cells.py (`make pictures`, doc/pictures, text chunks name generator and commit); tools/area_table.py (`make area-table`, doc/area.md); tests/py/test_render_cells.py, test_area_table.py, test_points.py | met |
+| one doc folder, lean tools | doc/ only; hand_rc.py in proportion; hand_rc page's commit; Magic batch scripts in proportion | doc/ (docs/ removed, references updated); tools/hand_rc.py 148 lines with tests on both bounds, a factor of 2, a missing input (tests/py/test_hand_rc.py); doc/hand_rc.md names 02a1333; tools/magic_batch.tcl, extract.tcl, gds.tcl 94 lines with their failure tests (test_centroid.py, test_rings.py) | met |
