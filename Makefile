@@ -2,6 +2,8 @@
 #   make lib             draws every parameter point of lib/points.tcl into build/lib/
 #   make benches         netlists the xschem testbenches into build/benches/
 #   make examples        netlists the example parent cells' schematics into build/examples/
+#   make block B=NAME    draws the block's primitives (blocks/NAME/points.tcl) into build/NAME/,
+#                        netlists every schematic of blocks/NAME/ there, checks build/NAME/NAME.spice
 #   make check-centroid  the centroid check on the matched cells of build/lib/
 #   make check-rings     the ring and shield rule script on the sic::guardring cells
 #   make signoff         signoff run signoff/sicmatch.toml
@@ -20,7 +22,7 @@ BENCHES  := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/tb
 EXAMPLES := $(patsubst %.sch,build/examples/%.spice,$(notdir $(wildcard examples/*/*.sch)))
 SYMVIEWS := $(wildcard symbols/*.sym symbols/*.spice)
 
-.PHONY: lib benches examples check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
+.PHONY: lib benches examples block check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
 
 lib: build/lib/.stamp
 
@@ -43,6 +45,25 @@ examples: $(EXAMPLES)
 .SECONDEXPANSION:
 build/examples/%.spice: examples/$$*/$$*.sch examples/xschemrc tools/netlist.sh $(SYMVIEWS)
 	tools/netlist.sh examples/xschemrc build/examples $<
+
+# make block B=NAME: the block's primitives drawn in Magic by blocks/NAME/points.tcl
+# (tools/make_block.tcl), every schematic of blocks/NAME/ netlisted with blocks/NAME/xschemrc
+# (tools/netlist.sh), then the block's netlist checked: no '?', and inside .subckt NAME
+# only its own subcircuits and the kit's devices (tools/block_netlist.py).
+block:
+	@test -n "$(B)" || { echo "make block: name the block, e.g. make block B=irs_amp" >&2; exit 2; }
+	@test -f blocks/$(B)/points.tcl || { echo "make block: no blocks/$(B)/points.tcl" >&2; exit 2; }
+	@$(MAKE) --no-print-directory build/$(B)/.block
+
+build/%/.block: $$(wildcard blocks/$$*/*.tcl blocks/$$*/*.sch blocks/$$*/*.sym blocks/$$*/xschemrc \
+    blocks/$$*/symbols/*) $(wildcard lib/*.tcl) tools/make_block.tcl tools/netlist.sh tools/block_netlist.py
+	rm -rf build/$* && mkdir -p build/$*
+	SIC_OUTDIR=build/$* SIC_POINTS=blocks/$*/points.tcl $(MAGIC) tools/make_block.tcl \
+	  > build/$*/make_block.log 2>&1 || { cat build/$*/make_block.log; exit 1; }
+	tail -n 1 build/$*/make_block.log
+	for s in blocks/$*/*.sch; do tools/netlist.sh blocks/$*/xschemrc build/$* $$s || exit 1; done
+	$(PYTHON) tools/block_netlist.py build/$*/$*.spice --top $*
+	touch $@
 
 # The matched cells and the nets that name their sides: tools/centroid_cells.txt.
 CENTROID_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' tools/centroid_cells.txt)
