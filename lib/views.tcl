@@ -63,14 +63,16 @@ proc sic::emit {cmd name plan spice uses {children {}}} {
 
 # sic::views::spice NAME PINS DEVICES MODEL W L CALL -> text of NAME.spice.
 # DEVICES is the planner's dict {drain gate source body} -> {letter m}; one device
-# line per distinct terminal set, `m` the number of fingers so connected.
+# line per distinct terminal set, `m` the number of fingers so connected, and `mult` the
+# same count: the kit's mismatch terms divide by sqrt(l w mult), so N fingers in
+# parallel carry the mismatch of N fingers, not of one (as the kit's own symbols write it).
 proc sic::views::spice {name pins devices model w l call} {
     set lines {}
     set i 0
     foreach key [lsort [dict keys $devices]] {
         set d [dict get $devices $key]
         set tag [expr {[dict get $d letter] eq "D" ? "DUM" : [dict get $d letter]}]
-        lappend lines "X${tag}$i [join $key { }] $model W=$w L=$l m=[dict get $d m]"
+        lappend lines "X${tag}$i [join $key { }] $model W=$w L=$l mult=[dict get $d m] m=[dict get $d m]"
         incr i
     }
     return [subckt $name $pins $call $lines]

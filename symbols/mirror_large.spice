@@ -1,10 +1,10 @@
 * mirror_large: written by sicmatch 0.2 from the call
 * sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 4 -ratio {1 2 4 8} -nf 2 -pattern centroid -dummies 2 -name mirror_large
 .subckt mirror_large D0 D1 D2 D3 G S B
-XDUM0 B B B B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2
-XA1 D0 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2
-XB2 D1 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=4
-XC3 D2 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=8
-XE4 D3 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=16
-XDUM5 S B B B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2
+XDUM0 B B B B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 mult=2 m=2
+XA1 D0 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 mult=2 m=2
+XB2 D1 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 mult=4 m=4
+XC3 D2 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 mult=8 m=8
+XE4 D3 G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 mult=16 m=16
+XDUM5 S B B B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 mult=2 m=2
 .ends mirror_large

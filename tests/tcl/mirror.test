@@ -548,6 +548,15 @@ namespace eval sictest::mirrortest {
         }
     } -result {{D0 2} {D1 2} {D2 8}}
 
+    test mirror-spice-mult-1 {.spice: mult equals m on every device line (the kit's mismatch divides by sqrt(l w mult))} -body {
+        set bad {}
+        foreach line [split [spice {*}$ref] \n] {
+            if {![string match X* $line]} continue
+            if {![regexp { mult=(\d+) m=(\d+)$} $line -> mult m] || $mult != $m} { lappend bad $line }
+        }
+        set bad
+    } -result {}
+
     test mirror-spice-model-1 {.spice: model, W and L of the call on every line} -body {
         lsort -unique [lmap d [sictest::spice_devices [spice {*}$ref]] {
             list [dict get $d model] [dict get $d W] [dict get $d L]
