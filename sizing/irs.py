@@ -22,12 +22,12 @@ SIZES = [
     ("ppair_w", 6, "um", "finger width of the PMOS input pair"),
     ("ppair_l", 3, "um", "length of the PMOS input pair"),
     ("ppair_nf", 8, "", "fingers of each side of the PMOS input pair"),
-    ("pmir_w", 2, "um", "finger width of the conveyor's PMOS mirror unit"),
-    ("pmir_l", 8, "um", "length of the conveyor's PMOS mirror"),
+    ("pmir_w", 4, "um", "finger width of the conveyor's PMOS mirror unit"),
+    ("pmir_l", 16, "um", "length of the conveyor's PMOS mirror"),
     ("pmir_nf", 2, "", "fingers of one PMOS mirror unit"),
     ("pmir_ratio", [1, 3, 4, 4, 5, 5, 5, 1, 1], "units", "PMOS mirror branches: iref tp a1 a2 x z nref vcn vcg"),
-    ("nmir_w", 1, "um", "finger width of the conveyor's NMOS mirror unit"),
-    ("nmir_l", 8, "um", "length of the conveyor's NMOS mirror"),
+    ("nmir_w", 2, "um", "finger width of the conveyor's NMOS mirror unit"),
+    ("nmir_l", 16, "um", "length of the conveyor's NMOS mirror"),
     ("nmir_nf", 2, "", "fingers of one NMOS mirror unit"),
     ("nmir_ratio", [5, 3, 1, 1, 10, 1], "units", "NMOS mirror branches: nref tn yl xl f vcp"),
     ("nbot_w", 8, "um", "finger width of the folded cascode's bottom mirror"),
@@ -46,11 +46,11 @@ SIZES = [
     ("bpmir_w", 2, "um", "finger width of the bias PMOS mirror unit"),
     ("bpmir_l", 4, "um", "length of the bias PMOS mirror"),
     ("bpmir_nf", 2, "", "fingers of one bias PMOS mirror unit"),
-    ("bnmir_w", 1, "um", "finger width of the bias NMOS mirror unit"),
-    ("bnmir_l", 8, "um", "length of the bias NMOS mirror"),
+    ("bnmir_w", 2, "um", "finger width of the bias NMOS mirror unit"),
+    ("bnmir_l", 16, "um", "length of the bias NMOS mirror"),
     ("bnmir_nf", 2, "", "fingers of one bias NMOS mirror unit"),
-    ("ls_w", 16, "um", "width of each NMOS level shifter"),
-    ("ls_l", 4, "um", "length of each NMOS level shifter"),
+    ("ls_w", 32, "um", "width of each NMOS level shifter"),
+    ("ls_l", 8, "um", "length of each NMOS level shifter"),
     ("casp_w", 8, "um", "width of each PMOS cascode of the folded cascode"),
     ("casp_l", 1, "um", "length of each PMOS cascode"),
     ("casn_w", 8, "um", "width of each NMOS cascode of the folded cascode"),
@@ -91,7 +91,7 @@ SIZES = [
 COMPUTED = ("rs_l", "ru_l", "r1_units", "r2_units", "cf_w")
 
 # The design's targets (plan, section 3) and the plan's bounds that the sizing checks
-I_TARGET = 2e-6        # A, bias unit current at tt (the P mirror unit of 4/8 at 2 uA)
+I_TARGET = 2e-6        # A, bias unit current at tt (the P mirror unit at 2 uA)
 R1_TARGET = 10e3       # ohm, R1 (plan: R1 ~ 10 kOhm, R2 ~ 100 kOhm)
 GAIN = 20.0            # 2 R2 / R1
 F_RC_TARGET = 10e6     # Hz, 1/(2 pi R2 Cf) at tt: twice the bw row's 5 MHz
@@ -225,6 +225,12 @@ class Corner:
 
     def gds(self, role, i):
         return self._p(role)["lambda"] * i
+
+    def gds_at(self, role, i, mult, vds):
+        """Output conductance of ROLE's device (MULT units) carrying I at VDS: the slope of
+        the simulated output characteristic (10 mV either side)."""
+        p, d = self._p(role), i / self.wl(role, mult)
+        return i * (fit.output_ratio(p, d, vds + 0.01) - fit.output_ratio(p, d, vds - 0.01)) / 0.02
 
     def edge(self, role, i, mult=1):
         """Vds at which ROLE's device (MULT units) carrying I has lost 10 % (the simulated
@@ -371,10 +377,15 @@ class Corner:
         r2 = ru * sz["r2_units"]
         # K: the signal current from X reaches Z through the common-gate device; ISK's and the
         # follower's output conductance at F, and IBX's at X, take a share
-        v_f = self.vgs("dvcg", c["P"]["vcg"]) - self.vgs("cg", c["cg"], vsb=0.3)
+        v_cg = self.vgs("dvcg", c["P"]["vcg"])
+        v_f = v_cg - self.vgs("cg", c["cg"])
+        for _ in range(30):
+            v_f = v_cg - self.vgs("cg", c["cg"], vsb=max(v_f, 0.0))
         gm_cg = self.gm("cg", c["cg"]) * (1 + self.eta("cg", max(v_f, 0.0)))
-        g_f = self.gds("nmir", c["isk"])
-        err_k = g_f / (gm_cg + g_f) + self.gds("pmir", c["ibx"]) * r1 / 2
+        rp, rn = sz["pmir_ratio"], sz["nmir_ratio"]
+        g_f = self.gds_at("nmir", c["isk"], rn[4], v_f)
+        g_x = self.gds_at("pmir", c["ibx"], rp[4], self.vdd - 1.80)
+        err_k = g_f / (gm_cg + g_f) + g_x * r1 / 2
         # X-node resistance: the follower inside the loop of gain Gm Ro
         gm_t = self.gm("npair", c["pair_n"]) + a_ls * self.gm("ppair", c["pair_p"])
         ro = lambda role, i: 1 / self.gds(role, i)
@@ -394,10 +405,9 @@ class Corner:
         # with ISK's current (Vt mismatch of its 10 units); two conveyors average
         h, b = self.res("1p41", sz["ru_l"])
         s_res = sigma_gain_res(sigma_unit(self.k, RES_W["1p41"], sz["ru_l"], h, b), sz["r1_units"], sz["r2_units"])
-        rn = sz["nmir_ratio"]
         s_isk = self.k["avt_n"] / math.sqrt(sz["nmir_w"] * sz["nmir_nf"] * rn[4] * sz["nmir_l"])
         s_k = (g_f / (gm_cg + g_f)) * self.gm("nmir", c["isk"], rn[4]) * s_isk / c["isk"] / math.sqrt(2)
-        return {"ru_ohm": ru, "r1_ohm": r1, "r2_ohm": r2, "err_k": err_k, "err_rx": err_rx, "rx_ohm": rx,
+        return {"ru_ohm": ru, "r1_ohm": r1, "r2_ohm": r2, "err_k": err_k, "v_f": v_f, "g_isk": g_f, "g_ibx": g_x, "err_rx": err_rx, "rx_ohm": rx,
                 "a_loop": a_loop, "a_tia": a_t, "err_tia": err_tia, "err_wire": err_wire, "err_total": err,
                 "gain": GAIN * (1 - err), "sigma_gain_res": s_res, "sigma_gain_k": s_k,
                 "sigma_gain": math.hypot(s_res, s_k)}

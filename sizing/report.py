@@ -140,8 +140,9 @@ def write(path, fits, computed, rows, notes, per, overall, checks, lim, compare,
     a("")
     a("## Bias and supply current (DR-3)")
     a("")
-    a("idd = bias (5 I) + two conveyors (P mirror 29 units and the level shifters' drains) + two TIAs (tail and "
-      "output) + start-up pull-up (simulated at |Vgs| = VDD) + VOCM divider. It holds at d = 0 and 50 mV and at "
+    a(f"idd = bias ({irs.BIAS_BRANCHES} I) + two conveyors (P mirror {sum(sz['pmir_ratio'])} units and the level "
+      "shifters' drains) + two TIAs (tail and output) + start-up pull-up (simulated at |Vgs| = VDD) + VOCM divider. "
+      "It holds at d = 0 and 50 mV and at "
       "VCM 1.60 and 1.98 V to first order: the signal current circulates between the TIAs' outputs, and both "
       f"pairs stay on. The last column adds the plan's bandgap (~20 uA) and DAC (~3 uA) times 1.1, not built yet.")
     a("")
@@ -180,7 +181,10 @@ def write(path, fits, computed, rows, notes, per, overall, checks, lim, compare,
     a("- resistor units: the ratio is a unit-count ratio (mean 0); sigma from the kit's body and head terms.")
     a("- K (Z/X current ratio): Z carries the X follower's own current (LR-6); the common-gate device's source "
       "(gm + gmb) shares the signal at F with ISK's output conductance, and IBX's output conductance takes "
-      "(d/2) g at X: error g_ISK/(gm_CG + g_ISK) + g_IBX R1/2. Its sigma follows ISK's current mismatch.")
+      "(d/2) g at X: error g_ISK/(gm_CG + g_ISK) + g_IBX R1/2, each g the slope of the simulated output "
+      "characteristic at its Vds (ISK at V_F = vcg - Vgs(CG), IBX at VDD - 1.80 V). Its sigma follows ISK's "
+      f"current mismatch. At tt: V_F {tt['v_f']:.3f} V, g_ISK {tt['g_isk'] * 1e9:.0f} nS, g_IBX "
+      f"{tt['g_ibx'] * 1e9:.0f} nS.")
     a("- X-node resistance Rx = 1/(gm_X (1 + Gm Ro)), Gm = gmT, Ro the folded cascode's output resistance: error 2 Rx/R1.")
     a("- finite TIA gain A (two stages, gm/gds): error 1/(1 + A).")
     a(f"- wiring outside the units in series with R1: an allocation of {irs.WIRE_ALLOC:g} ohm (equal wiring per unit "
@@ -210,7 +214,9 @@ def write(path, fits, computed, rows, notes, per, overall, checks, lim, compare,
       "d = dI R1/2; the TIA's offset over the gain 20); sigma(Vos1 - Vos2) = sqrt(2) x the sum. Two views: "
       "layout (every finger its own draw, the extracted block), and netlist (the kit draws one Vt per device line "
       "whatever its m; the library's pair sides and mirror branches are one line of W = finger width with m = "
-      "its fingers, so a schematic mismatch run of the block reads sigma over one finger's area).")
+      "its fingers, so a schematic mismatch run of the block reads sigma over one finger's area). The kit's Vt "
+      "term divides by sqrt(l w mult), and ngspice's m does not set mult: 200 lines of m = 16 spread as 200 of "
+      "m = 1, and mult = 16 narrows them by 4 (tests/py/test_size_irs.py, test_m_does_not_narrow_the_kit_s_mismatch).")
     a("")
     oc = tt["offset_class"]
     tot = [sum(v[i] ** 2 for v in oc.values()) for i in (0, 1)]
