@@ -266,7 +266,7 @@ def write(path, fits, computed, rows, notes, per, overall, checks, lim, compare,
     a("## Comparison with a simulation")
     a("")
     for cmp in compare:
-        runs = (f"{cmp['runs']} ngspice runs ({cmp['seconds_nominal']} s the nominal run"
+        runs = (f"{cmp['runs']} ngspice run{'s' if cmp['runs'] > 1 else ''} ({cmp['seconds_nominal']} s the nominal run"
                 + (f", {cmp['seconds_per_sample']} s per mismatch sample)" if cmp["samples"] else ")"))
         a(f"`sizing/compare_irs.py` {cmp['generated'].split('by sizing/compare_irs.py ')[-1]}: netlist "
           f"{', '.join(os.path.basename(p) for p in cmp['netlist'])} (flavor {cmp['flavor']}; sizes set: "
@@ -284,6 +284,14 @@ def write(path, fits, computed, rows, notes, per, overall, checks, lim, compare,
     if not compare:
         a("Not run: no comparison table.")
         a("")
+    else:
+        a("Where the level-shifter sinks leave saturation above the NMOS pair's turn-off, the PMOS pair's gates stop "
+          "following Y and X and the NMOS pair's currents part below that VCM: its simulated turn-off includes that.")
+        a("")
+    a("Once the block's netlist exists: `python3 sizing/compare_irs.py build/irs_amp/irs_amp.spice --flavor block` "
+      "(the probes are the library's pair sides, line GA and GB, and the NMOS mirror's branch D2, found below "
+      "irs_amp by subcircuit name), then `python3 sizing/size_irs.py size` to fold it in here.")
+    a("")
     a("## Not covered")
     a("")
     a("- The trim DAC and the bandgap are not built: their supply current is an allowance; the DAC's output "
