@@ -45,7 +45,8 @@ def write(path, fits, computed, rows, notes, per, overall, checks, lim, compare,
     a(f"Run: `python3 sizing/size_irs.py all` (fit, then size). Fit: {fits['runs']} ngspice runs (one per corner and "
       f"kind: nfet, pfet, resistor and MIM units; one noise run per corner), {fits['seconds']} s in all. Corners: "
       f"{', '.join(corners)} (signoff/irs_amp.limits.toml), each with the sign-off's model includes. Every figure "
-      f"below is of that run (commit {run['commit']}).")
+      f"below is of that fit ({fits['generated'].split(' at ')[1].split(',')[0]}) and of the equations at commit "
+      f"{run['commit']}.")
     a("")
     a("## Model")
     a("")
