@@ -85,10 +85,10 @@ template (ad, as, pd, ps, nrd, nrs).
 |---|---|---|---|---|
 | ccii | xnpair | `sic::pair -dev nfet_g5v0d10v5 -w 6 -l 3 -nf 8 -pattern ABBA -dummies 2 -name irs_npair` | 8 x 6/3 a side (48/3) | DA=a1 DB=a2 GA=y GB=x S=tn B=vss |
 | ccii | xppair | `sic::pair -dev pfet_g5v0d10v5 -w 6 -l 3 -nf 8 -pattern ABBA -dummies 2 -name irs_ppair` | 8 x 6/3 a side (48/3) | DA=b1 DB=b2 GA=yl GB=xl S=tp B=vdd |
-| ccii | xpmir | `sic::mirror -dev pfet_g5v0d10v5 -w 2 -l 8 -nf 2 -ratio {1 3 4 4 5 5 5 1 1} -pattern centroid -name irs_pmir` | unit 2 x 2/8 | D0..D8 = iref tp a1 a2 x z nref vcn vcg; G=iref S=B=vdd |
-| ccii | xnmir | `sic::mirror -dev nfet_g5v0d10v5 -w 1 -l 8 -nf 2 -ratio {5 3 1 1 10 1} -pattern centroid -name irs_nmir` | unit 2 x 1/8 | D0..D5 = nref tn yl xl f vcp; G=nref S=B=vss |
+| ccii | xpmir | `sic::mirror -dev pfet_g5v0d10v5 -w 4 -l 16 -nf 2 -ratio {1 3 4 4 5 5 5 1 1} -pattern centroid -name irs_pmir` | unit 2 x 4/16 | D0..D8 = iref tp a1 a2 x z nref vcn vcg; G=iref S=B=vdd |
+| ccii | xnmir | `sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 16 -nf 2 -ratio {5 3 1 1 10 1} -pattern centroid -name irs_nmir` | unit 2 x 2/16 | D0..D5 = nref tn yl xl f vcp; G=nref S=B=vss |
 | ccii | xnbot | `sic::mirror -dev nfet_g5v0d10v5 -w 8 -l 8 -nf 2 -ratio {1 1} -pattern centroid -name irs_nbot` | 2 x 8/8 a side | D0=b1 D1=b2 G=m S=B=vss |
-| ccii | MLS1, MLS2 | nfet_g5v0d10v5 | ls_w / ls_l = 16/4 | D=vdd G=y, x S=yl, xl B=vss |
+| ccii | MLS1, MLS2 | nfet_g5v0d10v5 | ls_w / ls_l = 32/8 | D=vdd G=y, x S=yl, xl B=vss |
 | ccii | MC1, MC2 | pfet_g5v0d10v5 | casp_w / casp_l = 8/1 | D=m, o G=vcp S=a1, a2 B=vdd |
 | ccii | MD1, MD2 | nfet_g5v0d10v5 | casn_w / casn_l = 8/1 | D=m, o G=vcn S=b1, b2 B=vss |
 | ccii | MX | pfet_g5v0d10v5 | x_w / x_l = 40/1 | D=f G=o S=B=x |
@@ -105,7 +105,7 @@ template (ad, as, pd, ps, nrd, nrs).
 | tia | RZ | res_high_po_0p35 | rz_l = 20 | d2, cz |
 | tia | CC | cap_mim_m3_1 | cc_w x cc_w = 14 x 14 | cz, out |
 | bias | xbpmir | `sic::mirror -dev pfet_g5v0d10v5 -w 2 -l 4 -nf 2 -ratio {1 1 1 1 1} -pattern centroid -name irs_bpmir` | unit 2 x 2/4 | D0=G=nb2 D1=nb1 D2=nb3 D3=ir3 D4=ir4 S=B=vdd |
-| bias | xbnmir | `sic::mirror -dev nfet_g5v0d10v5 -w 1 -l 8 -nf 2 -ratio {1 1 1} -pattern centroid -name irs_bnmir` | unit 2 x 1/8 | D0=G=nb3 D1=ir1 D2=ir2 S=B=vss |
+| bias | xbnmir | `sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 16 -nf 2 -ratio {1 1 1} -pattern centroid -name irs_bnmir` | unit 2 x 2/16 | D0=G=nb3 D1=ir1 D2=ir2 S=B=vss |
 | bias | MN1 | nfet_g5v0d10v5 | bm_w / bm_l = 4/4 | D=G=nb1 S=B=vss |
 | bias | MN2 | nfet_g5v0d10v5 | bm_w / bm_l = 4/4, mult bm_k = 4 | D=nb2 G=nb1 S=rs B=vss |
 | bias | RS | res_high_po_0p35 | rs_l = 50 | rs, vss |
@@ -127,7 +127,9 @@ subcircuit counted once; tools/block_netlist.py on build/irs_amp/irs_amp.spice).
 
 Run: ngspice-45 (one thread), operating point; corner tt (tt models, res and cap nominal,
 3.3 V, 27 C); y1 = y2 = 1.80 V (VCM 1.80 V, d = 0); iout_p and iout_n on 0 A current
-sources; build/irs_amp/irs_amp.spice of `make block B=irs_amp` at commit d1a35e9. Drain
+sources; build/irs_amp/irs_amp.spice of `make block B=irs_amp` at commit d1a35e9, the
+sizes of the circuit's first revision: the P, N and bias N mirror units and the level
+shifters were then half their present W and L (2/8, 1/8, 1/8, 16/4; the same W/L). Drain
 currents of conveyor 1 and TIA 1; those of conveyor 2 and TIA 2 were not printed.
 
 | branch | current |
