@@ -61,6 +61,12 @@ FLAVORS = {
 }
 
 
+# The offset's view that a flavor's netlist simulates (irs.offset gives (layout, netlist)):
+# the library's primitive lines carry mult = m, so each finger draws its own mismatch as in
+# the layout; the prototype's lines carry m alone, one draw per line.
+VIEW = {"block": (0, "layout"), "proto": (1, "netlist")}
+
+
 def read_netlist(paths):
     """{subckt: (pins, [device or instance lines as token lists])}, names lowercased."""
     subs, cur = {}, None
@@ -271,8 +277,8 @@ def compare(args):
     if args.samples:
         rows += [(f"sigma(gain), {args.samples} samples", "%", 100 * fig["sigma_gain"],
                   100 * float(gains.std(ddof=1) / gains.mean()), None),
-                 (f"sigma(Vos1 - Vos2), netlist view, {args.samples} samples", "mV", 1e3 * fig["offset_sigma"][1],
-                  1e3 * float(vos.std(ddof=1)), None)]
+                 (f"sigma(Vos1 - Vos2), {VIEW[args.flavor][1]} view, {args.samples} samples", "mV",
+                  1e3 * fig["offset_sigma"][VIEW[args.flavor][0]], 1e3 * float(vos.std(ddof=1)), None)]
     out, failed = [], 0
     for what, unit, p, s, volt in rows:
         if volt is None:
