@@ -8,8 +8,9 @@
 #   make check-hand      two sign-off figures against a hand calculation (after signoff)
 #   make pictures        doc/pictures/CELL.png of every cell of tools/points.py (KLayout)
 #   make area-table      doc/area.md: the area of every cell, from the last sign-off run
-#   make test            the test command: unit tests, lib, own checks, sign-off, pending list,
-#                        then the sign-off's verdict line, last
+#   make test            the test command: unit tests, lib, own checks, sign-off of sicmatch,
+#                        the block irs_amp and its sign-off, pending list, then the two
+#                        sign-offs' verdict lines, last
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,6 +20,9 @@ LIBSRC   := $(wildcard lib/*.tcl) tools/make_lib.tcl $(wildcard examples/*/layou
 BENCHES  := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/tb_*.sch))
 EXAMPLES := $(patsubst %.sch,build/examples/%.spice,$(notdir $(wildcard examples/*/*.sch)))
 SYMVIEWS := $(wildcard symbols/*.sym symbols/*.spice)
+# What the irs_amp benches place: the block's symbol and schematics, its primitives'
+# committed views, and the provisional stand-in symbol (benches/provisional/).
+IRSVIEWS := $(wildcard blocks/irs_amp/*.sym blocks/irs_amp/*.sch blocks/irs_amp/symbols/* benches/provisional/*.sym)
 
 .PHONY: lib benches examples check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
 
@@ -34,7 +38,7 @@ build/lib/.stamp: $(LIBSRC)
 benches: $(BENCHES)
 
 # tools/netlist.sh runs xschem and fails on a placed symbol whose subcircuit it cannot find.
-build/benches/%.spice: benches/%.sch benches/xschemrc tools/netlist.sh $(SYMVIEWS)
+build/benches/%.spice: benches/%.sch benches/xschemrc tools/netlist.sh $(SYMVIEWS) $(IRSVIEWS)
 	tools/netlist.sh benches/xschemrc build/benches $<
 
 examples: $(EXAMPLES)
@@ -108,15 +112,22 @@ pending:
 	@echo "signoff/pending: what is open"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# The sign-off's output goes to build/signoff.txt as well; its verdict line is printed
-# again as the last line of `make test`.
+# The sign-offs' output goes to build/signoff.txt (sicmatch) and build/signoff_irs_amp.txt
+# as well; their verdict lines are printed again as the last lines of `make test`.
+# irs_amp is signed off on its schematic netlist, build/irs_amp/irs_amp.spice, which
+# `make block B=irs_amp` writes: its sign-off cannot run before that target succeeds.
 test: test-tcl test-py lib benches examples check-centroid check-rings
 	signoff run signoff/sicmatch.toml > build/signoff.txt 2>&1; rc=$$?; \
 	  cat build/signoff.txt; exit $$rc
 	$(MAKE) --no-print-directory check-hand
+	$(MAKE) --no-print-directory block B=irs_amp
+	signoff run signoff/irs_amp.toml > build/signoff_irs_amp.txt 2>&1; rc=$$?; \
+	  cat build/signoff_irs_amp.txt; exit $$rc
 	$(MAKE) --no-print-directory pending
 	@echo "verdict of signoff run signoff/sicmatch.toml (build/signoff.txt):"
 	@tail -n 1 build/signoff.txt
+	@echo "verdict of signoff run signoff/irs_amp.toml (build/signoff_irs_amp.txt):"
+	@tail -n 1 build/signoff_irs_amp.txt
 
 clean:
 	rm -rf build
