@@ -12,6 +12,7 @@ is not on PATH.
 """
 
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -19,6 +20,7 @@ import subprocess
 import sys
 
 import pytest
+from test_cap_benches import strip_cell  # the deck without the cell's own subcircuit
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "irs_benches"
@@ -44,26 +46,11 @@ def decks():
     return {b: (ROOT / "build" / "benches" / f"tb_irs_{b}.spice").read_text() for b in BENCHES}
 
 
-def strip_cell(deck):
-    """The deck without the cell's own subcircuit (the sign-off drops it)."""
-    out, skip = [], False
-    for ln in deck.splitlines():
-        low = ln.strip().lower()
-        if low.startswith(".subckt ") and low.split()[1] == CELL:
-            skip = True
-            continue
-        if skip:
-            skip = not low.startswith(".ends")
-            continue
-        out.append(ln)
-    return out
-
-
 def run(tmp_path, deck, dut="irs_amp_ideal.spice", **params):
     """Runs the deck on DUT with BASE updated by params; returns (ok, figures, log).
     ok is False when ngspice exits non-zero or prints an error, as the sign-off voids
     such a run."""
-    lines = strip_cell(deck)
+    lines = strip_cell(deck, CELL)
     assert lines[0].startswith("*"), "the deck's first line is its title"
     p = {**BASE, **params}
     head = [".param vdd=3.3"] + [f".param {k}={v!r}" for k, v in p.items()]
@@ -360,7 +347,6 @@ def contrib(tmp_path, text, name="noise_contrib.txt", env_dir=False):
     cmd = [sys.executable, str(ROOT / "tools" / "noise_contrib.py")]
     env = None
     if env_dir:
-        import os
         env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
     else:
         cmd.append(str(path))
@@ -413,7 +399,6 @@ def test_contrib_cannot_run(tmp_path, text):
 
 
 def test_contrib_needs_a_file_or_signoff_dir(tmp_path):
-    import os
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     proc = subprocess.run([sys.executable, str(ROOT / "tools" / "noise_contrib.py")],
                           capture_output=True, text=True, env=env)
