@@ -23,8 +23,8 @@ BENCHES  := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/tb
 EXAMPLES := $(patsubst %.sch,build/examples/%.spice,$(notdir $(wildcard examples/*/*.sch)))
 SYMVIEWS := $(wildcard symbols/*.sym symbols/*.spice)
 # What the irs_amp benches place: the block's symbol and schematics, its primitives'
-# committed views, and the provisional stand-in symbol (benches/provisional/).
-IRSVIEWS := $(wildcard blocks/irs_amp/*.sym blocks/irs_amp/*.sch blocks/irs_amp/symbols/* benches/provisional/*.sym)
+# committed views.
+IRSVIEWS := $(wildcard blocks/irs_amp/*.sym blocks/irs_amp/*.sch blocks/irs_amp/symbols/*)
 
 .PHONY: lib benches examples block check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
 

@@ -11,12 +11,12 @@ T {Band: 1 % of the net's step. d step: X1, X2 5 mV (band 50 uV), outp, outn 100
 T {X1 and X2 are read at the trim pins iout_p and iout_n (held at zero current: the trim DAC is not built, so trim codes 0 and 63 are not run)} 40 -770 0 0 0.3 0.3 {}
 T {dev: the largest distance from the window's end value after the settling time; settled = 1 when dev / band <= 1 for all 8 (net, step) windows; dev_band_max = the largest dev / band} 40 -740 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
-C {devices/lab_pin.sym} 500 -440 0 0 {name=p1 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 500 -360 0 0 {name=p2 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 700 -440 0 1 {name=p3 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 700 -360 0 1 {name=p4 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 560 -280 3 0 {name=p5 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 640 -280 3 0 {name=p6 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 460 -420 0 0 {name=p2 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 740 -440 0 1 {name=p3 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 740 -360 0 1 {name=p4 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 460 -380 0 0 {name=p5 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 460 -340 0 0 {name=p6 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 600 -520 1 0 {name=p7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -280 3 0 {name=p8 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 100 -150 0 0 {name=VDD value=\{vdd\}}

@@ -8,12 +8,12 @@ T {tb_irs_untrimmed: untrimmed input-referred offset of irs_amp, VCM 1.80 V} 40 
 T {Trim pins iout_p (X1) and iout_n (X2) at zero current (ITRIMP, ITRIMN): no trim code; d = 0, +1 mV, -1 mV (Y1 = VCM + d/2, Y2 = VCM - d/2), three operating points} 40 -860 0 0 0.3 0.3 {}
 T {gain_local = (Vod(+1 mV) - Vod(-1 mV)) / 2 mV; vos_uv = Vod(0) / gain_local (signed, so that Vod = gain_local (d + vos)); vos_abs_uv = its magnitude} 40 -830 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
-C {devices/lab_pin.sym} 500 -440 0 0 {name=p1 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 500 -360 0 0 {name=p2 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 700 -440 0 1 {name=p3 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 700 -360 0 1 {name=p4 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 560 -280 3 0 {name=p5 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 640 -280 3 0 {name=p6 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 460 -420 0 0 {name=p2 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 740 -440 0 1 {name=p3 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 740 -360 0 1 {name=p4 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 460 -380 0 0 {name=p5 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 460 -340 0 0 {name=p6 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 600 -520 1 0 {name=p7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -280 3 0 {name=p8 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 100 -150 0 0 {name=VDD value=\{vdd\}}
