@@ -1,15 +1,12 @@
 # irs_amp: bench results on the schematic
 
-Run: `signoff run signoff/irs_amp.toml`, configuration signoff/irs_amp.toml, commit c4fc452,
-signoff 1.6c, ngspice-45, the 7 corners of the irs_amp limits. Netlist: a stand-in, not the
-block's: the prototype circuit of issue 11's circuit brief (revision 2: mirror units P 8/16,
-N 4/16, level shifters 32/8), its parameters inlined, wrapped as
-`.subckt irs_amp y1 y2 outp outn iout_p iout_n vdd vss` with iout_p on X1 and iout_n on X2,
-written to build/irs_amp/irs_amp.spice by a script kept outside the repository (not
-committed). The block's netlist (`make block B=irs_amp`) replaces it when the circuit of
-issue 11 lands; the run is then repeated and this page renewed. Verdict: SIGNOFF OPEN
-(every failure stands in signoff/pending); every ROW/schematic item is measured, and every
-binding one is met.
+Run: `signoff run signoff/irs_amp.toml` within `make test`, configuration
+signoff/irs_amp.toml, commit caa7167, signoff 1.6c, ngspice-45, the 7 corners of the irs_amp
+limits. Netlist: the block's, build/irs_amp/irs_amp.spice of `make block B=irs_amp` (the
+schematics of blocks/irs_amp at the sizes of blocks/irs_amp/sizes.tcl). Verdict: SIGNOFF
+OPEN (every failure stands in signoff/pending); every ROW/schematic item is measured, and
+every binding one is met. The benches were first written and run on a stand-in made from
+the circuit's prototype (commit c4fc452); the figures below are the block's.
 
 ## The benches
 
@@ -37,9 +34,8 @@ binding one is met.
   sign-off's HSPICE mode (ngbehavior=hsa) a .dc sweep of this circuit solves every point by
   gmin stepping too: 55 points of .dc took 7.0 s against 3.9 s for the 35 operating points
   (tt, revision 1 of the prototype; without hsa a 51-point sweep took 0.76 s).
-- The benches place irs_amp.sym. Until the block's symbol lands (blocks/irs_amp/irs_amp.sym),
-  a provisional symbol with the same pins stands in (benches/provisional/irs_amp.sym;
-  benches/xschemrc searches the block's folders first).
+- The benches place blocks/irs_amp/irs_amp.sym; benches/xschemrc finds it and the block's
+  primitives, and sources blocks/irs_amp/sizes.tcl for the kit devices of its schematics.
 
 ## Rows on the schematic, 7 corners
 
@@ -47,30 +43,31 @@ Binding rows of the irs_amp limits and of the project; mismatch-free runs.
 
 | row | figure | limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_lo | gain.gain_min | >= 19.6 V/V | 19.925 | 19.885 | 19.941 | 19.855 | 19.935 | 19.906 | 19.937 |
-| gain_hi | gain.gain_max | <= 20.4 V/V | 19.960 | 19.939 | 19.973 | 19.931 | 19.972 | 19.947 | 19.976 |
-| bw | ac.bw_mhz | >= 5.0 MHz | 9.938 | 9.917 | 9.538 | 7.111 | 6.859 | 14.210 | 13.745 |
-| peaking | ac.peaking_db | <= 1.0 dB | 0 | 0 | 0 | 0 | 0 | 0.175 | 0.092 |
-| idd | supply.idd_ua | <= 400 uA | 167.8 | 131.0 | 217.6 | 112.1 | 186.4 | 159.3 | 265.9 |
+| gain_lo | gain.gain_min | >= 19.6 V/V | 19.918 | 19.876 | 19.933 | 19.845 | 19.927 | 19.898 | 19.930 |
+| gain_hi | gain.gain_max | <= 20.4 V/V | 19.954 | 19.934 | 19.967 | 19.925 | 19.965 | 19.942 | 19.969 |
+| bw | ac.bw_mhz | >= 5.0 MHz | 10.202 | 10.166 | 9.807 | 7.307 | 7.049 | 14.509 | 14.102 |
+| peaking | ac.peaking_db | <= 1.0 dB | 0.004 | 0.000 | 0.003 | 0.000 | 0.000 | 0.298 | 0.163 |
+| idd | supply.idd_ua | <= 400 uA | 167.8 | 130.9 | 217.9 | 112.0 | 186.6 | 159.2 | 266.2 |
 | settle (project) | settle.settled | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | noise_generators (project) | noise.noise_nan | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| noise (stretch) | noise.vn_nv | <= 50 nV/rtHz | 56.86 | 50.23 | 66.34 | 53.87 | 71.00 | 46.12 | 61.03 |
+| noise (stretch) | noise.vn_nv | <= 50 nV/rtHz | 56.46 | 49.88 | 65.88 | 53.46 | 70.45 | 45.82 | 60.65 |
 
 Where the worst falls, at every corner: gain_min at VCM 1.60 V, d 50 mV; gain_max at VCM
 1.98 V, d 1 mV; bw at VCM 1.60 V; idd at d = 0, VCM 1.98 V (tt, tt_hot, ss_hot, ff_hot) or
-1.60 V (tt_cold, ss_cold, ff_cold). The noise stretch row is missed at 6 of 7 corners.
+1.60 V (tt_cold, ss_cold, ff_cold). The noise stretch row is missed at 6 of 7 corners (met at tt_cold and ff_cold only: 49.88
+and 45.82 nV/rtHz).
 
 Rows under mismatch (30 fixed-seed samples; sample k has the same seed at each corner, so
 the worst sample is the same one at every corner):
 
 | row | figure | limit | corners | least | greatest | worst at |
 |---|---|---|---|---|---|---|
-| gain_mc_lo | gain.gain_min | >= 19.6 V/V, every sample | tt | 19.871 | 19.988 | tt sample 30 |
-| gain_mc_hi | gain.gain_max | <= 20.4 V/V, every sample | tt | 19.906 | 20.030 | tt sample 11 |
-| cmrr | cmrr.cmrr_db | >= 55 dB, every sample | 7 | 71.75 | 100.63 | ss_cold sample 3 |
+| gain_mc_lo | gain.gain_min | >= 19.6 V/V, every sample | tt | 19.847 | 19.966 | tt sample 17 |
+| gain_mc_hi | gain.gain_max | <= 20.4 V/V, every sample | tt | 19.887 | 20.003 | tt sample 7 |
+| cmrr | cmrr.cmrr_db | >= 55 dB, every sample | 7 | 70.12 | 97.54 | ss_cold sample 14 |
 
-Worst CMRR of the 30 samples at each corner: tt 72.96, tt_cold 72.06, tt_hot 73.51,
-ss_cold 71.75, ss_hot 73.04, ff_cold 72.52, ff_hot 74.06 dB (sample 3 at each).
+Worst CMRR of the 30 samples at each corner: tt 71.01, tt_cold 70.37, tt_hot 71.21,
+ss_cold 70.12, ss_hot 71.05, ff_cold 70.74, ff_hot 71.39 dB.
 
 ## The untrimmed offset (project stretch rows)
 
@@ -78,20 +75,22 @@ VCM 1.80 V, d = 0, trim pins at zero current, 30 samples at each corner; vos = V
 gain_local. Bounds from the plan (architecture, section 3; design review DR-2): sigma
 <= 1.9 mV for the +-6.3 mV range of a 0.20 mV step, and every sample within +-6.3 mV.
 
-| corner | sigma, uV (untrimmed_sigma, <= 1900) | mean, uV | least, uV | greatest, uV | largest abs, uV (untrimmed_abs, <= 6300) |
-|---|---|---|---|---|---|
-| tt | 1795.3 | -729.2 | -4018.9 | 2709.9 | 4018.9 |
-| tt_cold | 1794.5 | -723.4 | -3929.8 | 2675.9 | 3929.8 |
-| tt_hot | 1817.1 | -737.0 | -4150.0 | 2787.1 | 4150.0 |
-| ss_cold | 1843.0 | -735.1 | -4003.9 | 2756.2 | 4003.9 |
-| ss_hot | 1863.9 | -753.6 | -4219.6 | 2846.6 | 4219.6 |
-| ff_cold | 1737.9 | -708.8 | -3836.4 | 2583.1 | 3836.4 |
-| ff_hot | 1763.8 | -718.8 | -4060.5 | 2710.0 | 4060.5 |
+| corner | sigma, uV (untrimmed_sigma, <= 1900) | largest abs, uV (untrimmed_abs, <= 6300) |
+|---|---|---|
+| tt | 1817.8 | 5186.1 |
+| tt_cold | 1846.0 | 5314.7 |
+| tt_hot | 1809.5 | 5097.2 |
+| ss_cold | 1896.9 | 5435.7 |
+| ss_hot | 1850.1 | 5205.8 |
+| ff_cold | 1788.3 | 5169.5 |
+| ff_hot | 1762.5 | 4971.3 |
 
-Both stretch rows are met at every corner, sigma with 2 % to 9 % of margin. The mean of
--0.73 mV is that of these 30 draws: the mismatch-free run reads 6e-6 uV at tt. The
-comparison with the sizing's predicted sigma is not made yet: the sizing script has not
-landed.
+Both stretch rows are met at every corner; sigma with 0.2 % (ss_cold) to 7 % of margin.
+
+Against the sizing (sizing/compare_irs.py --flavor block --corner tt --samples 300 on the
+same netlist, seeds 1 to 300, commit ab9fd94): sigma(Vos1 - Vos2) predicted 1.738 mV
+(Pelgrom, device class by device class: the sizing page), simulated 1.769 mV over 300
+samples (ratio 1.018); the sign-off's 30 samples at tt give 1.818 mV.
 
 ## Settling (second review, case 1)
 
@@ -104,7 +103,8 @@ Band 1 % of each net's step; time 10 time constants of the bw row's 5 MHz, 10 / 
 | d 0 to 10 mV | 5 mV each, band 50 uV | 100 mV each at the gain of 20, band 1 mV |
 | VCM 1.80 to 1.82 V (d 10 mV) | 20 mV each, band 200 uV | 0 nominal, band 1 mV |
 
-Largest deviation over its band (dev_band_max), every corner settled: tt 0.008,
+Every corner settled on the block's netlist (settled = 1, commit caa7167). Largest
+deviation over its band (dev_band_max) on the stand-in (commit c4fc452), every corner settled: tt 0.008,
 tt_cold 0.020, tt_hot 0.016, ss_cold 0.040, ss_hot 0.025, ff_cold 0.020, ff_hot 0.008. The
 deviations come in steps of 1 uV (ngspice's node tolerance vntol is 1 uV).
 A stand-in whose X1 and X2 ring at 10 MHz with Q 20 fails settle while the ac bench reads
@@ -115,7 +115,7 @@ no peaking for it (tests/py/test_irs_benches.py): the case the review names.
 ngspice 45 makes noise in a transient only in independent sources with trnoise; the kit's
 devices are noiseless in a transient. The comparison (tools/noise_tran.py, the sign-off's
 command bench noise_tran; run once: `signoff sim signoff/irs_amp.toml noise_tran --schematic
---corner tt`, commit c4fc452, tt, stand-in netlist) therefore checks the two paths that
+--corner tt`, commit c4fc452, tt, the stand-in netlist made from the prototype) therefore checks the two paths that
 .noise uses, with white sources of the bench:
 
 | path | source in the transient | .noise value, nV/rtHz | transient, nV/rtHz (70-130 kHz, Welch) | ratio (0.8 to 1.25) |
@@ -153,7 +153,9 @@ Seconds per run: the wall time of one `signoff sim signoff/irs_amp.toml BENCH --
 | untrimmed | 1.08 | 1.10 | 1.19 |
 
 Sum at these times: gain 37 x 4.6 + cmrr 210 x 4.9 + untrimmed 210 x 1.1 + 35 others x 1.3
-= about 1,480 s, 25 CPU-minutes. The whole run took 3 min 39 s of wall time and 22 min 50 s
+= about 1,480 s, 25 CPU-minutes. On the block's netlist (commit ab9fd94 with the benches merged, the same netlist as
+caa7167) one `signoff run signoff/irs_amp.toml` took 2 min 51 s of wall time and 21 min 37 s
+of CPU on 8 cores. On the stand-in the whole run took 3 min 39 s of wall time and 22 min 50 s
 of CPU on 8 cores shared with other jobs: at 2 cores that CPU time is 11.5 minutes, within the
 30 minutes of irs_amp's share of the 60-minute CI.
 
@@ -166,4 +168,3 @@ of CPU on 8 cores shared with other jobs: at 2 cores that CPU time is 11.5 minut
 | startup | no startup bench: the bandgap is not built (second review, case 2) |
 | area | stretch; needs the layout |
 | trim codes 0 and 63 in idd and settle | the trim DAC is not built; the trim pins carry zero current |
-| rebuilt | the block's primitives' committed symbols (blocks/irs_amp/symbols/) come with the circuit of issue 11 |
