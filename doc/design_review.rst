@@ -3,9 +3,8 @@ Design review: cases of the second review
 
 Cases from the second review of the plan (the issue "Cases from a second review of
 the plan"), found by reading the plan and the specification; nothing was simulated
-for them. Each case below held for the plan as written. Neither part is built yet:
-each rule stands in the block's description (doc/irs_amp.md) and each case in
-signoff/pending until its bench runs.
+for them. Each case below held for the plan as written. Each rule stands in the block's description (doc/irs_amp.md) and each case in
+signoff/pending until its bench runs on the built part.
 
 R2-1. No row can show an unstable amplifier
 -------------------------------------------
@@ -21,7 +20,9 @@ R2-1. No row can show an unstable amplifier
 - Rule for irs_amp: a transient bench on the extracted block at all 7 corners, with
   small steps of the drop d and of the common mode, 2 pF from each output to ground,
   trim codes 0 and 63. It fails unless X1, X2, outp and outn settle.
-- Status: not built yet; pending row irs_amp:spec:settle.
+- Status: the bench settle runs on the block's schematic at all 7 corners (project row
+  settle, met on the schematic at commit caa7167); the extracted block and trim codes 0
+  and 63 wait for the layout and the DAC: pending row irs_amp:spec:settle.
 
 R2-2. One start-up figure for two self-biased circuits
 ------------------------------------------------------
@@ -37,5 +38,6 @@ R2-2. One start-up figure for two self-biased circuits
 - Rule for irs_amp: startup.bias_ratio is the least, over both ramps, of the ratios
   of every self-biased circuit's current (constant-gm bias and bandgap at least);
   one start-up-removed fault per self-biased circuit.
-- Status: not built yet; pending rows irs_amp:spec:startup and
-  irs_amp:faults:startup_removed_bandgap.
+- Status: not built yet (the bandgap is not built); pending rows irs_amp:spec:startup and
+  brief:fault:startup_removed (one patch per self-biased circuit; the sign-off takes no
+  pending row for a fault that does not exist yet).

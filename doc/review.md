@@ -37,3 +37,19 @@ stays open until that test has run on the built part and met its row.
 | readable symbols | gates left, drains right, source and body top and bottom, D0 beside G, pin directions, a drawing per kind | sic::views::symbol and its layout procs; tests/tcl/views.test (sides per kind, D0 next to G, directions, grid); tests/py/test_netlist.py (every committed symbol netlists each pin on its net; a pin 10 units off floats) | met; crossings of the G wire in a mirror and of a pair's second gate lead stand (no dot) |
 | pictures and numbers | a KLayout picture of every reference cell, by a make target; an area table from a named run | tools/render_cells.py (`make pictures`, doc/pictures, text chunks name generator and commit); tools/area_table.py (`make area-table`, doc/area.md); tests/py/test_render_cells.py, test_area_table.py, test_points.py | met |
 | one doc folder, lean tools | doc/ only; hand_rc.py in proportion; hand_rc page's commit; Magic batch scripts in proportion | doc/ (docs/ removed, references updated); tools/hand_rc.py 148 lines with tests on both bounds, a factor of 2, a missing input (tests/py/test_hand_rc.py); doc/hand_rc.md names 02a1333; tools/magic_batch.tcl, extract.tcl, gds.tcl 94 lines with their failure tests (test_centroid.py, test_rings.py) | met |
+
+## Issue 11: irs_amp at schematic level
+
+Runs: `make test` at commit caa7167 (signoff run signoff/irs_amp.toml on the block's
+schematic netlist, 7 corners); sizing/compare_irs.py --flavor block --corner tt --samples
+300 at commit ab9fd94; sizing/size_irs.py all (doc folder, "Sizing of irs_amp").
+
+| finding | what it asks | answered by | status |
+|---|---|---|---|
+| DR-1 gain resistor mismatch | sigma(gain) <= 0.5 % from the kit's body and head terms | R1 two res_high_po_1p41 units of 86 um in parallel, R2 five in series (irs_gain, one sic::resarray); sizing sigma(gain) 0.150 %; compare_irs 300 samples 0.144 %; rows gain_mc_lo/hi/schematic 19.847 to 20.003 (30 samples, tt) | met on the schematic; the layout rows pending |
+| DR-3 supply at ff_hot | idd under the row at all 7 corners; bw at ss_cold, ss_hot | sizing idd table (131.8 to 271.9 uA); row idd/schematic 112.0 to 266.2 uA; bw/schematic 7.31 MHz (ss_cold), 7.05 MHz (ss_hot) | met on the schematic without the DAC and the bandgap (their allowance: the sizing page) |
+| DR-5 pair hand-over | both pairs on over 1.60-1.98 V at every corner; CMRR over 20 points | level-shifted PMOS pair; sizing turn-off table: NMOS at most 1.215 V, PMOS at least 2.805 V; compare_irs NMOS turn-off 1.147 V predicted, 1.098 V simulated (tt); row cmrr/schematic 70.12 dB worst of 210 samples | met on the schematic |
+| LR-5 untrimmed offset | sigma(Vos1 - Vos2) budgeted device by device; the trim step from the reached sigma | sizing offset table by device class (1.64 to 1.77 mV); compare_irs 1.738 mV predicted, 1.769 mV simulated (300 samples, tt); project stretch row untrimmed_sigma/schematic 1.76 to 1.90 mV (30 samples, 7 corners); sizing trim step 190 uV, range +-5.99 mV | measured; the trim range itself (rows offset, dnl) waits for the DAC |
+| LR-6 Z replica against X stage | Z carries the X output device's own current | ccii: source follower MX at X, its drain folded through MCG into Z, the bias taken back by a matched source (doc folder, irs_amp page, "Circuit"); sigma(gain) 0.144 % (300 samples) | met on the schematic |
+| second review, case 1 | X1, X2, outp, outn settle after small steps of d and VCM | bench settle (benches/tb_irs_settle.sch), project row settle/schematic: 1 at all 7 corners; band 1 % from 318.3 ns | met on the schematic; trim codes 0 and 63 wait for the DAC; the extracted block waits for the layout |
+| the mismatch of a multi-finger line | a schematic MC draws mismatch as the layout does | lib/views.tcl writes mult = m on MOS lines (tcltest mirror-spice-mult-1); before it, the kit drew one finger's mismatch per line, and the block's schematic read sigma(Vos1 - Vos2) 5.39 mV against 2.15 mV | met |
