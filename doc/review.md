@@ -46,7 +46,7 @@ schematic netlist, 7 corners); sizing/compare_irs.py --flavor block --corner tt 
 
 | finding | what it asks | answered by | status |
 |---|---|---|---|
-| DR-1 gain resistor mismatch | sigma(gain) <= 0.5 % from the kit's body and head terms | R1 two res_high_po_1p41 units of 86 um in parallel, R2 five in series (irs_gain, one sic::resarray); sizing sigma(gain) 0.150 %; compare_irs 300 samples 0.144 %; rows gain_mc_lo/hi/schematic 19.847 to 20.003 (30 samples, tt) | met on the schematic; the layout rows pending |
+| DR-1 gain resistor mismatch | sigma(gain) <= 0.5 % from the kit's body and head terms | R1 two res_high_po_1p41 units of 86 um in parallel, R2 five in series (irs_gain, one sic::resarray); sizing sigma(gain) 0.150 %; compare_irs 300 samples 0.144 %; `signoff sim signoff/irs_amp.toml gain --schematic --samples 300 --corner tt` (commit 548d0b3) 0.143 % of gain_min, 0.145 % of gain_max, gain 19.838 to 20.026; rows gain_mc_lo/hi/schematic 19.847 to 20.003 (30 samples, tt) | met on the schematic; the layout rows pending |
 | DR-3 supply at ff_hot | idd under the row at all 7 corners; bw at ss_cold, ss_hot | sizing idd table (131.8 to 271.9 uA); row idd/schematic 112.0 to 266.2 uA; bw/schematic 7.31 MHz (ss_cold), 7.05 MHz (ss_hot) | met on the schematic without the DAC and the bandgap (their allowance: the sizing page) |
 | DR-5 pair hand-over | both pairs on over 1.60-1.98 V at every corner; CMRR over 20 points | level-shifted PMOS pair; sizing turn-off table: NMOS at most 1.215 V, PMOS at least 2.805 V; compare_irs NMOS turn-off 1.147 V predicted, 1.098 V simulated (tt); row cmrr/schematic 70.12 dB worst of 210 samples | met on the schematic |
 | LR-5 untrimmed offset | sigma(Vos1 - Vos2) budgeted device by device; the trim step from the reached sigma | sizing offset table by device class (1.64 to 1.77 mV); compare_irs 1.738 mV predicted, 1.769 mV simulated (300 samples, tt); project stretch row untrimmed_sigma/schematic 1.76 to 1.90 mV (30 samples, 7 corners); sizing trim step 190 uV, range +-5.99 mV | measured; the trim range itself (rows offset, dnl) waits for the DAC |

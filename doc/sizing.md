@@ -314,3 +314,11 @@ Once the block's netlist exists: `python3 sizing/compare_irs.py build/irs_amp/ir
 - The kit's current-factor mismatch is not modelled (commented out in its text); offset is Vt mismatch only.
 - Cz counts the TIA input gate only; the conveyor's own Iz bandwidth is not in the bandwidth.
 - The gain's change with VCM and with the drop (1 to 50 mV) is not modelled.
+
+## Against the block's schematic (lead's runs)
+
+| figure, tt | predicted | simulated | run |
+|---|---|---|---|
+| sigma(gain) | 0.150 % | 0.143 % (gain_min), 0.145 % (gain_max), 300 samples | `signoff sim signoff/irs_amp.toml gain --schematic --samples 300 --corner tt`, commit 548d0b3 |
+| sigma(Vos1 - Vos2) | 1.738 mV | 1.769 mV, 300 samples | sizing/compare_irs.py --flavor block, commit ab9fd94 |
+| the other 8 figures of compare_irs | within 1/1.5 to 1.5 (0.1 V for voltages) | 10 of 10 PASS | sizing/compare_irs.py --flavor block --samples 300, commit ab9fd94 |
