@@ -92,6 +92,14 @@ same netlist, seeds 1 to 300, commit ab9fd94): sigma(Vos1 - Vos2) predicted 1.73
 (Pelgrom, device class by device class: the sizing page), simulated 1.769 mV over 300
 samples (ratio 1.018); the sign-off's 30 samples at tt give 1.818 mV.
 
+## The sizing's predictions against the block's schematic
+
+| figure, tt | predicted | simulated | run |
+|---|---|---|---|
+| sigma(gain) | 0.150 % | 0.143 % (gain_min), 0.145 % (gain_max), 300 samples | `signoff sim signoff/irs_amp.toml gain --schematic --samples 300 --corner tt`, commit 548d0b3 |
+| sigma(Vos1 - Vos2) | 1.738 mV | 1.769 mV, 300 samples | sizing/compare_irs.py --flavor block, commit ab9fd94 |
+| the other 8 figures of compare_irs | within 1/1.5 to 1.5 (0.1 V for voltages) | 10 of 10 PASS | sizing/compare_irs.py --flavor block --samples 300, commit ab9fd94 |
+
 ## Settling (second review, case 1)
 
 Band 1 % of each net's step; time 10 time constants of the bw row's 5 MHz, 10 / (2 pi
