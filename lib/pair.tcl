@@ -17,6 +17,12 @@
 # in branch order).
 # Pins, in order: D0 D1 ... (one drain per branch), G, S, B.
 #
+#   sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -ratio {1 1 2 4 8 16 32} -pattern centroid -rows 8
+# -rows N (2 or more, -pattern centroid): the units in N rows, point-symmetric about the
+# array's centre (sic::plan::grid), each row drawn as one row is, the rows stacked on
+# shared body taps inside -dummies dummy rows, each net's tracks joined across the rows
+# by a metal1 column left of the rows (sic::plan::mosgrid).
+#
 # Both: -dummies fingers at each row end, gates and outer diffusion on the body.
 
 namespace eval sic {}
@@ -49,14 +55,15 @@ sic::command sic::pair -synopsis "sic::pair -dev DEVICE ?-option value ...?" \
     }]
 
 sic::command sic::mirror -synopsis "sic::mirror -dev DEVICE ?-option value ...?" \
-    -draws "a current mirror of 2 to 24 branches in one row of fingers, the reference D0 first" \
+    -draws "a current mirror of 2 to 24 branches in one row of fingers, or with -rows N in N rows (a point-symmetric array in a ring of dummies), the reference D0 first" \
     -pins "D0 D1 ... (one drain per branch), G, S, B" \
     -spec [concat [sic::mos_rows] {
         {ratio {1 1} any "units of each branch, the reference (D0) first: 2 to 24 positive integers"}
         {nf 2 posint "fingers of one unit; centroid needs an even count (ratio x nf) in every branch"}
         {pattern centroid {oneof centroid interdigit sidebyside} "centroid (mirror-symmetric row), interdigit (every two branches' centroids within one finger pitch, else an error) or sidebyside (each branch's units together, in branch order)"}
-        {dummies 1 nonneg_int "dummy fingers at each row end"}
-        {name {} any "cell name: letters, digits and _; default mirror_DEV_wW_lL_rRATIO_PATTERN (_nfNF before _PATTERN when -nf is not 2), a decimal point written p" "from the parameters"}
+        {rows 1 posint "rows of units: 1, one row; 2 or more (-pattern centroid), a point-symmetric array of that many rows, which must divide the unit count (the sum of -ratio)"}
+        {dummies 1 nonneg_int "dummy fingers at each row end; with -rows 2 or more, also dummy rows at the bottom and at the top"}
+        {name {} any "cell name: letters, digits and _; default mirror_DEV_wW_lL_rRATIO_PATTERN (_nfNF and _rowsN before _PATTERN when -nf is not 2 and -rows is not 1), a decimal point written p" "from the parameters"}
     }]
 
 # sic::mos_options CMD ARGS NAMEFMT: the options of CMD (sic::spec CMD) with the common
@@ -159,9 +166,14 @@ proc sic::mirror_options {arglist} {
             }
         }
     }
-    set o [sic::mos_options sic::mirror $arglist {format "mirror_%s_w%s_l%s_r%s%s_%s" [dict get $o dev] [dict get $o w] \
+    set o [sic::mos_options sic::mirror $arglist {format "mirror_%s_w%s_l%s_r%s%s%s_%s" [dict get $o dev] [dict get $o w] \
         [dict get $o l] [join [dict get $o ratio] _] \
-        [expr {[dict get $o nf] == 2 ? "" : "_nf[dict get $o nf]"}] [dict get $o pattern]}]
+        [expr {[dict get $o nf] == 2 ? "" : "_nf[dict get $o nf]"}] \
+        [expr {[dict get $o rows] == 1 ? "" : "_rows[dict get $o rows]"}] [dict get $o pattern]}]
+    set rows [dict get $o rows]
+    if {$rows > 1 && [dict get $o pattern] ne "centroid"} {
+        error "sic::mirror: option -rows $rows: -pattern [dict get $o pattern] draws one row; -rows 2 and more take -pattern centroid"
+    }
     return $o
 }
 
@@ -212,6 +224,12 @@ proc sic::mirror_plan {o} {
         dict set nets $k [dict create drain D$i gate G]
         lappend drains D$i
     }
+    if {[dict get $o rows] > 1} {
+        set plan [sic::mirror_grid $o $d $counts $nets [sic::mirror_sides $r]]
+        dict set plan pins [concat $drains G S B]
+        dict set plan model [dict get $d model]
+        return $plan
+    }
     if {[catch {sic::plan::branches [dict get $o pattern] $counts [dict get $o nf]} seq opts]} {
         set ec [dict get $opts -errorcode]
         if {[lrange $ec 0 1] eq {SIC SPREAD}} {
@@ -248,10 +266,52 @@ proc sic::mirror_plan {o} {
     return $plan
 }
 
+# sic::mirror_grid OPTS DEV COUNTS NETS SIDES -> the plan of a mirror in -rows rows
+# (sic::plan::grid, sic::plan::mosgrid); a count the array cannot place is an error
+# naming -rows and the branch by its drain, or the unit count and the row counts that
+# divide it.
+proc sic::mirror_grid {o d counts nets sides} {
+    set r [dict get $o ratio]
+    set nf [dict get $o nf]
+    set rows [dict get $o rows]
+    if {[catch {sic::plan::grid $counts $nf $rows} seqs opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lrange $ec 0 1] eq {SIC ODD}} {
+            lassign [lrange $ec 2 end] k f n
+            error "sic::mirror: option -rows $rows -pattern centroid: branch [dict get $nets $k drain] has $f finger[expr {$f == 1 ? "" : "s"}] ($n unit[expr {$n == 1 ? "" : "s"}] of -nf $nf); a point-symmetric array needs an even count (ratio x nf) in every branch (-ratio {$r} -nf $nf)"
+        } elseif {[lrange $ec 0 1] eq {SIC ROWS}} {
+            set T [lindex $ec 3]
+            set div {}
+            for {set i 1} {$i <= $T} {incr i} { if {$T % $i == 0} { lappend div $i } }
+            error "sic::mirror: option -rows $rows: the $T units of -ratio {$r} do not fill $rows rows of whole units; -rows must divide $T ([join [lrange $div 0 end-1] {, }][expr {[llength $div] > 1 ? " or " : ""}][lindex $div end])"
+        }
+        error "sic::mirror: option -rows $rows: $seqs"
+    }
+    return [sic::plan::mosgrid -dev $d -w [dict get $o w] -l [dict get $o l] -rows $seqs \
+        -dummies [dict get $o dummies] -nets $nets -source S -body B \
+        -below [dict get $sides below] -above [dict get $sides above] \
+        -colw [list S [sic::mirror_srcw $rows]]]
+}
+
+# sic::mirror_srcw ROWS -> the width (um) of the metal1 column that joins the source tracks
+# of an array of ROWS rows: 0.25 um a row, at least the kit's riser width. The source
+# carries every unit's current; its column's drop is an offset that point symmetry
+# cancels only in its linear part. Measured on the 6-bit array (-ratio {1 1 2 4 8 16 32}
+# -rows 8, W 5 L 7, 1 uA a unit, bench mirror_rows, tt, rc): 0.49 % at 0.26 um, 0.079 %
+# at 2 um, 0.069 % at 4 um (largest |I(Dk) / (ratio_k Iref) - 1|).
+proc sic::mirror_srcw {rows} {
+    set w [sic::kit::snap [expr {0.25 * $rows}]]
+    set rw [dict get $sic::kit::rule riser_w]
+    return [expr {$w < $rw ? $rw : $w}]
+}
+
 proc sic::mirror {args} {
     if {[sic::helpcall sic::mirror $args]} return
     set o [sic::mirror_options $args]
-    sic::mos_emit sic::mirror $o [sic::mirror_plan $o] {dev w l ratio nf pattern dummies name}
+    # -rows 1 writes the call as before -rows was an option
+    set keys [expr {[dict get $o rows] == 1 ? {dev w l ratio nf pattern dummies name}
+        : {dev w l ratio nf pattern rows dummies name}}]
+    sic::mos_emit sic::mirror $o [sic::mirror_plan $o] $keys
 }
 
 sic::command sic::outdir -synopsis "sic::outdir ?DIR?" \

@@ -270,7 +270,7 @@ proc sic::plan::outward {side W d0 d1} {
 }
 
 # sic::plan::mosrow ARGS: the whole plan of one transistor row.
-#   -dev DEVDICT -w W -l L -seq LETTERS -dummies N
+#   -dev DEVDICT -w W -l L -seq LETTERS -dummies N   (or -runs RUNS in place of -seq)
 #   -nets {A {drain DA gate GA} B {...}}  -source S -body B
 #   -below NETS  -above NETS
 # NETS: the nets routed on that side of the row, in track order from the row outward.
@@ -279,7 +279,9 @@ proc sic::plan::outward {side W d0 d1} {
 # diffusion first. A net may be on both sides. The body is on neither: its strips
 # and the dummy gates reach a body tap on each side.
 # Returns a dict: fingers, strips, letters, devices, shapes, labels, pitch, sides,
-# bbox, devarea (the rectangle of every gate, pick-up row and diffusion).
+# bbox, devarea (the rectangle of every gate, pick-up row and diffusion), tracks (one
+# {NET Y0 Y1} a metal2 track), xspan (the tracks' {X0 X1}), tapd (the distance from the
+# diffusion's edge to each body tap).
 #
 # Floor plan: the two sides are mirror images about the row's centre line. From the
 # diffusion outward: a contact band where each strip's local interconnect meets
@@ -304,8 +306,9 @@ proc sic::plan::mosrow {args} {
     foreach k [dict keys $r] { set $k [dict get $r $k] }
     set half [expr {$cont / 2.0}]
 
-    # Strip nets and finger terminals, with the dummies added at both ends.
-    set runs [strips $o(-seq)]
+    # Strip nets and finger terminals, with the dummies added at both ends. -runs gives
+    # the runs (as sic::plan::strips returns them) in place of -seq.
+    set runs [expr {[info exists o(-runs)] ? $o(-runs) : [strips $o(-seq)]}]
     set rows {}
     foreach run $runs {
         lassign $run kinds fingers
@@ -315,9 +318,10 @@ proc sic::plan::mosrow {args} {
             if {$k eq "S"} {
                 lappend snets $src
             } else {
-                # the drain of the finger beside it (either side belongs to one device)
+                # the drain of the finger beside it (either side belongs to one device);
+                # beside a dummy finger D (a run of dummies, sic::plan::dummyruns): the body
                 set f [lindex $fingers [expr {$j < [llength $fingers] ? $j : $j - 1}]]
-                lappend snets [dict get $nets $f drain]
+                lappend snets [expr {$f eq "D" ? $body : [dict get $nets $f drain]}]
             }
         }
         lappend rows [list $snets $fingers]
@@ -461,7 +465,10 @@ proc sic::plan::mosrow {args} {
         set ngr [expr {max($ngr, [llength [dict get $grows $side]])}]
         set ntr [expr {max($ntr, [llength $list])}]
     }
-    set nrow [expr {$ngr + ($nd > 0 ? 1 : 0)}]
+    # the dummies' pick-up row, when the row has a dummy finger
+    set hasdummy 0
+    foreach f $fingerl { if {[dict get $f letter] eq "D"} { set hasdummy 1 } }
+    set nrow [expr {$ngr + $hasdummy}]
     set t0 [expr {$d_li + $track_gap}]
     set outer [expr {$p0 + ($nrow - 1) * $rowp + $pad_h}]
     if {$ntr > 0} {
@@ -486,6 +493,7 @@ proc sic::plan::mosrow {args} {
 
     set shapes {}
     set labels {}
+    set tracks {}
     set pend [dict create]
 
     # Diffusion runs.
@@ -599,6 +607,7 @@ proc sic::plan::mosrow {args} {
         dict for {n c} $tc {
             lassign [outward $side $W [expr {$c - $track_w / 2}] [expr {$c + $track_w / 2}]] y0 y1
             R metal2 $x_left $y0 $x_right $y1
+            lappend tracks [list $n [sic::kit::snap $y0] [sic::kit::snap $y1]]
             lappend labels [list metal2 [sic::kit::snap $x_left] [sic::kit::snap $y0] \
                 [sic::kit::snap [expr {$x_left + 0.3}]] [sic::kit::snap $y1] $n]
         }
@@ -644,6 +653,405 @@ proc sic::plan::mosrow {args} {
     set dpad [expr {$p0 + ($nrow - 1) * $rowp + $pad_h}]
     return [dict create fingers $fingerl strips $strips letters $fx devices $devices \
         shapes $shapes labels $labels pitch $pitch sides $sides balanced $balanced \
+        tracks $tracks xspan [lmap v [list $x_left $x_right] {sic::kit::snap $v}] \
+        tapd [sic::kit::snap $d_tap0] \
         devarea [lmap v [list 0 [expr {-$dpad}] $xmax [expr {$W + $dpad}]] {sic::kit::snap $v}] \
         bbox [lmap v $bbox {sic::kit::snap $v}]]
+}
+
+# --- Arrays of rows (sic::mirror -rows N) ---------------------------------------------
+
+# sic::plan::grid COUNTS NF ROWS -> the finger letters of each row of a point-symmetric
+# array, the bottom row first. COUNTS: a dict letter -> units, the reference first; a
+# unit is NF fingers side by side. The T units stand in ROWS rows of C = T / ROWS unit
+# places (slots), F = C NF fingers a row. Point symmetry: finger i of row r has the
+# letter of finger F-1-i of row ROWS-1-r, so every branch's centroid lies on the
+# array's centre in x and in y.
+# The lower half of the slots (with a middle row's left half when ROWS is odd) is
+# filled, the rest is its point image. A branch of an even unit count puts half its
+# units in the lower half. A branch of an odd count splits one unit into two halves
+# of NF/2 fingers at point-symmetric places: two such branches share a slot, half
+# each, the one listed first on the side nearer the centre column. When the number of
+# such branches is odd (T odd, so ROWS and C are odd), one of them (the reference when
+# it is one, else the first) takes the centre slot of the middle row, whole.
+# Slots are taken nearest the array's centre first (distance in slots: a slot one
+# unit wide and one row high; ties: the row nearer the middle, then the column further
+# left): the reference's slots, the shared slots, then the other branches' units
+# spread in proportion (sic::plan::interleave, the largest branch first).
+# Errors: a branch of an odd finger count, code {SIC ODD K FINGERS UNITS}; ROWS that
+# does not divide T, code {SIC ROWS ROWS T}.
+proc sic::plan::grid {counts nf rows} {
+    set T 0
+    dict for {k n} $counts {
+        set f [expr {$n * $nf}]
+        if {$f % 2} {
+            return -code error -errorcode [list SIC ODD $k $f $n] \
+                "branch $k has $f fingers ($n units of $nf); a point-symmetric array needs an even count"
+        }
+        incr T $n
+    }
+    if {$rows < 1 || $T % $rows} {
+        return -code error -errorcode [list SIC ROWS $rows $T] \
+            "$T units do not fill $rows rows of whole units"
+    }
+    set N $rows
+    set C [expr {$T / $N}]
+    set ref [lindex [dict keys $counts] 0]
+    set mid [expr {$N % 2 ? ($N - 1) / 2 : -1}]
+
+    # the slots of the lower half, nearest the centre first
+    set keyed {}
+    for {set r 0} {$r < $N / 2} {incr r} {
+        for {set j 0} {$j < $C} {incr j} { lappend keyed [list $r $j] }
+    }
+    if {$mid >= 0} {
+        for {set j 0} {$j < $C / 2} {incr j} { lappend keyed [list $mid $j] }
+    }
+    set keyed [lmap s $keyed {
+        lassign $s r j
+        set dx [expr {$j + 0.5 - $C / 2.0}]
+        set dy [expr {$r + 0.5 - $N / 2.0}]
+        list [expr {$dx * $dx + $dy * $dy}] $r $j
+    }]
+    set keyed [lsort -real -index 0 [lsort -integer -decreasing -index 1 \
+        [lsort -integer -index 2 $keyed]]]
+    set order [lmap e $keyed {lrange $e 1 2}]
+
+    # what fills them, in that order
+    set odd [lmap {k n} $counts {expr {$n % 2 ? $k : [continue]}}]
+    set centre ""
+    if {[llength $odd] % 2} {
+        set centre [expr {$ref in $odd ? $ref : [lindex $odd 0]}]
+        set odd [lsearch -all -inline -not -exact $odd $centre]
+    }
+    set pairs {}
+    foreach {a b} $odd { lappend pairs [list $a $b] }
+    set fill {}
+    if {[llength $pairs] && $ref in [lindex $pairs 0]} {
+        lappend fill [list pair {*}[lindex $pairs 0]]
+        set pairs [lrange $pairs 1 end]
+    }
+    for {set i 0} {$i < [dict get $counts $ref] / 2} {incr i} { lappend fill [list unit $ref] }
+    foreach p $pairs { lappend fill [list pair {*}$p] }
+    if {[llength $fill] > [llength $order]} {
+        error "sic::plan::grid: [llength $fill] fillings for [llength $order] slots"
+    }
+    set at [dict create]
+    foreach s [lrange $order 0 [expr {[llength $fill] - 1}]] f $fill { dict set at $s $f }
+    # The other branches' units: each branch's units shared among the slots left of the
+    # centre column, on it and right of it in proportion to their numbers (cumulative
+    # rounding, the largest branch first: every region's total is its slot count, every
+    # branch's share within one unit of its proportion), so that each branch has as
+    # many units in every quarter of the array; in each region spread in proportion
+    # along the region's slots, nearest the centre first.
+    set rest [dict create]
+    dict for {k n} $counts {
+        if {$k ne $ref && $n / 2 > 0} { dict set rest $k [expr {$n / 2}] }
+    }
+    set rest [lsort -stride 2 -index 1 -integer -decreasing $rest]
+    set free [lrange $order [llength $fill] end]
+    set regions [dict create left {} centre {} right {}]
+    foreach s $free {
+        set x [expr {[lindex $s 1] + 0.5 - $C / 2.0}]
+        dict lappend regions [expr {$x < 0 ? "left" : ($x > 0 ? "right" : "centre")}] $s
+    }
+    set total [llength $free]
+    set share [dict create]
+    dict for {reg slots} $regions {
+        if {![llength $slots]} continue
+        set cum 0
+        set given 0
+        set part [dict create]
+        dict for {k u} $rest {
+            incr cum $u
+            set upto [expr {int(floor(double($cum) * [llength $slots] / $total + 0.5))}]
+            dict set part $k [expr {$upto - $given}]
+            set given $upto
+        }
+        dict set share $reg $part
+    }
+    # the last region takes what the others left, so each branch's units add up
+    set regs [dict keys $share]
+    dict for {k u} $rest {
+        set left $u
+        foreach reg [lrange $regs 0 end-1] { incr left -[dict get $share $reg $k] }
+        dict set share [lindex $regs end] $k $left
+    }
+    dict for {reg part} $share {
+        set part [dict filter $part value {[1-9]*}]
+        set slots [dict get $regions $reg]
+        set seq [expr {[dict size $part] ? [interleave $part] : {}}]
+        if {[llength $seq] != [llength $slots]} {
+            error "sic::plan::grid: [llength $seq] units for the [llength $slots] slots $reg of the centre column"
+        }
+        foreach s $slots k $seq { dict set at $s [list unit $k] }
+    }
+
+    # the fingers of a slot: a unit, or two halves (the first branch of the pair on the
+    # side nearer the centre column)
+    set h [expr {$nf / 2}]
+    set slot {{at r j C nf h} {
+        lassign [dict get $at [list $r $j]] kind a b
+        if {$kind eq "unit"} { return [lrepeat $nf $a] }
+        if {$j + 0.5 < $C / 2.0} { return [concat [lrepeat $h $b] [lrepeat $h $a]] }
+        return [concat [lrepeat $h $a] [lrepeat $h $b]]
+    }}
+    set out [lrepeat $N {}]
+    for {set r 0} {$r < $N / 2} {incr r} {
+        set row {}
+        for {set j 0} {$j < $C} {incr j} { lappend row {*}[apply $slot $at $r $j $C $nf $h] }
+        lset out $r $row
+        lset out [expr {$N - 1 - $r}] [lreverse $row]
+    }
+    if {$mid >= 0} {
+        set left {}
+        for {set j 0} {$j < $C / 2} {incr j} { lappend left {*}[apply $slot $at $mid $j $C $nf $h] }
+        set c [expr {$C % 2 ? [lrepeat $nf $centre] : {}}]
+        lset out $mid [concat $left $c [lreverse $left]]
+    }
+    return $out
+}
+
+# sic::plan::segruns SEQ BREAKS -> the runs of SEQ (as sic::plan::strips returns them)
+# with a diffusion break at each boundary of BREAKS (boundary b: between finger b-1 and
+# finger b); each piece between two breaks is planned by sic::plan::strips_greedy.
+proc sic::plan::segruns {seq breaks} {
+    set n [llength $seq]
+    set runs {}
+    set i 0
+    foreach b [concat [lsort -integer -unique $breaks] $n] {
+        if {$b <= $i || $b > $n} continue
+        lappend runs {*}[strips_greedy [lrange $seq $i [expr {$b - 1}]]]
+        set i $b
+    }
+    return $runs
+}
+
+# sic::plan::bounds RUNS -> the boundaries where RUNS break (the fingers before each run
+# but the first).
+proc sic::plan::bounds {runs} {
+    set out {}
+    set n 0
+    foreach run [lrange $runs 0 end-1] {
+        incr n [llength [lindex $run 1]]
+        lappend out $n
+    }
+    return $out
+}
+
+# sic::plan::mirror_runs RUNS -> the runs of the mirror image, left to right.
+proc sic::plan::mirror_runs {runs} {
+    return [lmap run [lreverse $runs] {
+        lassign $run kinds fingers
+        list [lreverse $kinds] [lreverse $fingers]
+    }]
+}
+
+# sic::plan::palruns SEQ BREAKS -> the runs of a palindrome SEQ of even length, mirror
+# symmetric (as strips_mirrored), with breaks at BREAKS (a set equal to its mirror): the
+# right half planned from the centre outward between the breaks, the left half its
+# mirror; the two middle fingers share the centre strip unless BREAKS holds the centre.
+proc sic::plan::palruns {seq breaks} {
+    set h [expr {[llength $seq] / 2}]
+    set right [segruns [lrange $seq $h end] [lmap b $breaks {expr {$b > $h ? $b - $h : [continue]}}]]
+    set left [mirror_runs $right]
+    if {$h in $breaks} { return [concat $left $right] }
+    lassign [lindex $left end] lk lf
+    lassign [lindex $right 0] rk rf
+    set mid [list [concat $lk [lrange $rk 1 end]] [concat $lf $rf]]
+    return [concat [lrange $left 0 end-1] [list $mid] [lrange $right 1 end]]
+}
+
+# sic::plan::rowruns ROWS -> {RUNS BREAKS}: the runs of each row of a point-symmetric
+# array (ROWS: each row's finger letters, the bottom row first; row N-1-r is row r
+# reversed, a middle row a palindrome of even length) and the boundaries where every row
+# breaks. Row r of the lower half is planned left to right (strips_greedy between the
+# breaks), row N-1-r is its mirror image, a middle row is mirror-symmetric
+# (sic::plan::palruns). Every row breaks at the same boundaries, so that finger i of
+# every row lies at one x: the boundaries are the union of the rows' own breaks, grown
+# until no row adds one.
+proc sic::plan::rowruns {rows} {
+    set n [llength $rows]
+    for {set r 0} {$r < $n} {incr r} {
+        set m [expr {$n - 1 - $r}]
+        if {[lindex $rows $m] ne [lreverse [lindex $rows $r]]} {
+            error "sic::plan::rowruns: row $m is not row $r reversed"
+        }
+        if {$r == $m && [llength [lindex $rows $r]] % 2} {
+            error "sic::plan::rowruns: the middle row has an odd finger count"
+        }
+    }
+    set breaks {}
+    while 1 {
+        set out {}
+        for {set r 0} {$r < $n} {incr r} {
+            set m [expr {$n - 1 - $r}]
+            if {$r < $m} {
+                lappend out [segruns [lindex $rows $r] $breaks]
+            } elseif {$r == $m} {
+                lappend out [palruns [lindex $rows $r] $breaks]
+            } else {
+                lappend out [mirror_runs [lindex $out $m]]
+            }
+        }
+        set all $breaks
+        foreach runs $out { lappend all {*}[bounds $runs] }
+        set all [lsort -integer -unique $all]
+        if {$all eq $breaks} { return [list $out $breaks] }
+        set breaks $all
+    }
+}
+
+# sic::plan::dummyruns N BREAKS -> the runs of a row of N dummy fingers (letter D) with
+# breaks at BREAKS; in each run the strips alternate, the body first (kind D: a strip
+# beside a dummy finger is on the body, sic::plan::mosrow) and the source (kind S).
+proc sic::plan::dummyruns {n breaks} {
+    set runs {}
+    set i 0
+    foreach b [concat [lsort -integer -unique $breaks] $n] {
+        if {$b <= $i || $b > $n} continue
+        set kinds {}
+        for {set j 0} {$j <= $b - $i} {incr j} { lappend kinds [expr {$j % 2 ? "S" : "D"}] }
+        lappend runs [list $kinds [lrepeat [expr {$b - $i}] D]]
+        set i $b
+    }
+    return $runs
+}
+
+# sic::plan::shifty ITEM DY -> a shape or label {LAYER X0 Y0 X1 Y1 ...} moved up by DY.
+proc sic::plan::shifty {item dy} {
+    lset item 2 [sic::kit::snap [expr {[lindex $item 2] + $dy}]]
+    lset item 4 [sic::kit::snap [expr {[lindex $item 4] + $dy}]]
+    return $item
+}
+
+# sic::plan::mosgrid ARGS: the plan of an array of transistor rows.
+#   -dev DEVDICT -w W -l L -rows {LETTERS ...} -dummies ND
+#   -nets {A {drain DA gate GA} ...} -source S -body B -below NETS -above NETS
+#   ?-colw {NET WIDTH ...}?
+# -rows: each row's finger letters, the bottom row first, point-symmetric (as
+# sic::plan::grid gives them). Each row is a sic::plan::mosrow with the sides -below
+# and -above, ND dummy fingers at each end and the runs of sic::plan::rowruns: every
+# row breaks its diffusion at the same boundaries, so finger i of every row lies at one
+# x and every row has one length. ND dummy rows close the array at the bottom and at the
+# top: F + 2 ND dummy fingers each (F: the fingers of a row), gates on the body, strips
+# alternately on the body and on the source (a finger between two strips of one net
+# would extract with a missing terminal), the source on a track each side.
+# The rows share their body taps: a row's upper tap is the next row's lower tap.
+# Each net's tracks are joined across the rows by a metal1 column left of the rows
+# (the source, the gates, then the other nets in dictionary order; a column riser_w wide
+# or as -colw gives, the columns riser_pitch - riser_w apart), each track extended on
+# metal2 to its column and a via1 there.
+# Returns a dict as sic::plan::mosrow does (fingers and strips each with y0, the row's
+# diffusion y, and row, its index from the bottom; letters row by row), plus rows (each
+# row's letters, the dummy rows included), rowy (each row's diffusion y0), breaks (the
+# boundaries of the active rows) and columns (one {NET X WIDTH} a column).
+proc sic::plan::mosgrid {args} {
+    array set o $args
+    set W $o(-w)
+    set nd $o(-dummies)
+    set r $sic::kit::rule
+    foreach k [dict keys $r] { set $k [dict get $r $k] }
+    lassign [rowruns $o(-rows)] runs breaks
+    set F [llength [lindex $o(-rows) 0]]
+    set common [list -dev $o(-dev) -w $W -l $o(-l) -nets $o(-nets) -source $o(-source) \
+        -body $o(-body)]
+    set drow [list -runs [dummyruns [expr {$F + 2 * $nd}] [lmap b $breaks {expr {$b + $nd}}]] \
+        -dummies 0 -below [list $o(-source)] -above [list $o(-source)]]
+    set specs {}
+    for {set k 0} {$k < $nd} {incr k} { lappend specs $drow }
+    foreach rr $runs {
+        lappend specs [list -runs $rr -dummies $nd -below $o(-below) -above $o(-above)]
+    }
+    for {set k 0} {$k < $nd} {incr k} { lappend specs $drow }
+
+    set shapes {}; set labels {}; set fingers {}; set strips {}; set tracks {}
+    set letters {}; set rowl {}; set rowy {}
+    set devices [dict create]
+    set prev {}
+    set y 0.0
+    set i 0
+    foreach spec $specs {
+        set p [mosrow {*}$common {*}$spec]
+        if {$prev ne ""} {
+            set y [sic::kit::snap [expr {$y + $W + [dict get $prev tapd] + [dict get $p tapd] + $tap_h}]]
+        }
+        set y [sic::kit::snap $y]
+        lappend rowy $y
+        foreach s [dict get $p shapes] { lappend shapes [shifty $s $y] }
+        foreach l [dict get $p labels] {
+            set l [shifty $l $y]
+            if {$l ni $labels} { lappend labels $l }
+        }
+        foreach f [dict get $p fingers] { lappend fingers [dict merge $f [dict create y0 $y row $i]] }
+        foreach s [dict get $p strips] { lappend strips [dict merge $s [dict create y0 $y row $i]] }
+        foreach t [dict get $p tracks] {
+            lassign $t n y0 y1
+            lappend tracks [list $n [sic::kit::snap [expr {$y0 + $y}]] [sic::kit::snap [expr {$y1 + $y}]]]
+        }
+        dict for {key d} [dict get $p devices] {
+            if {[dict exists $devices $key]} {
+                dict set devices $key m [expr {[dict get $devices $key m] + [dict get $d m]}]
+            } else {
+                dict set devices $key $d
+            }
+        }
+        lappend rowl [dict get $p letters]
+        lappend letters {*}[dict get $p letters]
+        if {$i == 0} {
+            lassign [dict get $p bbox] bx0 by0 bx1 by1
+            lassign [dict get $p devarea] ax0 ay0 ax1 ay1
+            set ay0 [sic::kit::snap [expr {$ay0 + $y}]]
+            set by0 [sic::kit::snap [expr {$by0 + $y}]]
+            lassign [dict get $p xspan] x_left x_right
+        }
+        set by1 [sic::kit::snap [expr {[lindex [dict get $p bbox] 3] + $y}]]
+        set ay1 [sic::kit::snap [expr {[lindex [dict get $p devarea] 3] + $y}]]
+        set prev $p
+        incr i
+    }
+
+    # the columns: the source, the gates, then the other nets
+    set gates {}
+    dict for {k v} $o(-nets) {
+        if {[dict get $v gate] ni $gates} { lappend gates [dict get $v gate] }
+    }
+    set others {}
+    foreach n [concat $o(-below) $o(-above)] {
+        if {$n ne $o(-source) && $n ni $gates && $n ni $others} { lappend others $n }
+    }
+    set cols [concat [list $o(-source)] [lmap g $gates {expr {$g in [concat $o(-below) $o(-above)] ? $g : [continue]}}] \
+        [lsort -dictionary $others]]
+    set columns {}
+    set colw [expr {[info exists o(-colw)] ? $o(-colw) : {}}]
+    # each metal reaches 0.03 um past a via1 in one direction (via.5a, met2.5)
+    set vend [expr {$via_w / 2 + 0.03}]
+    set xe [expr {$x_left - 0.1}]
+    foreach n $cols {
+        set ts [lmap t $tracks {expr {[lindex $t 0] eq $n ? $t : [continue]}}]
+        if {[llength $ts] < 2} continue
+        set cw [expr {[dict exists $colw $n] ? [dict get $colw $n] : $riser_w}]
+        set xc [expr {$xe - $cw / 2}]
+        set ycs [lmap t $ts {expr {([lindex $t 1] + [lindex $t 2]) / 2.0}}]
+        set ylo [tcl::mathfunc::min {*}$ycs]
+        set yhi [tcl::mathfunc::max {*}$ycs]
+        R metal1 [expr {$xc - $cw / 2}] [expr {$ylo - $vend}] \
+            [expr {$xc + $cw / 2}] [expr {$yhi + $vend}]
+        foreach t $ts yc $ycs {
+            R via1 [expr {$xc - $via_w / 2}] [expr {$yc - $via_w / 2}] \
+                [expr {$xc + $via_w / 2}] [expr {$yc + $via_w / 2}]
+            R metal2 [expr {$xc - max($cw / 2, $vend)}] [lindex $t 1] $x_left [lindex $t 2]
+        }
+        lappend columns [list $n [sic::kit::snap $xc] [sic::kit::snap $cw]]
+        set xl [expr {$xc - max($cw / 2, $vend)}]
+        set xe [expr {$xc - $cw / 2 - ($riser_pitch - $riser_w)}]
+    }
+    if {[llength $columns]} { set bx0 [sic::kit::snap [expr {min($bx0, $xl)}]] }
+
+    return [dict create fingers $fingers strips $strips letters $letters devices $devices \
+        shapes $shapes labels $labels pitch [expr {$o(-l) + $sd}] \
+        sides [dict create below $o(-below) above $o(-above)] balanced {} \
+        tracks $tracks xspan [list [sic::kit::snap $bx0] $x_right] \
+        devarea [list $ax0 $ay0 $ax1 $ay1] bbox [list $bx0 $by0 $bx1 $by1] \
+        rows $rowl rowy $rowy breaks $breaks columns $columns]
 }

@@ -13,6 +13,13 @@ sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 2 -ratio {1 1 4} -pattern centroid
 sic::mirror -dev pfet_g5v0d10v5 -w 1 -l 1 -ratio {1 2} -nf 1 -pattern interdigit -dummies 1 -name mirror_small
 sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 4 -ratio {1 2 4 8} -pattern centroid -dummies 2 -name mirror_large
 
+# sic::mirror -rows: the trim DAC's 6-bit array (architecture, section 4; the unit of design
+# review DR-9, W 5 L 7 x 2 fingers = 70 um2; its name built from the parameters), a small
+# nfet array of two rows, a pfet array of three rows (D0 the centre unit) in two dummy rows.
+sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -ratio {1 1 2 4 8 16 32} -pattern centroid -rows 8
+sic::mirror -dev nfet_g5v0d10v5 -w 1 -l 1 -ratio {1 1 2} -pattern centroid -rows 2 -name mirror_rows_small
+sic::mirror -dev pfet_g5v0d10v5 -w 2 -l 1 -ratio {1 2 4 8} -pattern centroid -rows 3 -dummies 2 -name mirror_rows_mid
+
 # sic::guardring: around the reference pair (README) with a metal1 shield, around the
 # reference mirror without a shield, around the large pair with a metal2 shield.
 sic::guardring -around inp -kind pdiff_nwell -shield met1

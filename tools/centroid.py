@@ -100,6 +100,9 @@ Comparisons.
   bipolar    the sides.
 Limit. A comparison passes when the Euclidean distance between the two centroids is
 at most pitch + 0.005 um (one grid step); the cell passes when every comparison does.
+The distance takes x and y: a MOS array of rows (sic::mirror -rows) is held to the
+finger pitch in y as well, which is less than its row pitch (cases mos_y_at_limit,
+mos_y_past_limit: 0.875 um in y alone passes, 0.880 um fails, pitch 0.870 um).
 
 Output: one line per comparison, ending with PASS or FAIL; with more than two sides
 a last line gives the verdict of the cell ("N sides against FIRST" for MOS, "N pairs

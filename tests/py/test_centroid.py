@@ -78,6 +78,10 @@ LIMIT_CASES = [
     ("rows_zero_gap", "PASS", 0.0, 0.870, 0),
     ("dummies_on_sides", "PASS", 0.0, 0.870, 2),
     ("si_style", "PASS", 0.875, 0.870, 2),
+    # two rows, the centroids apart in y alone: a MOS array of rows (sic::mirror -rows)
+    # is held to the finger pitch in y as well
+    ("mos_y_at_limit", "PASS", 0.875, 0.870, 0),
+    ("mos_y_past_limit", "FAIL", 0.880, 0.870, 0),
 ]
 
 
@@ -488,6 +492,13 @@ MIRRORS = {
                                                     [0.0, 0.0], 2.370, 2),
     "mirror_small": (["D0", "D1"], [1, 2], [0.395], 1.370, 2),
     "mirror_large": (["D0", "D1", "D2", "D3"], [2, 4, 8, 16], [0.0, 0.0, 0.0], 4.370, 4),
+    # sic::mirror -rows: point-symmetric arrays; dummies: the dummy rows' fingers and the
+    # row ends'
+    "mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid": (
+        ["D0", "D1", "D2", "D3", "D4", "D5", "D6"], [2, 2, 4, 8, 16, 32, 64],
+        [0.0] * 6, 7.370, 52),
+    "mirror_rows_small": (["D0", "D1", "D2"], [2, 2, 4], [0.0, 0.0], 1.370, 16),
+    "mirror_rows_mid": (["D0", "D1", "D2", "D3"], [2, 4, 8, 16], [0.0, 0.0, 0.0], 1.370, 68),
 }
 
 

@@ -22,7 +22,9 @@ MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.t
 # two dummy units (both heads on SUB). "... node B": the outermost dummy finger at an
 # end of a row drawn with -dummies 2 whose two strips are both on B: at both ends of a
 # mirror, at the right end only of a pair (its left end carries the balancing drain
-# strip), also inside the wrappers and the parent that place such a row.
+# strip), also inside the wrappers and the parent that place such a row; in an array of
+# rows (mirror_rows_mid, 3 rows) at both ends of each row of units (its dummy rows'
+# fingers lie between a body and a source strip: no warning).
 STATED = {
     "resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit": 2,
     "res_small": 2,
@@ -31,6 +33,7 @@ STATED = {
     "inp": 1,
     "pair_large": 1,
     "mirror_large": 2,
+    "mirror_rows_mid": 6,
     "inp_pdiff_nwell_met1": 1,
     "gr_pair_large": 1,
     "pt_pair": 1,

@@ -238,8 +238,9 @@ Area of every parameter point: the doc folder's area table, from the sign-off ru
 | -ratio | {1 1} | units of each branch, the reference first; positive integers |
 | -nf | 2 | fingers of one unit |
 | -pattern | centroid | centroid (mirror-symmetric row), interdigit (units spread in proportion, every two branches within one finger pitch), sidebyside (each branch's units together, in branch order) |
-| -dummies | 1 | dummy fingers at each row end |
-| -name | from the parameters | e.g. mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid |
+| -rows | 1 | rows of units: 1, one row; N >= 2 (-pattern centroid), a point-symmetric array of N rows (below); N must divide the unit count |
+| -dummies | 1 | dummy fingers at each row end; with -rows N >= 2, also as many dummy rows at the bottom and at the top |
+| -name | from the parameters | e.g. mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid; _rowsN before _centroid when -rows is not 1 |
 
 Pins, in order: D0 D1 ... (one drain per branch, D0 the reference), G, S, B. The row is
 drawn as for sic::pair. A centroid row needs an even finger count per branch (ratio x nf):
