@@ -8,7 +8,7 @@ What is built, and what is open:
 
 | part | state |
 |---|---|
-| the six commands (sic::pair, mirror, resarray, caparray, pnparray, guardring) and the placing commands (sic::pins, bbox, parent) | built; 19 parameter points and one example parent cell signed off in signoff/sicmatch.toml (DRC, LVS, extraction, one bench per primitive at 3 corners) |
+| the six commands (sic::pair, mirror, resarray, caparray, pnparray, guardring) and the placing commands (sic::pins, bbox, parent) | built; 22 parameter points and one example parent cell signed off in signoff/sicmatch.toml (DRC, LVS, extraction, one bench per primitive at 3 corners) |
 | irs_amp, the inherent-resistance current-sense amplifier | not built; every row in signoff/pending |
 | trimdac, its 6-bit trim DAC | not built; every row in signoff/pending |
 | the studies (sizing, gradient DNL), make mc, the datasheet | not built; rows in signoff/pending |
@@ -63,8 +63,8 @@ the extracted cells. After `make lib benches examples`:
 
 Each prints every figure the bench prints and the rows it meets, and says "Not a
 sign-off"; the decks and logs stay in build/signoff/sicmatch.sim.BENCH/. The benches'
-names are the [[bench]] entries of signoff/sicmatch.toml: pair, mirror, resarray,
-res_gain, caparray, pnparray, pair_cap, mirror_cap.
+names are the [[bench]] entries of signoff/sicmatch.toml: pair, mirror, mirror_rows,
+resarray, res_gain, caparray, pnparray, pair_cap, mirror_cap.
 
 ## The library
 
@@ -114,6 +114,7 @@ given, and writes no file:
 | a count the pattern cannot place | `sic::pair: option -nf 3: -pattern ABBA needs an even finger count (2, 4, 6, ...)`; ABAB and AABB the same; CC2 a multiple of 4 (4, 8, 12, ...) |
 | a size below the kit's minimum | `sic::pair: option -l 0.4 is below the minimum 0.5 um of nfet_g5v0d10v5` |
 | a mirror branch the pattern cannot place | named by its drain, as the pins: `sic::mirror: option -pattern centroid: branch D1 has 1 finger (1 unit of -nf 1); a mirror-symmetric row needs an even count (ratio x nf) in every branch (-ratio {2 1} -nf 1)` |
+| a mirror array the rows cannot place | `sic::mirror: option -rows 2 -pattern centroid: branch D1 has 1 finger (1 unit of -nf 1); a point-symmetric array needs an even count (ratio x nf) in every branch (-ratio {2 1 1} -nf 1)`; `sic::mirror: option -rows 4: the 15 units of -ratio {1 2 4 8} do not fill 4 rows of whole units; -rows must divide 15 (1, 3, 5 or 15)`; `sic::mirror: option -rows 2: -pattern interdigit draws one row; -rows 2 and more take -pattern centroid` |
 | `-help` with other options | no help: the option -help is unknown, or has no value |
 
 ### sic::pair
@@ -189,7 +190,7 @@ reaches its gates through the gate-drain capacitance, and the gate bus's resista
 (about 880 ohm, mostly the 0.17 um local-interconnect bus) lets them move ("sicmatch:
 bench results of the primitives", section "Matched-net capacitance").
 
-Extraction warning, -dummies 2 and more (inp, pair_large, mirror_large): a dummy finger
+Extraction warning, -dummies 2 and more (inp, pair_large, mirror_large, mirror_rows_mid): a dummy finger
 whose two diffusion strips are both on the body (at both ends of a mirror, at the right
 end of a pair) has the body on its strips, its gate and its well. The two strips are one
 node, so Magic extracts them as one terminal and prints "device missing 1 terminal;
@@ -209,6 +210,9 @@ The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 | mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid | `sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 2 -ratio {1 1 4} -pattern centroid` |
 | mirror_small | `sic::mirror -dev pfet_g5v0d10v5 -w 1 -l 1 -ratio {1 2} -nf 1 -pattern interdigit -dummies 1 -name mirror_small` |
 | mirror_large | `sic::mirror -dev nfet_g5v0d10v5 -w 2 -l 4 -ratio {1 2 4 8} -pattern centroid -dummies 2 -name mirror_large` |
+| mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid | `sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -ratio {1 1 2 4 8 16 32} -pattern centroid -rows 8` |
+| mirror_rows_small | `sic::mirror -dev nfet_g5v0d10v5 -w 1 -l 1 -ratio {1 1 2} -pattern centroid -rows 2 -name mirror_rows_small` |
+| mirror_rows_mid | `sic::mirror -dev pfet_g5v0d10v5 -w 2 -l 1 -ratio {1 2 4 8} -pattern centroid -rows 3 -dummies 2 -name mirror_rows_mid` |
 | inp_pdiff_nwell_met1 | `sic::guardring -around inp -kind pdiff_nwell -shield met1` |
 | gr_mirror | `sic::guardring -around mirror_nfet_g5v0d10v5_w2_l2_r1_1_4_centroid -kind ndiff_psub -shield none -name gr_mirror` |
 | gr_pair_large | `sic::guardring -around pair_large -kind ndiff_psub -shield met2 -name gr_pair_large` |
@@ -223,7 +227,7 @@ The parameter points (lib/points.tcl), all cells of signoff/sicmatch.toml:
 | pnp_1in24 | `sic::pnparray -dev pnp_05v5 -n 24 -pattern 1-in-24 -name pnp_1in24` |
 | pnp_dummy | `sic::pnparray -dev pnp_05v5 -n 8 -pattern 1-in-8 -dummies 1 -name pnp_dummy` |
 
-Area of every parameter point: the doc folder's area table, from the sign-off run of commit 85933ca.
+Area of every parameter point: the doc folder's area table, from the sign-off run of commit c30cd38.
 
 ### sic::mirror
 
@@ -298,6 +302,104 @@ saying to use -pattern centroid; no file is written. Examples:
 | {3 3 3}, 2 | refused: D0 and D1 1.33 finger pitches apart |
 | {1 1 4}, 2 | refused: D0 and D1 2 finger pitches apart |
 | {1 3}, 1, -l 0.5 | refused: 0.67 finger pitch by units, 1.27 in the drawn row |
+
+#### Arrays of rows: -rows N
+
+    sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -ratio {1 1 2 4 8 16 32} -pattern centroid -rows 8
+
+![mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid](doc/pictures/mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid.png)
+
+With -rows N (N >= 2, -pattern centroid) the T units (the sum of -ratio) stand in N rows
+of C = T / N units, in a ring of dummies (sic::plan::grid, sic::plan::mosgrid):
+
+- Point symmetry: finger i of row r belongs to the branch of finger F-1-i of row N-1-r
+  (F = C x nf fingers a row). Every branch's centroid lies on the array's centre, in x
+  and in y.
+- A branch of an even unit count stands in whole units. A branch of an odd count splits
+  one unit into two halves of nf/2 fingers at point-symmetric places; two such branches
+  share one unit's place, half each. When the number of such branches is odd, T is odd,
+  so N and C are odd, and one of them (the reference D0 when it is one) is the centre
+  unit of the middle row.
+- Places are taken nearest the array's centre first (distance in places, a place one
+  unit wide and one row high): the reference's, the shared places, then the other
+  branches' units spread in proportion, each branch's units shared left and right of
+  the centre column in proportion to the places there (within one unit).
+- Accepted: every branch's finger count (ratio x nf) even, as in a centroid row, and N
+  dividing T. Anything else is refused, no file written (bad calls above).
+
+| -ratio, -nf, -rows | accepted | placement |
+|---|---|---|
+| {1 1 2}, 2, 2 (mirror_rows_small) | yes | D0 and D1 share a place; D2 a unit a row |
+| {1 2 4 8}, 2, 3 (mirror_rows_mid) | yes | D0 the centre unit of the middle row |
+| {1 1 2 4 8 16 32}, 2, 8 (the 6-bit array) | yes | 8 rows of 8 units; D0 and D1 share the place left of the centre in row 3 (and its image right of it in row 4) |
+| {1 2 4 8}, 2, 4 | no: 4 does not divide 15 | -rows 3, 5 or 15 |
+| {2 1 1}, 1, 2 | no: D1 has 1 finger | -nf 2 |
+
+The 6-bit array by branch (k for Dk, . a dummy), the top row first:
+
+    ..................
+    .6655445555445566.
+    .6666335566666666.
+    .6666446655665566.
+    .2266556601664433.
+    .3344661066556622.
+    .6655665566446666.
+    .6666666655336666.
+    .6655445555445566.
+    ..................
+
+What each row is:
+
+- Each row of units is drawn as sic::mirror draws one row: the tracks of
+  sic::mirror_sides (every row has them all), -dummies dummy fingers at each end.
+- -dummies dummy rows close the array at the bottom and at the top: as many fingers as
+  a row of units with its end dummies, gates on B, strips alternately on B and on S (a
+  finger between two strips of one net extracts with a missing terminal), an S track
+  on each side.
+- A row's upper body tap is the next row's lower tap; the body risers right of the rows
+  make one line.
+- Every row breaks its diffusion at the same places: where a shared place needs a break
+  (between its two halves) and at its mirror image. Finger i of every row, dummy rows
+  included, lies at one x; every row has one length.
+- Each net's tracks are joined across the rows by a metal1 column left of the rows, a
+  via1 at each of its tracks: S, G, then D0, D1, ... The drains' columns are alike
+  (0.26 um, 0.6 um apart); the S column is 0.25 um a row wide (2.0 um at 8 rows), as S
+  carries every unit's current.
+
+| cell | rows x units | bounding box um | aspect (width / height) |
+|---|---|---|---|
+| mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid | 8 x 8 | 143.400 x 163.580 | 0.88 |
+| mirror_rows_small | 2 x 2 | 14.270 x 29.600 | 0.48 |
+| mirror_rows_mid | 3 x 5 | 25.290 x 56.680 | 0.45 |
+
+(the area table, sign-off run of commit c30cd38). The same 6-bit mirror in one row is
+994.6 x 13.8 um (72:1, architecture, section 4). Of the row counts that divide 64, 8 is
+the one nearest square: the planner's bounding box is 260.3 x 91.5 um (2.84) at 4 rows,
+143.4 x 163.6 um (0.88) at 8, 86.4 x 307.6 um (0.28) at 16.
+
+Ratio error of each point (bench mirror_rows: each cell diode-connected on D0, every
+other drain held at V(D0); largest |I(Dk) / (ratio_k Iref) - 1|; extracted with "rc";
+the sign-off run of `signoff run signoff/sicmatch.toml` at commit c30cd38; rows
+mirror_rows_small_ratio, mirror_rows_mid_ratio, mirror_rows_dac_ratio, each at most 1 %,
+the bar of the locked mirror_ratio row):
+
+| cell | Iref | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| mirror_rows_small (nfet W 1 L 1) | 10 uA | 0.555 % | 0.645 % | 0.462 % |
+| mirror_rows_mid (pfet W 2 L 1) | 10 uA | 0.298 % | 0.336 % | 0.261 % |
+| the 6-bit array (nfet W 5 L 7) | 1 uA | 0.079 % | 0.098 % | 0.059 % |
+
+- With "c" extraction (a copy of the configuration with parasitics "c", tt) the three read
+  2.7e-5 %, 5.7e-11 % and 9.1e-8 %: the errors are the wiring's.
+- The 6-bit array with a source column 0.26 um wide reads 0.494 % at tt; 2 um, 0.079 %;
+  4 um, 0.069 % (the library of commit c30cd38 with that width drawn, tt). At 0.26 um the
+  extracted sources of its fingers lay between 0.84 and 2.85 mV, the column's drop; point
+  symmetry cancels only its linear part.
+- mirror_rows_small: D0's and D1's fingers share one source strip between them (the break
+  of their place lies on their drain side); D2's fingers each have a strip of their own,
+  at the row end and at the break. That strip's local interconnect carries twice the
+  current: the sources of D0's and D1's fingers read 1.82 to 1.90 mV, D2's 1.15 to 1.25
+  mV (tt, the extracted netlist); D2 reads 0.555 % high.
 
 ### sic::guardring
 
@@ -477,6 +579,18 @@ no side (a mirror branch or an array group left out of the table), when a net is
 by two sides, and on a garbled or missing extraction; the full list is in the script's
 docstring. Exit 0 is PASS, 1 is a comparison past the limit.
 
+The distance between two centroids is Euclidean, x and y together. A MOS array of rows
+(sic::mirror -rows) is thus held in y to its finger pitch as well, which is less than
+its row pitch (cases mos_y_at_limit: 0.875 um in y alone, PASS; mos_y_past_limit:
+0.880 um, FAIL; pitch 0.870 um; both orders of the sides). The three arrays of lib/points.tcl
+read 0 um for every branch against D0 (make check-centroid, commit c30cd38):
+
+| cell | sides | finger pitch um | dummies |
+|---|---|---|---|
+| mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid | D0 ... D6 | 7.370 | 52 |
+| mirror_rows_small | D0 D1 D2 | 1.370 | 16 |
+| mirror_rows_mid | D0 D1 D2 D3 | 1.370 | 68 |
+
 ## Placing the primitives in a parent
 
 Each command writes NAME.sym with the attribute
@@ -606,7 +720,7 @@ library cell gives:
 | cells | step | message | lines per cell | state |
 |---|---|---|---|---|
 | resarray_res_high_po_0p35_R1_2_R2_20_D_2_l0p51_interdigit, res_small, res_gain, res_three | extraction | device missing 1 terminal; connecting remainder to node SUB | 2 (the two dummy units) | stands; harmless (below) |
-| inp, pair_large, mirror_large, pt_pair; the wrappers inp_pdiff_nwell_met1, gr_pair_large, pt_ring and the parent pair_tail that place such a row | extraction | device missing 1 terminal; connecting remainder to node B | 2 in a mirror (the outermost dummy finger at each row end), 1 in a pair (its right end; the left end carries the balancing strip) | stands; harmless (section sic::pair, extraction warning) |
+| inp, pair_large, mirror_large, mirror_rows_mid, pt_pair; the wrappers inp_pdiff_nwell_met1, gr_pair_large, pt_ring and the parent pair_tail that place such a row | extraction | device missing 1 terminal; connecting remainder to node B | 2 in a mirror (the outermost dummy finger at each row end), 6 in mirror_rows_mid (2 in each of its 3 rows of units; its dummy rows' fingers lie between a B and an S strip), 1 in a pair (its right end; the left end carries the balancing strip) | stands; harmless (section sic::pair, extraction warning) |
 | gr_mirror, gr_pair_large | GDS | CIF error in cell CELL, layer HVI: parent and child disagree on CIF | 0 (2 at def68f5) | drawn away (below) |
 | the wrappers, when a wrapped row labels a pin at two tracks | extraction | Label "S" attached to more than one unconnected node | 0 | drawn away: a wrapper labels each inner pin once (below) |
 

@@ -46,6 +46,29 @@ drains' figure; the drains are balanced by the strip between the two left dummie
 | mirror_cap | d0_ff, d1_ff | 11.253, 11.282 | 11.371, 11.401 | 11.124, 11.152 |
 | mirror_cap | d2_ff | 29.399 | 29.799 | 29.013 |
 
+## Arrays of rows (bench mirror_rows)
+
+Run: `signoff run signoff/sicmatch.toml`, configuration signoff/sicmatch.toml, commit
+c30cd38, signoff 1.6c, ngspice-45, the three points of sic::mirror -rows extracted with "rc";
+the run ends SIGNOFF PASS. Each cell is diode-connected on D0, every other drain held at
+V(D0) through an ideal source; err_pct is the largest |I(Dk) / (ratio_k Iref) - 1| of
+its outputs.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| mirror_rows_small_ratio (project row) | mirror_rows.err_small_pct | <= 1.0 % | 0.555 % | 0.645 % | 0.462 % |
+| mirror_rows_mid_ratio (project row) | mirror_rows.err_mid_pct | <= 1.0 % | 0.298 % | 0.336 % | 0.261 % |
+| mirror_rows_dac_ratio (project row) | mirror_rows.err_dac_pct | <= 1.0 % | 0.079 % | 0.098 % | 0.059 % |
+
+| bench | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| mirror_rows | vd0_small (V, nfet W 1 L 1, 10 uA) | 1.1028 | 1.1882 | 0.9943 |
+| mirror_rows | vd0_mid (V, pfet W 2 L 1, 10 uA out of D0; S at vdd) | 2.0031 | 1.5709 | 2.4763 |
+| mirror_rows | vd0_dac (V, nfet W 5 L 7, 1 uA) | 0.8886 | 0.9847 | 0.7552 |
+
+The README (sic::mirror, "Arrays of rows") gives what the errors come from: with "c"
+extraction they read 2.7e-5 %, 5.7e-11 % and 9.1e-8 % at tt.
+
 ## Wire resistance: before and after
 
 The same benches with "c" (pair, mirror; commit c203892) and with "rc" on the library of

@@ -37,3 +37,10 @@ stays open until that test has run on the built part and met its row.
 | readable symbols | gates left, drains right, source and body top and bottom, D0 beside G, pin directions, a drawing per kind | sic::views::symbol and its layout procs; tests/tcl/views.test (sides per kind, D0 next to G, directions, grid); tests/py/test_netlist.py (every committed symbol netlists each pin on its net; a pin 10 units off floats) | met; crossings of the G wire in a mirror and of a pair's second gate lead stand (no dot) |
 | pictures and numbers | a KLayout picture of every reference cell, by a make target; an area table from a named run | tools/render_cells.py (`make pictures`, doc/pictures, text chunks name generator and commit); tools/area_table.py (`make area-table`, doc/area.md); tests/py/test_render_cells.py, test_area_table.py, test_points.py | met |
 | one doc folder, lean tools | doc/ only; hand_rc.py in proportion; hand_rc page's commit; Magic batch scripts in proportion | doc/ (docs/ removed, references updated); tools/hand_rc.py 148 lines with tests on both bounds, a factor of 2, a missing input (tests/py/test_hand_rc.py); doc/hand_rc.md names 02a1333; tools/magic_batch.tcl, extract.tcl, gds.tcl 94 lines with their failure tests (test_centroid.py, test_rings.py) | met |
+
+## Issue 12, part "The array the library must draw" (LR-4)
+
+| section | what it asks | answered by | status |
+|---|---|---|---|
+| a two-dimensional common-centroid mirror | sic::mirror -rows N: every branch's centroid at the array's centre in x and y, a ring of dummies, one gate net, each branch's drains on its own track joined across the rows; counts refused by name | sic::plan::grid, rowruns, mosgrid (lib/plan.tcl), sic::mirror_grid (lib/pair.tcl); tests/tcl/rows.test (centroids in x and y over 25 ratio and row counts in both orders, refusals just past a row count, -rows 1 byte for byte, one piece a net); README, sic::mirror, "Arrays of rows" | met |
+| three parameter points, the 6-bit array among them | DRC, LVS, extraction and the centroid check clean in x and y; the 6-bit array near square | points mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid (143.400 x 163.580 um, aspect 0.88), mirror_rows_small, mirror_rows_mid in signoff/sicmatch.toml ("rc"); bench mirror_rows, rows mirror_rows_*_ratio; tools/centroid_cells.txt; cases mos_y_at_limit, mos_y_past_limit (tests/py/test_centroid.py) | met: sign-off run at c30cd38 SIGNOFF PASS; ratio errors 0.059 to 0.645 % (limit 1 %); every branch 0 um from D0 |
