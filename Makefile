@@ -2,7 +2,8 @@
 #   make lib             draws every parameter point of lib/points.tcl into build/lib/
 #   make benches         netlists the xschem testbenches into build/benches/
 #   make examples        netlists the example parent cells' schematics into build/examples/
-#   make block B=NAME    draws the block's primitives (blocks/NAME/points.tcl) into build/NAME/,
+#   make block B=NAME    draws the block's primitives (blocks/NAME/points.tcl) and, where the
+#                        block has one, its layout (blocks/NAME/layout.tcl) into build/NAME/,
 #                        netlists every schematic of blocks/NAME/ there, checks build/NAME/NAME.spice
 #   make check-centroid  the centroid check on the matched cells of build/lib/
 #   make check-rings     the ring and shield rule script on the sic::guardring cells
@@ -50,8 +51,8 @@ examples: $(EXAMPLES)
 build/examples/%.spice: examples/$$*/$$*.sch examples/xschemrc tools/netlist.sh $(SYMVIEWS)
 	tools/netlist.sh examples/xschemrc build/examples $<
 
-# make block B=NAME: the block's primitives drawn in Magic by blocks/NAME/points.tcl
-# (tools/make_block.tcl), every schematic of blocks/NAME/ netlisted with blocks/NAME/xschemrc
+# make block B=NAME: the block's primitives drawn in Magic by blocks/NAME/points.tcl, then
+# its layout by blocks/NAME/layout.tcl where the folder holds one (tools/make_block.tcl), every schematic of blocks/NAME/ netlisted with blocks/NAME/xschemrc
 # (tools/netlist.sh), then the block's netlist checked: no '?', and inside .subckt NAME
 # only its own subcircuits and the kit's devices (tools/block_netlist.py).
 block:

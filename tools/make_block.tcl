@@ -1,5 +1,6 @@
 # Draws the parameter points of one block (blocks/NAME/points.tcl, given as SIC_POINTS)
-# into the folder given as SIC_OUTDIR.
+# into the folder given as SIC_OUTDIR; then, when the block's folder holds layout.tcl, the
+# block's layout (placement and routing of the drawn cells) into the same folder.
 # Run by `make block B=NAME`: magic -dnull -noconsole -rcfile $(MAGICRC) tools/make_block.tcl
 lappend auto_path [file join [pwd] lib]
 package require sicmatch
@@ -18,6 +19,14 @@ sic::outdir $::env(SIC_OUTDIR)
 if {[catch {uplevel #0 [list source $points]} err]} {
     puts stderr "make_block: $points: $err"
     exit 1
+}
+set layout [file join [file dirname $points] layout.tcl]
+if {[file isfile $layout]} {
+    if {[catch {uplevel #0 [list source $layout]} err]} {
+        puts stderr "make_block: $layout: $err"
+        exit 1
+    }
+    puts "make_block: ran $layout"
 }
 set cells [glob -nocomplain -directory $::env(SIC_OUTDIR) *.mag]
 if {[llength $cells] == 0} {
