@@ -265,11 +265,14 @@ proc trimdac::block {args} {
     return $name
 }
 
-trimdac::draw_missing
-trimdac::block -array dac_array -name trimdac
-trimdac::block -array dac_array_sbs -name trimdac_sbs
+# trimdac_procs_only set before sourcing: the procs alone (tests/py/test_trimdac_layout.py)
+if {![info exists ::trimdac_procs_only]} {
+    trimdac::draw_missing
+    trimdac::block -array dac_array -name trimdac
+    trimdac::block -array dac_array_sbs -name trimdac_sbs
+}
 
-if {[info exists trimdac_alone]} {
+if {[info exists trimdac_alone] && ![info exists ::trimdac_procs_only]} {
     puts "trimdac: drew trimdac and trimdac_sbs into [sic::outdir]"
     quit -noprompt
 }
