@@ -4,7 +4,8 @@
 #   make examples        netlists the example parent cells' schematics into build/examples/
 #   make block B=NAME    draws the block's primitives (blocks/NAME/points.tcl) and, where the
 #                        block has one, its layout (blocks/NAME/layout.tcl) into build/NAME/,
-#                        netlists every schematic of blocks/NAME/ there, checks build/NAME/NAME.spice
+#                        netlists every schematic of blocks/NAME/ there, checks build/NAME/NAME.spice,
+#                        writes the netlist of each layout variant of blocks/NAME/variants.txt
 #   make check-centroid  the centroid check on the matched cells of build/lib/
 #   make check-rings     the ring and shield rule script on the sic::guardring cells
 #   make signoff         signoff run signoff/sicmatch.toml
@@ -52,22 +53,32 @@ build/examples/%.spice: examples/$$*/$$*.sch examples/xschemrc tools/netlist.sh 
 	tools/netlist.sh examples/xschemrc build/examples $<
 
 # make block B=NAME: the block's primitives drawn in Magic by blocks/NAME/points.tcl, then
-# its layout by blocks/NAME/layout.tcl where the folder holds one (tools/make_block.tcl), every schematic of blocks/NAME/ netlisted with blocks/NAME/xschemrc
-# (tools/netlist.sh), then the block's netlist checked: no '?', and inside .subckt NAME
-# only its own subcircuits and the kit's devices (tools/block_netlist.py).
+# its layout by blocks/NAME/layout.tcl where the folder holds one (tools/make_block.tcl),
+# every schematic of blocks/NAME/ netlisted with blocks/NAME/xschemrc (tools/netlist.sh),
+# then the block's netlist checked: no '?', and inside .subckt NAME only its own
+# subcircuits and the kit's devices (tools/block_netlist.py). A layout variant
+# listed in blocks/NAME/variants.txt (VARIANT OLD=NEW a line) gets its schematic netlist
+# build/NAME/VARIANT.spice: the block's with the placed cell OLD exchanged for NEW
+# (tools/variant_netlist.py).
 block:
 	@test -n "$(B)" || { echo "make block: name the block, e.g. make block B=irs_amp" >&2; exit 2; }
 	@test -f blocks/$(B)/points.tcl || { echo "make block: no blocks/$(B)/points.tcl" >&2; exit 2; }
 	@$(MAKE) --no-print-directory build/$(B)/.block
 
-build/%/.block: $$(wildcard blocks/$$*/*.tcl blocks/$$*/*.sch blocks/$$*/*.sym blocks/$$*/xschemrc \
-    blocks/$$*/symbols/*) $(wildcard lib/*.tcl) tools/make_block.tcl tools/netlist.sh tools/block_netlist.py
+build/%/.block: $$(wildcard blocks/$$*/*.tcl blocks/$$*/*.sch blocks/$$*/*.sym blocks/$$*/xschemrc blocks/$$*/variants.txt \
+    blocks/$$*/symbols/*) $(wildcard lib/*.tcl) tools/make_block.tcl tools/netlist.sh tools/block_netlist.py \
+    tools/variant_netlist.py
 	rm -rf build/$* && mkdir -p build/$*
 	SIC_OUTDIR=build/$* SIC_POINTS=blocks/$*/points.tcl $(MAGIC) tools/make_block.tcl \
 	  > build/$*/make_block.log 2>&1 || { cat build/$*/make_block.log; exit 1; }
 	tail -n 1 build/$*/make_block.log
 	for s in blocks/$*/*.sch; do tools/netlist.sh blocks/$*/xschemrc build/$* $$s || exit 1; done
 	$(PYTHON) tools/block_netlist.py build/$*/$*.spice --top $*
+	if [ -f blocks/$*/variants.txt ]; then \
+	  awk '!/^#/ && NF' blocks/$*/variants.txt | while read -r name swap; do \
+	    $(PYTHON) tools/variant_netlist.py build/$*/$*.spice --top $* --name $$name \
+	      --swap $$swap --cell build/$*/$${swap#*=}.spice -o build/$*/$$name.spice || exit 1; \
+	  done; fi
 	touch $@
 
 # The matched cells and the nets that name their sides: tools/centroid_cells.txt.
