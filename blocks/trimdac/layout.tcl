@@ -14,9 +14,9 @@
 # one per bit drain); then a column of six bands, bit 0 lowest, each band one switch, one
 # dac_invn and one dac_invp in a row. A cell's metal2 tracks run its whole width, so a
 # link is a metal2 extension of a track past the cell's end to a metal3 wire in a gap
-# (via2), or a metal3 wire over the cells with a via2 on a track. With the 8-row array each
-# band's switch source track lies on a track of its bit's drain: the drain's link is one
-# straight metal2 line.
+# (via2), or a metal3 wire over the cells with a via2 on a track. A band whose switch
+# source track lies on a track of its bit's drain links them by one straight metal2 line:
+# 6 of 6 bands in trimdac, 2 of 6 in trimdac_sbs (the run prints the count per cell).
 #
 # Run by `make block B=trimdac` (tools/make_block.tcl sources it after the block's
 # points.tcl, with [sic::outdir] set to build/trimdac), or alone, from the project's root:
@@ -57,6 +57,8 @@ namespace eval trimdac {
     # band pitch (um) and the least distance between two bands' origins
     variable band_pitch 18.0
     variable band_min 12.0
+    # per drawn cell: aligned (bands whose drain link is one straight line), bands (origins)
+    variable report {}
 }
 
 # trimdac::draw_missing: each primitive of the block that [sic::outdir] lacks, drawn.
@@ -160,18 +162,30 @@ proc trimdac::block {args} {
     lassign [sic::bbox dac_invp] px0 py0 px1 py1
     set xp [sic::kit::snap [expr {$x4 + 3.0 - $px0}]]
 
-    # band origins: nominal at band_pitch about the array's centre; with a drain track of
-    # the bit within reach, moved so the switch's lower source track lies on it
+    # band origins: nominal at band_pitch about the array's centre. Where a track of the
+    # bit's drain lies within half a band pitch of the nominal place of the switch's lower
+    # source track, and at least band_min above the band below, the band moves so that
+    # the source track lies on it (the nearest such track): the drain's link is then one
+    # straight metal2 line. Otherwise the band stays nominal and a channel wire joins them.
     set sw [sic::pins dac_sw]
     set sws [lindex [centres $sw S] 0]
     set bands {}
+    set aligned 0
     for {set k 0} {$k < 6} {incr k} {
         set nominal [expr {$yc + ($k - 2.5) * $band_pitch}]
+        set cands {}
+        foreach t [centres $ap D[expr {$k + 1}]] {
+            if {![llength $bands] || $t - $sws - [lindex $bands end] >= $band_min} { lappend cands $t }
+        }
+        set y [sic::kit::snap $nominal]
         set dtrack [nearest [centres $ap D[expr {$k + 1}]] [expr {$nominal + $sws}]]
-        if {abs($dtrack - ($nominal + $sws)) <= $band_pitch / 2.0 - $band_min / 2.0} {
-            set y [sic::kit::snap [expr {$dtrack - $sws}]]
-        } else {
-            set y [sic::kit::snap $nominal]
+        if {[llength $cands]} {
+            set t [nearest $cands [expr {$nominal + $sws}]]
+            if {abs($t - ($nominal + $sws)) <= $band_pitch / 2.0} {
+                set y [sic::kit::snap [expr {$t - $sws}]]
+                set dtrack $t
+                incr aligned
+            }
         }
         if {[llength $bands] && $y - [lindex $bands end] < $band_min} {
             error "trimdac: bands [expr {$k - 1}] and $k lie [expr {$y - [lindex $bands end]}] um apart (least $band_min)"
@@ -179,6 +193,9 @@ proc trimdac::block {args} {
         lappend bands $y
         set dtr($k) $dtrack
     }
+    variable report
+    dict set report $name aligned $aligned
+    dict set report $name bands $bands
 
     set shapes {}; set labels {}; set lines {}
     set place [list [list $array 0 0 N]]
@@ -274,5 +291,8 @@ if {![info exists ::trimdac_procs_only]} {
 
 if {[info exists trimdac_alone] && ![info exists ::trimdac_procs_only]} {
     puts "trimdac: drew trimdac and trimdac_sbs into [sic::outdir]"
+    dict for {cell r} $trimdac::report {
+        puts "trimdac: $cell: [dict get $r aligned] of 6 bands on a drain track"
+    }
     quit -noprompt
 }
