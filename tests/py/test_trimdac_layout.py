@@ -64,7 +64,14 @@ def drawn(tmp_path_factory):
     proc = magic(LAYOUT, out)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     assert "trimdac: drew trimdac and trimdac_sbs" in proc.stdout, proc.stdout + proc.stderr
+    out.joinpath("stdout.txt").write_text(proc.stdout)
     return out
+
+
+def test_every_band_of_trimdac_lies_on_a_drain_track(drawn):
+    # the 8-row array has a track of every drain in every row: each bit's switch source
+    # track lies on one of its drain's tracks (one straight metal2 link)
+    assert "trimdac: trimdac: 6 of 6 bands on a drain track" in (drawn / "stdout.txt").read_text()
 
 
 @pytest.mark.parametrize("cell", ["trimdac", "trimdac_sbs"])
