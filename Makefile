@@ -11,8 +11,8 @@
 #   make pictures        doc/pictures/CELL.png of every cell of tools/points.py (KLayout)
 #   make area-table      doc/area.md: the area of every cell, from the last sign-off run
 #   make test            the test command: unit tests, lib, own checks, sign-off of sicmatch,
-#                        the block irs_amp and its sign-off, pending list, then the two
-#                        sign-offs' verdict lines, last
+#                        the blocks irs_amp and trimdac and their sign-offs, pending list,
+#                        then the three sign-offs' verdict lines, last
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -25,6 +25,10 @@ SYMVIEWS := $(wildcard symbols/*.sym symbols/*.spice)
 # What the irs_amp benches place: the block's symbol and schematics, its primitives'
 # committed views.
 IRSVIEWS := $(wildcard blocks/irs_amp/*.sym blocks/irs_amp/*.sch blocks/irs_amp/symbols/*)
+# What the trimdac benches place: the block's symbol and schematic, its unit array's
+# committed views, and its sizes (the dnl bench's ibias).
+DACVIEWS := $(wildcard blocks/trimdac/*.sym blocks/trimdac/*.sch blocks/trimdac/sizes.tcl \
+    blocks/trimdac/symbols/*)
 
 .PHONY: lib benches examples block check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
 
@@ -40,7 +44,7 @@ build/lib/.stamp: $(LIBSRC)
 benches: $(BENCHES)
 
 # tools/netlist.sh runs xschem and fails on a placed symbol whose subcircuit it cannot find.
-build/benches/%.spice: benches/%.sch benches/xschemrc tools/netlist.sh $(SYMVIEWS) $(IRSVIEWS)
+build/benches/%.spice: benches/%.sch benches/xschemrc tools/netlist.sh $(SYMVIEWS) $(IRSVIEWS) $(DACVIEWS)
 	tools/netlist.sh benches/xschemrc build/benches $<
 
 examples: $(EXAMPLES)
@@ -133,10 +137,11 @@ pending:
 	@echo "signoff/pending: what is open"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# The sign-offs' output goes to build/signoff.txt (sicmatch) and build/signoff_irs_amp.txt
-# as well; their verdict lines are printed again as the last lines of `make test`.
-# irs_amp is signed off on its schematic netlist, build/irs_amp/irs_amp.spice, which
-# `make block B=irs_amp` writes: its sign-off cannot run before that target succeeds.
+# The sign-offs' output goes to build/signoff.txt (sicmatch), build/signoff_irs_amp.txt and
+# build/signoff_trimdac.txt as well; their verdict lines are printed again as the last
+# lines of `make test`. irs_amp and trimdac are signed off on their schematic netlists,
+# build/irs_amp/irs_amp.spice and build/trimdac/trimdac.spice, which `make block B=...`
+# writes: a block's sign-off cannot run before that target succeeds.
 test: test-tcl test-py lib benches examples check-centroid check-rings
 	signoff run signoff/sicmatch.toml > build/signoff.txt 2>&1; rc=$$?; \
 	  cat build/signoff.txt; exit $$rc
@@ -144,11 +149,16 @@ test: test-tcl test-py lib benches examples check-centroid check-rings
 	$(MAKE) --no-print-directory block B=irs_amp
 	signoff run signoff/irs_amp.toml > build/signoff_irs_amp.txt 2>&1; rc=$$?; \
 	  cat build/signoff_irs_amp.txt; exit $$rc
+	$(MAKE) --no-print-directory block B=trimdac
+	signoff run signoff/trimdac.toml > build/signoff_trimdac.txt 2>&1; rc=$$?; \
+	  cat build/signoff_trimdac.txt; exit $$rc
 	$(MAKE) --no-print-directory pending
 	@echo "verdict of signoff run signoff/sicmatch.toml (build/signoff.txt):"
 	@tail -n 1 build/signoff.txt
 	@echo "verdict of signoff run signoff/irs_amp.toml (build/signoff_irs_amp.txt):"
 	@tail -n 1 build/signoff_irs_amp.txt
+	@echo "verdict of signoff run signoff/trimdac.toml (build/signoff_trimdac.txt):"
+	@tail -n 1 build/signoff_trimdac.txt
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ What is built, and what is open:
 |---|---|
 | the six commands (sic::pair, mirror, resarray, caparray, pnparray, guardring) and the placing commands (sic::pins, bbox, parent) | built; 19 parameter points and one example parent cell signed off in signoff/sicmatch.toml (DRC, LVS, extraction, one bench per primitive at 3 corners) |
 | irs_amp, the inherent-resistance current-sense amplifier | schematic built (blocks/irs_amp, `make block B=irs_amp`), sized by sizing/size_irs.py; its rows held on the schematic in signoff/irs_amp.toml at 7 corners; layout, trim, bandgap and start-up not built (signoff/pending) |
-| trimdac, its 6-bit trim DAC | not built; every row in signoff/pending |
+| trimdac, its 6-bit trim DAC | schematic built (blocks/trimdac, `make block B=trimdac`): 64 units of 70 um2 in one sic::mirror, PMOS steering switches, 3.3 V inverters; row dnl held on the schematic in signoff/trimdac.toml at 7 corners x 30 samples (the doc folder's page "trimdac: the 6-bit trim DAC"); layout, its side-by-side variant and the MSB-open fault not built (signoff/pending) |
 | the sizing study | built: sizing/size_irs.py, the doc folder's page "Sizing of irs_amp" |
 | the gradient DNL study, make mc, the datasheet | not built; rows in signoff/pending |
 
@@ -32,8 +32,9 @@ every row that is unmet or not built; `make pending` prints it.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that all that failed is on signoff/pending. `make test` prints each configuration's verdict line
-again at its end (the runs' output stays in build/signoff.txt and build/signoff_irs_amp.txt);
-signoff/irs_amp.toml ends SIGNOFF OPEN until the block's layout, trim DAC and bandgap exist.
+again at its end (the runs' output stays in build/signoff.txt, build/signoff_irs_amp.txt and
+build/signoff_trimdac.txt); signoff/irs_amp.toml ends SIGNOFF OPEN until the block's layout,
+trim and bandgap exist, signoff/trimdac.toml until the DAC's layout exists.
 
 ## Set-up on a fresh machine
 
@@ -46,11 +47,12 @@ signoff/irs_amp.toml ends SIGNOFF OPEN until the block's layout, trim DAC and ba
     make benches   # netlists the testbenches into build/benches/
     make examples  # netlists the examples' schematics into build/examples/
     make block B=irs_amp  # draws the block's primitives and netlists its schematics
-                          # into build/irs_amp/
+                          # into build/irs_amp/ (B=trimdac: the same for trimdac)
     make test      # the test command: tcltest, pytest, lib, benches, examples, centroid
                    # check, ring and shield check, signoff run signoff/sicmatch.toml, the
-                   # hand comparisons (check-hand), the block irs_amp and signoff run
-                   # signoff/irs_amp.toml, signoff/pending, then both verdict lines
+                   # hand comparisons (check-hand), the blocks irs_amp and trimdac and
+                   # signoff run signoff/irs_amp.toml and signoff/trimdac.toml,
+                   # signoff/pending, then the three verdict lines
 
 CI runs `.ci/run`, which installs requirements.txt and calls `make test`.
 The bench figures of every primitive at the three corners are in the doc folder's page
