@@ -54,7 +54,14 @@ schematic netlist, 7 corners); sizing/compare_irs.py --flavor block --corner tt 
 | second review, case 1 | X1, X2, outp, outn settle after small steps of d and VCM | bench settle (benches/tb_irs_settle.sch), project row settle/schematic: 1 at all 7 corners; band 1 % from 318.3 ns | met on the schematic; trim codes 0 and 63 wait for the DAC; the extracted block waits for the layout |
 | the mismatch of a multi-finger line | a schematic MC draws mismatch as the layout does | lib/views.tcl writes mult = m on MOS lines (tcltest mirror-spice-mult-1); before it, the kit drew one finger's mismatch per line, and the block's schematic read sigma(Vos1 - Vos2) 5.39 mV against 2.15 mV | met |
 
-## Issue 12: trimdac on its schematic
+## Issue 12, part "The array the library must draw" (LR-4)
+
+| section | what it asks | answered by | status |
+|---|---|---|---|
+| a two-dimensional common-centroid mirror | sic::mirror -rows N: every branch's centroid at the array's centre in x and y, a ring of dummies, one gate net, each branch's drains on its own track joined across the rows; counts refused by name | sic::plan::grid, rowruns, mosgrid (lib/plan.tcl), sic::mirror_grid (lib/pair.tcl); tests/tcl/rows.test (centroids in x and y over 25 ratio and row counts in both orders, refusals just past a row count, -rows 1 byte for byte, one piece a net); README, sic::mirror, "Arrays of rows" | met |
+| three parameter points, the 6-bit array among them | DRC, LVS, extraction and the centroid check clean in x and y; the 6-bit array near square | points mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid (143.400 x 163.580 um, aspect 0.88), mirror_rows_small, mirror_rows_mid in signoff/sicmatch.toml ("rc"); bench mirror_rows, rows mirror_rows_*_ratio; tools/centroid_cells.txt; cases mos_y_at_limit, mos_y_past_limit (tests/py/test_centroid.py) | met: sign-off run at c30cd38 SIGNOFF PASS; ratio errors 0.059 to 0.645 % (limit 1 %); every branch 0 um from D0 |
+
+## Issue 12, parts "The block" and "Sign-off": trimdac on its schematic
 
 Runs: `signoff run signoff/trimdac.toml` at commit 6eba119 (the schematic netlist of
 `make block B=trimdac`, 7 corners x 30 samples); `signoff sim signoff/trimdac.toml dnl
