@@ -16,12 +16,11 @@ proc trimdac::size_of {name} {
     return $::trimdac::size($name)
 }
 
-# The unit array: one sic::mirror of 64 units, D0 the reference unit (diode-connected on
-# ibias in trimdac.sch), D1 to D6 the bits b0 to b5 (1, 2, 4, 8, 16, 32 units), one gate
-# net G, source and body on vss; a dummy unit at each row end.
-# Drawn here as one row. The two-dimensional array takes `-rows 8` (8 x 8 units) after
-# `-pattern centroid`, once sic::mirror has -rows (branch i12-rows); its pins are the same
-# (D0 ... D6 G S B), so trimdac.sch does not change.
+# The unit array: one sic::mirror of 64 units in a point-symmetric array of
+# trimdac::size(unit_rows) rows (8 x 8), D0 the reference unit (diode-connected on ibias in
+# trimdac.sch), D1 to D6 the bits b0 to b5 (1, 2, 4, 8, 16, 32 units), one gate net G,
+# source and body on vss; dummy fingers at each row end and a dummy row at the bottom and
+# at the top.
 sic::mirror -dev nfet_g5v0d10v5 -w [trimdac::size_of unit_w] -l [trimdac::size_of unit_l] \
     -nf [trimdac::size_of unit_nf] -ratio [trimdac::size_of unit_ratio] -pattern centroid \
-    -name trimdac_units
+    -rows [trimdac::size_of unit_rows] -name trimdac_units

@@ -6,6 +6,7 @@ set trimdac::size(unit_w) 5                          ;# um, finger width of one 
 set trimdac::size(unit_l) 7                          ;# um, length of one unit
 set trimdac::size(unit_nf) 2                         ;# fingers of one unit: 70 um2 of gate (design review DR-9)
 set trimdac::size(unit_ratio) {1 1 2 4 8 16 32}      ;# units, mirror branches: D0 reference (ibias), D1 to D6 bits b0 to b5
+set trimdac::size(unit_rows) 8                       ;# rows of the unit array (sic::mirror -rows): 8 x 8 units
 set trimdac::size(iu) 18.9n                          ;# A, unit current Iu = step / R1 = 190 uV / 10.06 kOhm (tt); the bench's ibias (D0 is one unit)
 set trimdac::size(sw_w) 2                            ;# um, width of each PMOS steering switch
 set trimdac::size(sw_l) 0.5                          ;# um, length of each steering switch

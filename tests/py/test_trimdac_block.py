@@ -123,10 +123,11 @@ def test_every_entry_is_read_and_every_size_read_is_an_entry():
     assert entries - read == set(), "entries of sizes.tcl that nothing reads"
 
 
-def test_the_unit_array_is_64_units_of_at_least_70_um2():
+def test_the_unit_array_is_64_units_of_at_least_70_um2_in_8_rows():
     sizes = read_sizes()
     ratio = [int(v) for v in sizes["unit_ratio"].split()]
     assert ratio == [1, 1, 2, 4, 8, 16, 32]
+    assert int(sizes["unit_rows"]) == 8, "a near-square array: 8 rows of 8 units"
     area = float(sizes["unit_w"]) * float(sizes["unit_l"]) * int(sizes["unit_nf"])
     assert area >= 70.0, "design review DR-9: at least 70 um2 of NMOS gate per unit"
 
