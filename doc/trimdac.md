@@ -4,18 +4,18 @@ The offset trim of irs_amp (architecture, sections 3 and 4): a 6-bit binary-weig
 current-steering DAC. Built here on its schematic; the layout, its side-by-side variant and
 the MSB-open fault are not built (signoff/pending).
 
-Runs named below: `signoff run signoff/trimdac.toml` at commit 6eba119 (signoff 1.6c,
+Runs named below: `signoff run signoff/trimdac.toml` at commit 0c6fe79 (signoff 1.6c,
 ngspice-45, the 7 corners of the trimdac limits, 30 fixed-seed samples each, on the
 schematic netlist build/trimdac/trimdac.spice of `make block B=trimdac`); `signoff sim
 signoff/trimdac.toml dnl --schematic --corner C --samples 0` and `... unit --schematic
---corner C` at each corner, commit 6eba119; `signoff sim signoff/trimdac.toml dnl
---schematic --corner tt_cold --samples 300`, commit 6eba119.
+--corner C` at each corner, commit 0c6fe79; `signoff sim signoff/trimdac.toml dnl
+--schematic --corner tt_cold --samples 300`, commit 0c6fe79.
 
 ## The block
 
 | part | what | sizes (blocks/trimdac/sizes.tcl) |
 |---|---|---|
-| unit array xunits | one `sic::mirror -dev nfet_g5v0d10v5 -ratio {1 1 2 4 8 16 32} -pattern centroid` (cell trimdac_units): D0 the reference unit, D1 to D6 bits b0 to b5; one gate net G; source and body on vss; one dummy finger at each row end | unit W 5 um, L 7 um, 2 fingers: 70 um2 of gate; 64 units, 4550 um2 with the dummies |
+| unit array xunits | one `sic::mirror -dev nfet_g5v0d10v5 -ratio {1 1 2 4 8 16 32} -pattern centroid -rows 8` (cell trimdac_units): 8 rows of 8 units, D0 the reference unit, D1 to D6 bits b0 to b5; one gate net G; source and body on vss; a dummy finger at each row end and a dummy row at the bottom and at the top (52 dummy fingers) | unit W 5 um, L 7 um, 2 fingers: 70 um2 of gate; 64 units, 4480 um2 (dummies 1820 um2) |
 | reference | D0 and G on pin ibias: the bench's current Iu flows into the diode-connected unit | Iu = 18.9 nA |
 | steering switches | per bit k, MSPk from dbk to iout_p, MSNk from dbk to iout_n; pfet_g5v0d10v5, body on vdd | W 2 um, L 0.5 um |
 | inverters | per bit k, b[k] to bnk (gate of MSPk), bnk to bpk (gate of MSNk); pfet_g5v0d10v5 and nfet_g5v0d10v5 from vdd to vss | NMOS W 1, L 0.5 um; PMOS W 2, L 0.5 um |
@@ -24,7 +24,7 @@ signoff/trimdac.toml dnl --schematic --corner C --samples 0` and `... unit --sch
   from iout_p. Bit k low: the same units sink from iout_n. Code k: k Iu into iout_p,
   (63 - k) Iu into iout_n.
 - Every unit conducts in every code: the sum I(iout_p) + I(iout_n) reads the same at all 64
-  codes to the printed 0.1 nA (1205.5 to 1208.4 nA over the 7 corners, mismatch-free).
+  codes to the printed 0.1 nA (1205.5 to 1208.3 nA over the 7 corners, mismatch-free).
 - PMOS switches: the kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise power
   (architecture, section 3, known risks), and the DAC sits on X1 and X2 of irs_amp, whose
   noise bench counts such generators (row noise_generators).
@@ -32,10 +32,10 @@ signoff/trimdac.toml dnl --schematic --corner C --samples 0` and `... unit --sch
 - No ideal element: tools/block_netlist.py on build/trimdac/trimdac.spice (2 subcircuits,
   45 device lines: 20 nfet_g5v0d10v5, 24 pfet_g5v0d10v5 lines; the array's branches are one
   line each with mult).
-- The two-dimensional array: blocks/trimdac/points.tcl draws the one-row mirror now and says
-  where `-rows 8` goes (8 x 8 units) once sic::mirror has -rows; the pins stay D0 ... D6 G S
-  B, so trimdac.sch does not change. The committed symbol and subcircuit
-  (blocks/trimdac/symbols/) are then redrawn; [[rebuilt]] holds them to the built ones.
+- The two-dimensional array: the same call as the library's 6-bit point
+  mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid, 143.400 x 163.580 um, aspect
+  0.88 (the README's area table, sign-off run at c30cd38). The committed symbol and
+  subcircuit (blocks/trimdac/symbols/) are held to the built ones by [[rebuilt]].
 
 ## Sizing
 
@@ -47,6 +47,7 @@ sizes.tcl is hand-written. Each number and its source:
 | R1 | 10.06 kOhm at tt | the same page, gain network table |
 | Iu | 190 uV / 10.06 kOhm = 18.9 nA | trimdac::size(iu); ibias = Iu (D0 is one unit) |
 | unit gate area | 5 x 7 x 2 = 70 um2 | design review DR-9: >= 70 um2 of NMOS gate per unit in weak inversion |
+| rows | 8 | 64 units in 8 rows of 8: the near-square array of the plan (architecture, section 4) |
 | sigma_Vt of one unit | 8.2 mV.um / sqrt(70 um2) = 0.980 mV | the kit's sw_mm_vth0 of nfet_g5v0d10v5 (8.2e-3, divided by sqrt(l w mult)) |
 
 Iu over the 7 corners. ibias comes from the bench: 18.9 nA at every corner. The output units
@@ -57,12 +58,12 @@ unit runs at Vds = Vgs (0.45 to 0.80 V), the outputs at 1.80 V. Later Iu comes f
 A step change is a change of trimdac::size(iu), not of the array.
 
 Over that range the DNL does not move: tt_cold sample 5 (the worst sample of the sign-off)
-reads dnl_min_lsb -0.6177, -0.6203 and -0.6236 at ibias 16.7, 18.9 and 22.0 nA (the
-sign-off's deck of that sample from the 300-sample run, commit 6eba119, IBIAS edited, run by
+reads dnl_min_lsb -0.4308, -0.4327 and -0.4350 at ibias 16.7, 18.9 and 22.0 nA (the
+sign-off's deck of that sample from the 300-sample run, commit 0c6fe79, IBIAS edited, run by
 hand with ngspice -b).
 
 gm/Id of the output units at Iu (bench unit, benches/tb_trimdac_unit.sch: ibias at Iu and
-1.01 Iu, gm/Id = ln(isum ratio) / dV(ibias)), commit 6eba119:
+1.01 Iu, gm/Id = ln(isum ratio) / dV(ibias)), commit 0c6fe79:
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -78,8 +79,9 @@ gm/Id of the output units at Iu (bench unit, benches/tb_trimdac_unit.sch: ibias 
 - The DNL at the MSB step (31 -> 32) sets 32 units against 31: sigma = sqrt(63) sigma_u =
   7.94 x 2.195 % = 0.174 LSB at -40 C (0.136 LSB at 27 C). -1 LSB lies 5.7 sigma away.
 - Against the simulation: 300 samples at tt_cold (seeds 1 to 300) give sigma(dnl_msb_lsb)
-  0.180 LSB (1.03 x the prediction), mean +0.009 LSB; least dnl_min_lsb -0.620 (sample 5),
-  mean -0.127; largest inl_abs_lsb 0.311. 42.7 s of wall time, 155 s of CPU on 8 cores.
+  0.183 LSB (1.05 x the prediction), mean +0.009 LSB; least dnl_min_lsb -0.472 (sample
+  108), mean -0.129; largest inl_abs_lsb 0.312. 26.1 s of wall time, 182 s of CPU on 8
+  cores.
 
 ## The dnl bench and its figures
 
@@ -104,28 +106,28 @@ and no figure). tests/py/test_trimdac_bench.py runs the deck on an ideal stand-i
 code drives its bits, an MSB step at -1.002 and -0.998 LSB, a stand-in that does not
 respond. With ngspice's default tolerances the deck's currents at tt equal those with
 reltol 1e-6 and abstol 1e-15 within 1.0e-14 A (2.6e-7 LSB) (the sign-off's tt deck, commit
-6eba119, run by hand with ngspice -b both ways); the stand-in needs the tight ones (its
+0c6fe79, run by hand with ngspice -b both ways); the stand-in needs the tight ones (its
 branch currents change by 6e-5 of themselves near DNL -1).
 
 ## Results on the schematic
 
-`signoff run signoff/trimdac.toml`, commit 6eba119: SIGNOFF OPEN (spec: dnl stands in
+`signoff run signoff/trimdac.toml`, commit 0c6fe79: SIGNOFF OPEN (spec: dnl stands in
 signoff/pending until the layout exists; dnl/schematic met; lock and rebuilt pass; drc,
 lvs, pex and lef not applicable, no layout).
 
 | row | figure | limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| dnl, least of 30 samples | dnl.dnl_min_lsb | >= -1 LSB | -0.4854 | -0.6203 | -0.3889 | -0.6206 | -0.3890 | -0.6200 | -0.3888 |
-| dnl, greatest of 30 samples | dnl.dnl_min_lsb | | -0.0291 | -0.0374 | -0.0231 | -0.0375 | -0.0232 | -0.0372 | -0.0230 |
-| inl (stretch), largest of 30 | dnl.inl_abs_lsb | <= 1 LSB | 0.2436 | | | | | | |
-| mismatch-free | dnl.dnl_min_lsb | | -0.00057 | -0.00083 | -0.00016 | -0.00104 | -0.00024 | -0.00059 | -0.00019 |
-| mismatch-free | dnl.inl_abs_lsb | | 0.00044 | 0.00054 | 0.00031 | 0.00059 | 0.00033 | 0.00049 | 0.00039 |
+| dnl, least of 30 samples | dnl.dnl_min_lsb | >= -1 LSB | -0.3386 | -0.4327 | -0.2712 | -0.4330 | -0.2713 | -0.4324 | -0.2711 |
+| dnl, greatest of 30 samples | dnl.dnl_min_lsb | | -0.0185 | -0.0235 | -0.0150 | -0.0235 | -0.0149 | -0.0235 | -0.0150 |
+| inl (stretch), largest of 30 | dnl.inl_abs_lsb | <= 1 LSB | 0.1749 | | | | | | |
+| mismatch-free | dnl.dnl_min_lsb | | -0.00076 | -0.00101 | -0.00030 | -0.00123 | -0.00049 | -0.00078 | -0.00019 |
+| mismatch-free | dnl.inl_abs_lsb | | 0.00052 | 0.00063 | 0.00042 | 0.00067 | 0.00044 | 0.00057 | 0.00041 |
 | mismatch-free | dnl.lsb_na | | 38.278 | 38.287 | 38.335 | 38.271 | 38.311 | 38.303 | 38.361 |
 
 - The worst sample is sample 5 at every corner (seed k at every corner draws the same
-  mismatch), at the MSB step: bit b5 -0.97 % and b4 +1.35 % against 2^k times the
-  sample's mean unit current (ss_cold). The cold corners read worse by the ratio of gm/Id (22.4 / 17.5 = 1.28 against
-  -0.6206 / -0.4854 = 1.28).
+  mismatch), at the MSB step: bit b5 -0.68 % and b4 +1.05 % against 2^k times the
+  sample's mean unit current (ss_cold). The cold corners read worse by the ratio of gm/Id
+  (22.4 / 17.5 = 1.28 against -0.4330 / -0.3386 = 1.28).
 - The inl row runs at tt only (the limits' corners).
 - Not run: outputs at other voltages than 1.80 V (the row's condition; in irs_amp X1 and X2
   follow VCM over 1.60 to 1.98 V); the dac_msb_open fault and the rows after extraction
@@ -134,8 +136,8 @@ lvs, pex and lef not applicable, no layout).
 ## Runs and time
 
 One `signoff run signoff/trimdac.toml`: 210 ngspice runs of the dnl bench (7 corners x 30
-samples; the inl row reads the tt samples of the same runs). Commit 6eba119: 33.0 s of wall
-time, 115 s of CPU (103.7 s user, 11.4 s system) on 8 cores: 0.55 CPU-s per run. One
+samples; the inl row reads the tt samples of the same runs). Commit 0c6fe79: 30.2 s of wall
+time, 120 s of CPU (106.8 s user, 13.4 s system) on 8 cores: 0.57 CPU-s per run. One
 `signoff sim ... dnl --schematic --corner C --samples 0` (one ngspice run and the sign-off's
-own set-up) takes 1.24 to 1.67 s of wall time. The unit bench has no row and is not run by
+own set-up) takes 1.22 to 1.44 s of wall time. The unit bench has no row and is not run by
 `signoff run`.
