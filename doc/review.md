@@ -60,3 +60,15 @@ schematic netlist, 7 corners); sizing/compare_irs.py --flavor block --corner tt 
 |---|---|---|---|
 | a two-dimensional common-centroid mirror | sic::mirror -rows N: every branch's centroid at the array's centre in x and y, a ring of dummies, one gate net, each branch's drains on its own track joined across the rows; counts refused by name | sic::plan::grid, rowruns, mosgrid (lib/plan.tcl), sic::mirror_grid (lib/pair.tcl); tests/tcl/rows.test (centroids in x and y over 25 ratio and row counts in both orders, refusals just past a row count, -rows 1 byte for byte, one piece a net); README, sic::mirror, "Arrays of rows" | met |
 | three parameter points, the 6-bit array among them | DRC, LVS, extraction and the centroid check clean in x and y; the 6-bit array near square | points mirror_nfet_g5v0d10v5_w5_l7_r1_1_2_4_8_16_32_rows8_centroid (143.400 x 163.580 um, aspect 0.88), mirror_rows_small, mirror_rows_mid in signoff/sicmatch.toml ("rc"); bench mirror_rows, rows mirror_rows_*_ratio; tools/centroid_cells.txt; cases mos_y_at_limit, mos_y_past_limit (tests/py/test_centroid.py) | met: sign-off run at c30cd38 SIGNOFF PASS; ratio errors 0.059 to 0.645 % (limit 1 %); every branch 0 um from D0 |
+
+## Issue 12, parts "The block" and "Sign-off": trimdac on its schematic
+
+Runs: `signoff run signoff/trimdac.toml` at commit 0c6fe79 (the schematic netlist of
+`make block B=trimdac`, 7 corners x 30 samples); `signoff sim signoff/trimdac.toml dnl
+--schematic --corner tt_cold --samples 300` and the unit bench at 7 corners, commit 0c6fe79
+(the doc folder's page "trimdac: the 6-bit trim DAC").
+
+| finding | what it asks | answered by | status |
+|---|---|---|---|
+| DR-8 CI budget | runs x seconds per run, reported each landing; the MSB-open fault in trimdac.toml | trimdac: 210 ngspice runs per `signoff run`, 30.2 s of wall time and 120 s of CPU on 8 cores (0.57 CPU-s a run); one nominal run with the sign-off's set-up 1.22 to 1.44 s | measured for trimdac on the schematic; the MSB-open fault waits for the layout (signoff/pending) |
+| DR-9 DAC units too small at -40 C | units sized at -40 C: >= 70 um2 NMOS in weak inversion | unit nfet_g5v0d10v5 W 5 L 7, 2 fingers (70 um2) at Iu 18.9 nA, 8 rows of 8 units (sic::mirror -rows 8); gm/Id 22.39 /V at -40 C (unit bench, 3 cold corners); sigma_u 2.195 %, MSB-step sigma 0.174 LSB predicted, 0.183 LSB over 300 samples at tt_cold; row dnl/schematic least -0.4330 LSB (ss_cold sample 5) over 210 runs | met on the schematic; the row after extraction and `make mc` (500 samples) open |
