@@ -3,8 +3,8 @@
 cell exchanged for another of the same pins.
 
     python3 tools/variant_netlist.py build/trimdac/trimdac.spice --top trimdac \\
-        --name trimdac_sbs --swap dac_array=dac_array_sbs \\
-        --cell build/trimdac/dac_array_sbs.spice -o build/trimdac/trimdac_sbs.spice
+        --name trimdac_sbs --swap trimdac_units=trimdac_units_sbs \\
+        --cell build/trimdac/trimdac_units_sbs.spice -o build/trimdac/trimdac_sbs.spice
 
 NETLIST is a block's schematic netlist (tools/netlist.sh, the top level as .subckt TOP,
 the placed cells' subcircuits inside). The output is NETLIST with

@@ -1,29 +1,38 @@
-# trimdac layout: the 6-bit current-steering trim DAC drawn from library calls, placed and
-# routed in Magic Tcl. Two cells, one placement code:
-#   trimdac      the unit array dac_array (-pattern centroid -rows 8)
-#   trimdac_sbs  the same block with dac_array_sbs (-pattern sidebyside: one row in branch
-#                order; the library draws sidebyside in one row, -rows >= 2 takes centroid only)
+# trimdac layout: the 6-bit current-steering trim DAC of blocks/trimdac/trimdac.sch drawn
+# from library calls, placed and routed in Magic Tcl. Two cells, one placement code:
+#   trimdac      the schematic's unit array trimdac_units (points.tcl: -pattern centroid -rows 8)
+#   trimdac_sbs  the same block with trimdac_units_sbs (-pattern sidebyside: one row in
+#                branch order; the library draws sidebyside in one row)
 # Pins, in order: iout_p iout_n b0 b1 b2 b3 b4 b5 ibias vdd vss.
 #
-# Topology: the array's D0 is the reference (G = D0 = ibias), D1..D6 carry bits 0..5,
-# S = B = vss. Bit k: a switch pair dac_sw (S on D(k+1), DA on iout_p, DB on iout_n, GA on
-# bk, GB on bnk, B on vss) and an inverter bnk = not bk: dac_invn (nfet) and dac_invp (pfet),
-# each a two-branch sic::mirror with both drains on bnk, G on bk (S = B = vss, S = B = vdd).
+# Topology (trimdac.sch): the array's D0 is the reference (G = D0 = ibias), D1..D6 are the
+# bit drains db0..db5, S = B = vss. Bit k:
+#   dac_sw    the PMOS switches MSPk, MSNk: S on dbk, DA on iout_p, DB on iout_n, GA on bnk,
+#             GB on bpk, B (n-well) on vdd; one sic::pair, each device 2 fingers of W 1 um
+#             (W 2 um), the schematic's drain and source exchanged (symmetric devices)
+#   dac_invp, dac_invn   inverter 1, bk -> bnk (MIP1_k, MIN1_k): both drains on bnk, G on bk
+#   dac_invp, dac_invn   inverter 2, bnk -> bpk (MIP2_k, MIN2_k): both drains on bpk, G on bnk
+# dac_invp is a two-branch sic::mirror of pfet W 1 um, one finger each (W 2 um in all, S = B
+# = vdd); dac_invn the same of nfet W 0.5 um (W 1 um in all, S = B = vss).
 #
 # Placement: the array at the origin; right of it a channel of metal3 wires (vss, ibias,
-# one per bit drain); then a column of six bands, bit 0 lowest, each band one switch, one
-# dac_invn and one dac_invp in a row. A cell's metal2 tracks run its whole width, so a
-# link is a metal2 extension of a track past the cell's end to a metal3 wire in a gap
-# (via2), or a metal3 wire over the cells with a via2 on a track. A band whose switch
-# source track lies on a track of its bit's drain links them by one straight metal2 line:
-# 6 of 6 bands in trimdac, 2 of 6 in trimdac_sbs (the run prints the count per cell).
+# one per bit drain); then a column of six bands, bit 0 lowest, each band in a row:
+# dac_sw, dac_invp (inverter 1), dac_invp (inverter 2), dac_invn (1), dac_invn (2), a gap of
+# at least 3 um after each cell. Every cell's metal2 tracks run its whole width; each track
+# extends past the cell's right end to a metal3 wire of its net in the gap (via2). Nets in
+# more than one gap (bk, bnk, bpk) join on metal2 rails above their band. vdd and vss wires
+# run through all bands and join on two rails above the top band; iout_p and iout_n run
+# through all bands in the gap after dac_sw. The switch's source track extends left to
+# its bit's drain wire in the channel. A band whose switch source track lies on a track of
+# its bit's drain links them by one straight metal2 line: 6 of 6 bands in trimdac, 1 of 6
+# in trimdac_sbs (the run prints the count per cell).
 #
 # Run by `make block B=trimdac` (tools/make_block.tcl sources it after the block's
 # points.tcl, with [sic::outdir] set to build/trimdac), or alone, from the project's root:
 #   SIC_OUTDIR=build/trimdac magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc blocks/trimdac/layout.tcl
 # A primitive that points.tcl drew before (its .mag in [sic::outdir]) is placed as drawn;
-# one that is missing is drawn here with the call below.
+# one that is missing is drawn here with the call below (trimdac_units: points.tcl's call).
 
 if {[catch {package present sicmatch}]} {
     lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. lib]
@@ -36,16 +45,16 @@ package require sicmatch
 namespace eval trimdac {
     # the primitives the block places, and the call that draws each
     variable calls {
-        dac_array {sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -nf 2 -ratio {1 1 2 4 8 16 32}
-                   -pattern centroid -rows 8 -name dac_array}
-        dac_array_sbs {sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -nf 2 -ratio {1 1 2 4 8 16 32}
-                   -pattern sidebyside -name dac_array_sbs}
-        dac_sw   {sic::pair -dev nfet_g5v0d10v5 -w 2 -l 0.5 -nf 2 -pattern ABBA -dummies 1
+        trimdac_units {sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -nf 2 -ratio {1 1 2 4 8 16 32}
+                   -pattern centroid -rows 8 -name trimdac_units}
+        trimdac_units_sbs {sic::mirror -dev nfet_g5v0d10v5 -w 5 -l 7 -nf 2 -ratio {1 1 2 4 8 16 32}
+                   -pattern sidebyside -name trimdac_units_sbs}
+        dac_sw   {sic::pair -dev pfet_g5v0d10v5 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 0
                   -name dac_sw}
-        dac_invn {sic::mirror -dev nfet_g5v0d10v5 -w 1 -l 0.5 -nf 2 -ratio {1 1}
-                  -pattern centroid -name dac_invn}
-        dac_invp {sic::mirror -dev pfet_g5v0d10v5 -w 2 -l 0.5 -nf 2 -ratio {1 1}
-                  -pattern centroid -name dac_invp}
+        dac_invn {sic::mirror -dev nfet_g5v0d10v5 -w 0.5 -l 0.5 -nf 1 -ratio {1 1} -dummies 0
+                  -pattern sidebyside -name dac_invn}
+        dac_invp {sic::mirror -dev pfet_g5v0d10v5 -w 1 -l 0.5 -nf 1 -ratio {1 1} -dummies 0
+                  -pattern sidebyside -name dac_invp}
     }
     variable pins {iout_p iout_n b0 b1 b2 b3 b4 b5 ibias vdd vss}
 
@@ -54,9 +63,9 @@ namespace eval trimdac {
     variable hv 0.14
     # metal3 wire pitch in the channel
     variable pitch3 0.80
-    # band pitch (um) and the least distance between two bands' origins
+    # band pitch (um); the least distance between two bands' origins is set by the cells'
+    # height and the rails above a band (trimdac::block)
     variable band_pitch 18.0
-    variable band_min 12.0
     # per drawn cell: aligned (bands whose drain link is one straight line), bands (origins)
     variable report {}
 }
@@ -129,8 +138,8 @@ proc trimdac::check_lines {lines} {
 
 # trimdac::block -array CELL -name NAME: draws NAME.mag, the block around the array CELL.
 proc trimdac::block {args} {
-    variable pins; variable pitch3; variable band_pitch; variable band_min
-    set o [dict create -array dac_array -name trimdac]
+    variable pins; variable pitch3; variable band_pitch
+    set o [dict create -array trimdac_units -name trimdac]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "trimdac::block: unknown option $k (options: -array, -name)" }
         dict set o $k $v
@@ -148,40 +157,86 @@ proc trimdac::block {args} {
     for {set k 0} {$k < 6} {incr k} {
         set xd($k) [sic::kit::snap [expr {$xib + (1 + $k) * $pitch3}]]
     }
-    # the switch column: its left edge (the cells' left edge is 0.93 um left of the
-    # origin) 1.0 um past the last channel wire
-    lassign [sic::bbox dac_sw] sx0 sy0 sx1 sy1
-    set xs [sic::kit::snap [expr {$xd(5) + 1.0 - $sx0}]]
-    # gaps: switch | bk, bnk | dac_invn | bk, bnk | (3 um, the n-well) | dac_invp
-    set x1 [sic::kit::snap [expr {$xs + $sx1 + 1.0}]]
-    set x2 [sic::kit::snap [expr {$x1 + $pitch3}]]
-    set xn [sic::kit::snap [expr {$x2 + 1.0 - $sx0}]]
-    lassign [sic::bbox dac_invn] nx0 ny0 nx1 ny1
-    set x3 [sic::kit::snap [expr {$xn + $nx1 + 1.0}]]
-    set x4 [sic::kit::snap [expr {$x3 + $pitch3}]]
-    lassign [sic::bbox dac_invp] px0 py0 px1 py1
-    set xp [sic::kit::snap [expr {$x4 + 3.0 - $px0}]]
 
-    # band origins: nominal at band_pitch about the array's centre. Where a track of the
-    # bit's drain lies within half a band pitch of the nominal place of the switch's lower
-    # source track, and at least band_min above the band below, the band moves so that
-    # the source track lies on it (the nearest such track): the drain's link is then one
-    # straight metal2 line. Otherwise the band stays nominal and a channel wire joins them.
-    set sw [sic::pins dac_sw]
+    # the cells of a band, left to right, and the net of each pin (the switch's S: dbk)
+    set roles {sw ip1 ip2 in1 in2}
+    set cellof {sw dac_sw ip1 dac_invp ip2 dac_invp in1 dac_invn in2 dac_invn}
+    set netof {
+        sw  {DA iout_p DB iout_n GA bn GB bp B vdd}
+        ip1 {D0 bn D1 bn G b S vdd B vdd}
+        ip2 {D0 bp D1 bp G bn S vdd B vdd}
+        in1 {D0 bn D1 bn G b S vss B vss}
+        in2 {D0 bp D1 bp G bn S vss B vss}
+    }
+    # the order of the wires in the gap right of each cell
+    set gapnets {
+        sw  {vdd iout_p iout_n bn bp}
+        ip1 {vdd b bn}
+        ip2 {vdd bn bp}
+        in1 {vss b bn}
+        in2 {vss bn bp}
+    }
+    # the cells' extent about their origins
+    set hmin 0; set hmax 0
+    foreach c {dac_sw dac_invp dac_invn} {
+        lassign [sic::bbox $c] x0 y0 x1 y1
+        set bb($c) [list $x0 $y0 $x1 $y1]
+        set hmin [expr {min($hmin, $y0)}]; set hmax [expr {max($hmax, $y1)}]
+        set cp($c) [sic::pins $c]
+    }
+    # x of each cell's origin and of each gap wire: the switch 1.0 um past the last
+    # channel wire, the first gap wire 1.0 um past a cell, the next cell 1.0 um past the
+    # last gap wire and at least 3.0 um past the cell before (the n-wells)
+    set x [sic::kit::snap [expr {$xd(5) + 1.0 - [lindex $bb(dac_sw) 0]}]]
+    foreach r $roles {
+        set c [dict get $cellof $r]
+        set cx($r) $x
+        set right [expr {$x + [lindex $bb($c) 2]}]
+        set j 0
+        foreach n [dict get $gapnets $r] {
+            set wx($r,$n) [sic::kit::snap [expr {$right + 1.0 + $j * $pitch3}]]
+            incr j
+        }
+        set last [expr {$right + 1.0 + ($j - 1) * $pitch3}]
+        set next [expr {max($last + 1.0, $right + 3.0)}]
+        set nc [dict get $cellof [lindex $roles [expr {min([lsearch $roles $r] + 1, 4)}]]]
+        set x [sic::kit::snap [expr {$next - [lindex $bb($nc) 0]}]]
+    }
+    # the rails of bk, bnk, bpk above a band: at hmax + 1.0, + 1.8, + 2.6 um
+    set rail {b 1.0 bn 1.8 bp 2.6}
+    set band_min [expr {$hmax - $hmin + 1.0 + 2 * $pitch3 + 1.0}]
+    set pitch [expr {max($band_pitch, $band_min)}]
+
+    # band origins: nominal at the band pitch about the array's centre. Where a track of
+    # the bit's drain lies within half a band pitch of the nominal place of the switch's
+    # lower source track, and at least band_min above the band below, the band moves so
+    # that the source track lies on it (the nearest such track): the drain's link is
+    # then one straight metal2 line. Otherwise the band stays nominal and a channel wire
+    # joins them.
+    set sw $cp(dac_sw)
     set sws [lindex [centres $sw S] 0]
     set bands {}
     set aligned 0
     for {set k 0} {$k < 6} {incr k} {
-        set nominal [expr {$yc + ($k - 2.5) * $band_pitch}]
-        set cands {}
+        set nominal [expr {$yc + ($k - 2.5) * $pitch}]
+        # the drain's tracks clear of the source links of the bands below (which cross
+        # this drain's link in the channel): 0.44 um apart in y at least
+        set free {}
         foreach t [centres $ap D[expr {$k + 1}]] {
+            set ok 1
+            foreach b $bands { if {abs($t - ($b + $sws)) < 0.44} { set ok 0 } }
+            if {$ok} { lappend free $t }
+        }
+        if {![llength $free]} { error "trimdac: every track of D[expr {$k + 1}] meets a source link of a band below" }
+        set cands {}
+        foreach t $free {
             if {![llength $bands] || $t - $sws - [lindex $bands end] >= $band_min} { lappend cands $t }
         }
         set y [sic::kit::snap $nominal]
-        set dtrack [nearest [centres $ap D[expr {$k + 1}]] [expr {$nominal + $sws}]]
+        set dtrack [nearest $free [expr {$nominal + $sws}]]
         if {[llength $cands]} {
             set t [nearest $cands [expr {$nominal + $sws}]]
-            if {abs($t - ($nominal + $sws)) <= $band_pitch / 2.0} {
+            if {abs($t - ($nominal + $sws)) <= $pitch / 2.0} {
                 set y [sic::kit::snap [expr {$t - $sws}]]
                 set dtrack $t
                 incr aligned
@@ -211,54 +266,75 @@ proc trimdac::block {args} {
     set ibias_ys [list $g_y $d0_y]
     lappend shapes {*}[vwire $xib $ibias_ys]
 
-    set top [expr {[lindex $bands end] + $sy1 + 1.5}]
-    set vss_sw {}; set vss_n {}; set vdd_p {}; set ip {}; set in {}
-    set np [sic::pins dac_invn]; set pp [sic::pins dac_invp]
+    # the vss rail, then the vdd rail, above the top band's rails
+    set top [expr {[lindex $bands end] + $hmax + 1.0 + 3 * $pitch3 + 0.6}]
+    set topdd [expr {$top + $pitch3}]
+    # ys of the wires that run through all bands, per gap: global(ROLE,NET)
+    foreach r $roles {
+        foreach n [dict get $gapnets $r] {
+            if {$n in {vdd vss iout_p iout_n}} { set global($r,$n) {} }
+        }
+    }
     for {set k 0} {$k < 6} {incr k} {
         set y [lindex $bands $k]
-        lappend place [list dac_sw $xs $y N] [list dac_invn $xn $y N] [list dac_invp $xp $y N]
-        set D D[expr {$k + 1}]
+        set sx0 [lindex $bb(dac_sw) 0]
+        foreach r $roles {
+            set c [dict get $cellof $r]
+            lappend place [list $c $cx($r) $y N]
+        }
         # the drain: array track to the channel wire, switch source track back to it
         set ysw [expr {$y + $sws}]
-        lappend lines [list $D [expr {$ax1 - 0.5}] $xd($k) $dtr($k)] \
-            [list $D $xd($k) [expr {$xs + $sx0 + 0.5}] $ysw]
+        lappend lines [list db$k [expr {$ax1 - 0.5}] $xd($k) $dtr($k)] \
+            [list db$k $xd($k) [expr {$cx(sw) + $sx0 + 0.5}] $ysw]
         lappend shapes {*}[vwire $xd($k) [list $dtr($k) $ysw]]
-        # iout_p, iout_n: wires over the switches, a via2 on DA and on DB
-        lappend ip [expr {$y + [lindex [centres $sw DA] 0]}]
-        lappend in [expr {$y + [lindex [centres $sw DB] 0]}]
-        # vss over the switches (both body taps) and over dac_invn (S and both taps)
-        foreach t [centres $sw B] { lappend vss_sw [expr {$y + $t}] }
-        foreach t [concat [centres $np S] [centres $np B]] { lappend vss_n [expr {$y + $t}] }
-        foreach t [concat [centres $pp S] [centres $pp B]] { lappend vdd_p [expr {$y + $t}] }
-        # bk: switch GA -> x1 <- dac_invn G (lower) -> x3 <- dac_invp G (lower)
-        set yga [expr {$y + [lindex [centres $sw GA] 0]}]
-        set yng [expr {$y + [lindex [centres $np G] 0]}]
-        set ypg [expr {$y + [lindex [centres $pp G] 0]}]
-        lappend lines [list b$k [expr {$xs + $sx1 - 0.5}] $x1 $yga] \
-            [list b$k $x1 [expr {$xn + $nx0 + 0.5}] $yng] \
-            [list b$k [expr {$xn + $nx1 - 0.5}] $x3 $yng] \
-            [list b$k $x3 [expr {$xp + $px0 + 0.5}] $ypg]
-        lappend shapes {*}[vwire $x1 [list $yga $yng]] {*}[vwire $x3 [list $yng $ypg]]
-        lappend labels [concat [hline [expr {$x1 - 0.2}] [expr {$x1 + 0.2}] $yga 0] b$k]
-        # bnk: switch GB -> x2 <- dac_invn D0, D1; dac_invn D0 -> x4 <- dac_invp D0, D1
-        set ygb [expr {$y + [lindex [centres $sw GB] 0]}]
-        set ynd [list [expr {$y + [lindex [centres $np D0] 0]}] [expr {$y + [lindex [centres $np D1] 0]}]]
-        set ypd [list [expr {$y + [lindex [centres $pp D0] 0]}] [expr {$y + [lindex [centres $pp D1] 0]}]]
-        lappend lines [list bn$k [expr {$xs + $sx1 - 0.5}] $x2 $ygb]
-        foreach yd $ynd { lappend lines [list bn$k $x2 [expr {$xn + $nx0 + 0.5}] $yd] }
-        lappend lines [list bn$k [expr {$xn + $nx1 - 0.5}] $x4 [lindex $ynd 0]]
-        foreach yd $ypd { lappend lines [list bn$k $x4 [expr {$xp + $px0 + 0.5}] $yd] }
-        lappend shapes {*}[vwire $x2 [concat $ygb $ynd]] {*}[vwire $x4 [concat [lindex $ynd 0] $ypd]]
+        # every other track: past its cell's right end to its net's wire in the gap
+        array unset local
+        foreach r $roles {
+            set c [dict get $cellof $r]
+            set xr [expr {$cx($r) + [lindex $bb($c) 2]}]
+            foreach {pin n} [dict get $netof $r] {
+                foreach t [centres $cp($c) $pin] {
+                    set yt [expr {$y + $t}]
+                    lappend lines [list $n$k [expr {$xr - 0.5}] $wx($r,$n) $yt]
+                    if {[info exists global($r,$n)]} {
+                        lappend global($r,$n) $yt
+                    } else {
+                        lappend local($r,$n) $yt
+                    }
+                }
+            }
+        }
+        # bk, bnk, bpk: each gap's wire up to the net's rail; the rail joins the gaps
+        foreach {n dy} $rail {
+            set ry [expr {$y + $hmax + $dy}]
+            set xs {}
+            foreach r $roles {
+                if {[info exists local($r,$n)]} {
+                    lappend shapes {*}[vwire $wx($r,$n) [concat $local($r,$n) $ry]]
+                    lappend xs $wx($r,$n)
+                }
+            }
+            set xs [lsort -real $xs]
+            lappend lines [list $n$k [lindex $xs 0] [lindex $xs end] $ry]
+        }
+        # the bit's input pin bk: on its wire right of inverter 1's pfet, at the G track
+        set yb [lindex [lsort -real $local(ip1,b)] 0]
+        set xb $wx(ip1,b)
+        lappend labels [list metal3 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}] b$k]
     }
-    # wires over the cell columns at x where the tracks carry no via1
-    set xip [expr {$xs + 0.30}]; set xin [expr {$xs + 1.50}]; set xsw [expr {$xs + 3.0}]
-    set xnv [expr {$xn + 3.0}]; set xpv [expr {$xp + 3.0}]
-    lappend shapes {*}[vwire $xip $ip] {*}[vwire $xin $in]
-    # vss: the channel wire, the switches' wire and dac_invn's wire, joined by a metal2
-    # rail above the top band
-    lappend shapes {*}[vwire $xvss [list $s_y $b_y $top]] {*}[vwire $xsw [concat $vss_sw $top]] \
-        {*}[vwire $xnv [concat $vss_n $top]] {*}[vwire $xpv $vdd_p]
-    lappend lines [list vss [expr {$xvss - 0.2}] [expr {$xnv + 0.2}] $top]
+    # the wires through all bands; vss and vdd up to their rails
+    set vssx [list $xvss]; set vddx {}
+    foreach key [array names global] {
+        lassign [split $key ,] r n
+        set ys $global($key)
+        if {$n eq "vss"} { lappend ys $top; lappend vssx $wx($r,$n) }
+        if {$n eq "vdd"} { lappend ys $topdd; lappend vddx $wx($r,$n) }
+        lappend shapes {*}[vwire $wx($r,$n) $ys]
+    }
+    lappend shapes {*}[vwire $xvss [list $s_y $b_y $top]]
+    set vssx [lsort -real $vssx]; set vddx [lsort -real $vddx]
+    lappend lines [list vss [lindex $vssx 0] [lindex $vssx end] $top] \
+        [list vdd [lindex $vddx 0] [lindex $vddx end] $topdd]
 
     check_lines $lines
     foreach l $lines {
@@ -266,9 +342,11 @@ proc trimdac::block {args} {
         lappend shapes [hline $a $b $y]
     }
 
-    # pin labels on the metal3 wires (bk on its metal2 line at x1)
-    foreach {pin x y} [list iout_p $xip [lindex $ip 0] iout_n $xin [lindex $in 0] \
-            ibias $xib [lindex [lsort -real $ibias_ys] 0] vdd $xpv [lindex [lsort -real $vdd_p] 0] \
+    # pin labels on the metal3 wires
+    set ipy [lindex [lsort -real $global(sw,iout_p)] 0]
+    set iny [lindex [lsort -real $global(sw,iout_n)] 0]
+    foreach {pin x y} [list iout_p $wx(sw,iout_p) $ipy iout_n $wx(sw,iout_n) $iny \
+            ibias $xib [lindex [lsort -real $ibias_ys] 0] vdd [lindex $vddx 0] $topdd \
             vss $xvss $top] {
         lappend labels [list metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $pin]
     }
@@ -285,8 +363,8 @@ proc trimdac::block {args} {
 # trimdac_procs_only set before sourcing: the procs alone (tests/py/test_trimdac_layout.py)
 if {![info exists ::trimdac_procs_only]} {
     trimdac::draw_missing
-    trimdac::block -array dac_array -name trimdac
-    trimdac::block -array dac_array_sbs -name trimdac_sbs
+    trimdac::block -array trimdac_units -name trimdac
+    trimdac::block -array trimdac_units_sbs -name trimdac_sbs
 }
 
 if {[info exists trimdac_alone] && ![info exists ::trimdac_procs_only]} {

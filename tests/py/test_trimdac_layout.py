@@ -82,22 +82,24 @@ def test_ports_in_the_schematics_order_on_metal(drawn, cell):
 
 
 @pytest.mark.parametrize("cell, array, call", [
-    ("trimdac", "dac_array", "-pattern centroid -rows 8"),
-    ("trimdac_sbs", "dac_array_sbs", "-pattern sidebyside"),
+    ("trimdac", "trimdac_units", "-pattern centroid -rows 8"),
+    ("trimdac_sbs", "trimdac_units_sbs", "-pattern sidebyside"),
 ])
 def test_each_cell_places_its_array(drawn, cell, array, call):
+    # per bit one switch pair and two inverters (trimdac.sch: MSPk, MSNk; MIP1_k, MIN1_k;
+    # MIP2_k, MIN2_k)
     placed = uses(drawn / f"{cell}.mag")
     assert placed.count(array) == 1, placed
-    assert not ({"dac_array", "dac_array_sbs"} - {array}) & set(placed), placed
-    assert placed.count("dac_sw") == 6 and placed.count("dac_invn") == 6 \
-        and placed.count("dac_invp") == 6, placed
+    assert not ({"trimdac_units", "trimdac_units_sbs"} - {array}) & set(placed), placed
+    assert placed.count("dac_sw") == 6 and placed.count("dac_invn") == 12 \
+        and placed.count("dac_invp") == 12, placed
     header = (drawn / f"{array}.spice").read_text().splitlines()[1]
     assert call in header, header
 
 
 def test_the_two_arrays_differ_only_in_the_pattern(drawn):
-    a = (drawn / "dac_array.spice").read_text().splitlines()[1]
-    b = (drawn / "dac_array_sbs.spice").read_text().splitlines()[1]
+    a = (drawn / "trimdac_units.spice").read_text().splitlines()[1]
+    b = (drawn / "trimdac_units_sbs.spice").read_text().splitlines()[1]
     strip = lambda s: re.sub(r"-pattern \S+|-rows \d+|-name \S+", "", s).split()
     assert strip(a) == strip(b)
 
