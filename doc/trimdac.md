@@ -1,8 +1,9 @@
 # trimdac: the 6-bit trim DAC
 
 The offset trim of irs_amp (architecture, sections 3 and 4): a 6-bit binary-weighted
-current-steering DAC. Built here on its schematic; the layout, its side-by-side variant and
-the MSB-open fault are not built (signoff/pending).
+current-steering DAC. Its layout trimdac and the side-by-side variant trimdac_sbs are drawn
+by blocks/trimdac/layout.tcl (section Layout); the row dnl is met on the schematic and not
+measured on the extracted layout (signoff/pending).
 
 Runs named below: `signoff run signoff/trimdac.toml` at commit 0c6fe79 (signoff 1.6c,
 ngspice-45, the 7 corners of the trimdac limits, 30 fixed-seed samples each, on the
@@ -132,6 +133,37 @@ lvs, pex and lef not applicable, no layout).
 - Not run: outputs at other voltages than 1.80 V (the row's condition; in irs_amp X1 and X2
   follow VCM over 1.60 to 1.98 V); the dac_msb_open fault and the rows after extraction
   (no layout).
+
+## Layout
+
+blocks/trimdac/layout.tcl, from library calls, as trimdac.sch lists:
+
+| cell | call | stands for (trimdac.sch) | count |
+|---|---|---|---|
+| trimdac_units | points.tcl: sic::mirror nfet_g5v0d10v5 -w 5 -l 7 -nf 2 -ratio {1 1 2 4 8 16 32} -pattern centroid -rows 8 | xunits | 1 (trimdac) |
+| trimdac_units_sbs | the same, -pattern sidebyside (one row) | xunits | 1 (trimdac_sbs) |
+| dac_sw | sic::pair pfet_g5v0d10v5 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 0; S on dbk, DA iout_p, DB iout_n, GA bnk, GB bpk, B vdd | MSPk, MSNk (W 2, L 0.5 um each) | 6 |
+| dac_invp | sic::mirror pfet_g5v0d10v5 -w 1 -l 0.5 -nf 1 -ratio {1 1} -pattern sidebyside -dummies 0; both drains on the output | MIP1_k, MIP2_k (W 2, L 0.5 um) | 12 |
+| dac_invn | sic::mirror nfet_g5v0d10v5 -w 0.5 -l 0.5 -nf 1 -ratio {1 1} -pattern sidebyside -dummies 0; both drains on the output | MIN1_k, MIN2_k (W 1, L 0.5 um) | 12 |
+
+The schematic is unchanged: LVS merges each cell's parallel devices to the schematic's one.
+
+`signoff run signoff/trimdac.toml --only drc,lvs,pex`, commit c8e304c:
+
+| check | trimdac | trimdac_sbs |
+|---|---|---|
+| drc (KLayout deck and Magic) | pass | pass |
+| lvs (against build/trimdac/trimdac.spice, trimdac_sbs.spice) | pass | pass |
+| pex ("rc") | pass | pass |
+| area_um2 | 31308 | 1.0489e+05 |
+| bands whose switch source lies on a drain track of its bit | 6 of 6 | 1 of 6 |
+
+Not run to its end: the dnl row on the extracted netlists. One dnl run at tt on the "rc"
+netlist (62,947 resistors) ran 14 min without ending, 8 runs in parallel (commit c8e304c,
+stopped at 04:46 UTC); 210 runs do not fit the sign-off's time. The fault dac_msb_open
+(tests/faults/dac_msb_open.patch) opens the link of the array's D6 track: on a patched copy,
+lvs fails on both cells (30 nets in the layout, 29 in the schematic); its [[fault]] row
+(fails = "spec:dnl") was not run.
 
 ## Runs and time
 
