@@ -10,7 +10,7 @@ What is built, and what is open:
 |---|---|
 | the six commands (sic::pair, mirror, resarray, caparray, pnparray, guardring) and the placing commands (sic::pins, bbox, parent) | built; 22 parameter points and one example parent cell signed off in signoff/sicmatch.toml (DRC, LVS, extraction, one bench per primitive at 3 corners) |
 | irs_amp, the inherent-resistance current-sense amplifier | schematic built (blocks/irs_amp, `make block B=irs_amp`), sized by sizing/size_irs.py; its rows held on the schematic in signoff/irs_amp.toml at 7 corners; layout, trim, bandgap and start-up not built (signoff/pending) |
-| trimdac, its 6-bit trim DAC | schematic built (blocks/trimdac, `make block B=trimdac`): 64 units of 70 um2 in one sic::mirror of 8 rows, PMOS steering switches, 3.3 V inverters; row dnl held on the schematic in signoff/trimdac.toml at 7 corners x 30 samples (the doc folder's page "trimdac: the 6-bit trim DAC"); layout, its side-by-side variant and the MSB-open fault not built (signoff/pending) |
+| trimdac, its 6-bit trim DAC | built and signed off (signoff/trimdac.toml: SIGNOFF PASS): 64 units of 70 um2 in one sic::mirror of 8 rows, PMOS steering switches, 3.3 V inverters, laid out by blocks/trimdac/layout.tcl with its side-by-side variant trimdac_sbs; dnl on the extracted layout (parasitics "c") at 7 corners x 30 samples; fault dac_msb_open caught (the doc folder's page "trimdac: the 6-bit trim DAC") |
 | the sizing study | built: sizing/size_irs.py, the doc folder's page "Sizing of irs_amp" |
 | the gradient DNL study, make mc, the datasheet | not built; rows in signoff/pending |
 
@@ -34,7 +34,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 means that all that failed is on signoff/pending. `make test` prints each configuration's verdict line
 again at its end (the runs' output stays in build/signoff.txt, build/signoff_irs_amp.txt and
 build/signoff_trimdac.txt); signoff/irs_amp.toml ends SIGNOFF OPEN until the block's layout,
-trim and bandgap exist, signoff/trimdac.toml until the DAC's layout exists.
+trim and bandgap exist; signoff/trimdac.toml ends SIGNOFF PASS.
 
 ## Set-up on a fresh machine
 

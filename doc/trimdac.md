@@ -134,6 +134,18 @@ lvs, pex and lef not applicable, no layout).
   follow VCM over 1.60 to 1.98 V); the dac_msb_open fault and the rows after extraction
   (no layout).
 
+## Sign-off after extraction
+
+Run: `signoff run signoff/trimdac.toml`, the lead's run after the layout's merge (parasitics
+"c": the configuration's comment gives the reason), 7 corners x 30 samples: SIGNOFF PASS.
+
+| row | limit | result |
+|---|---|---|
+| dnl | >= -1 LSB, every sample | least -0.358 LSB (ss_cold sample 13) of 210 runs |
+| inl (stretch, tt) | <= 1 LSB | largest 0.184 LSB (tt sample 1) |
+| fault dac_msb_open | fails spec:dnl | caught |
+| drc, lvs, pex | trimdac, trimdac_sbs | pass |
+
 ## Layout
 
 blocks/trimdac/layout.tcl, from library calls, as trimdac.sch lists:
