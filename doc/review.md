@@ -70,5 +70,5 @@ Runs: `signoff run signoff/trimdac.toml` at commit 0c6fe79 (the schematic netlis
 
 | finding | what it asks | answered by | status |
 |---|---|---|---|
-| DR-8 CI budget | runs x seconds per run, reported each landing; the MSB-open fault in trimdac.toml | trimdac: 210 ngspice runs per `signoff run`, 30.2 s of wall time and 120 s of CPU on 8 cores (0.57 CPU-s a run); one nominal run with the sign-off's set-up 1.22 to 1.44 s | measured for trimdac on the schematic; after extraction ("c"): one `signoff run signoff/trimdac.toml` with the fault dac_msb_open (caught: fails spec:dnl) 1 min 21 s wall, 8 min 28 s CPU on 8 cores (lead's run on commit 5f3c1e0's tree) |
+| DR-8 CI budget | runs x seconds per run, reported each landing; the MSB-open fault in trimdac.toml | trimdac: 210 ngspice runs per `signoff run`, 30.2 s of wall time and 120 s of CPU on 8 cores (0.57 CPU-s a run); one nominal run with the sign-off's set-up 1.22 to 1.44 s | measured for trimdac on the schematic; after extraction ("c"): one `signoff run signoff/trimdac.toml` with the fault dac_msb_open (caught: fails spec:dnl) 1 min 21 s wall, 8 min 28 s CPU on 8 cores (lead's run at commit bf5379a) |
 | DR-9 DAC units too small at -40 C | units sized at -40 C: >= 70 um2 NMOS in weak inversion | unit nfet_g5v0d10v5 W 5 L 7, 2 fingers (70 um2) at Iu 18.9 nA, 8 rows of 8 units (sic::mirror -rows 8); gm/Id 22.39 /V at -40 C (unit bench, 3 cold corners); sigma_u 2.195 %, MSB-step sigma 0.174 LSB predicted, 0.183 LSB over 300 samples at tt_cold; row dnl/schematic least -0.4330 LSB (ss_cold sample 5) over 210 runs | met after extraction (parasitics "c"): dnl least -0.358 LSB (ss_cold sample 13) over 210 runs; `make mc` (500 samples) open |
