@@ -107,7 +107,7 @@ and no figure). tests/py/test_trimdac_bench.py runs the deck on an ideal stand-i
 code drives its bits, an MSB step at -1.002 and -0.998 LSB, a stand-in that does not
 respond. With ngspice's default tolerances the deck's currents at tt equal those with
 reltol 1e-6 and abstol 1e-15 within 1.0e-14 A (2.6e-7 LSB) (the sign-off's tt deck, commit
-0c6fe79, run by hand with ngspice -b both ways); the stand-in needs the tight ones (its
+0c6fe79, run directly with ngspice -b both ways); the stand-in needs the tight ones (its
 branch currents change by 6e-5 of themselves near DNL -1).
 
 ## Results on the schematic
