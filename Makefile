@@ -12,9 +12,13 @@
 #   make check-hand      two sign-off figures against a hand calculation (after signoff)
 #   make pictures        doc/pictures/CELL.png of every cell of tools/points.py (KLayout)
 #   make area-table      doc/area.md: the area of every cell, from the last sign-off run
+#   make gradient        the gradient study of the trim DAC (tools/gradient.py): the model on
+#                        both extracted layouts, its rule, the second simulation in ngspice;
+#                        build/gradient/gradient.md and gradient_dnl.svg
+#   make gradient-doc    doc/gradient.md and doc/gradient_dnl.svg from that run
 #   make test            the test command: unit tests, lib, own checks, sign-off of sicmatch,
-#                        the blocks irs_amp and trimdac and their sign-offs, pending list,
-#                        then the three sign-offs' verdict lines, last
+#                        the blocks irs_amp and trimdac and their sign-offs, the gradient
+#                        study, pending list, then the three sign-offs' verdict lines, last
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -32,7 +36,7 @@ IRSVIEWS := $(wildcard blocks/irs_amp/*.sym blocks/irs_amp/*.sch blocks/irs_amp/
 DACVIEWS := $(wildcard blocks/trimdac/*.sym blocks/trimdac/*.sch blocks/trimdac/sizes.tcl \
     blocks/trimdac/symbols/*)
 
-.PHONY: lib benches examples block check-centroid check-rings check-hand pictures area-table signoff test test-tcl test-py pending clean
+.PHONY: lib benches examples block check-centroid check-rings check-hand pictures area-table gradient gradient-doc signoff test test-tcl test-py pending clean
 
 lib: build/lib/.stamp
 
@@ -136,6 +140,43 @@ area-table: build/pictures/.stamp
 	$(PYTHON) tools/area_table.py --report build/signoff/sicmatch/report.json \
 	  --config signoff/sicmatch.toml --gdsdir build/pictures --libdir build/lib --out doc/area.md
 
+# The gradient study (architecture, section 4; tools/gradient.py says how): both trimdac
+# layouts flattened and extracted by Magic (tools/extract_flat.tcl), the units' gm/Id from
+# bench unit at every corner, the model and its rule, then benches gradient_cc and
+# gradient_sbs (ngspice on each extracted netlist with the model's per-unit delvto, at tt)
+# compared with the model, and the run's page and plot in build/gradient/.
+GRADIENT_RUNS := build/signoff/trimdac.sim
+gradient:
+	$(MAKE) --no-print-directory block B=trimdac
+	rm -rf build/gradient && mkdir -p build/gradient
+	$(MAGIC) tools/extract_flat.tcl -libdir build/trimdac -extdir build/gradient trimdac trimdac_sbs \
+	  < /dev/null > build/gradient/extract.log 2>&1 || { cat build/gradient/extract.log; exit 1; }
+	grep '^extract_flat:' build/gradient/extract.log
+	signoff sim signoff/trimdac.toml unit > build/gradient/unit.txt 2>&1 \
+	  || { cat build/gradient/unit.txt; exit 1; }
+	grep '^unit ' build/gradient/unit.txt
+	$(PYTHON) tools/gradient.py model --cc build/gradient/trimdac_flat.ext \
+	  --sbs build/gradient/trimdac_sbs_flat.ext --unit-runs $(GRADIENT_RUNS).unit/spec/unit \
+	  --limits signoff/trimdac.limits.toml --out build/gradient > build/gradient/model.txt \
+	  || { cat build/gradient/model.txt; exit 1; }
+	grep -e ' 1 mV/100um .*, tt_cold ' -e 'bowl 1 mV .*, tt_cold ' -e '^gradient: [0-9]* compared' build/gradient/model.txt
+	for p in cc sbs; do \
+	  signoff sim signoff/trimdac.toml gradient_$$p --corner tt > build/gradient/sim_$$p.txt 2>&1 \
+	    || { cat build/gradient/sim_$$p.txt; exit 1; }; \
+	  $(PYTHON) tools/gradient.py compare --model build/gradient/model.json --placement $$p \
+	    --run $(GRADIENT_RUNS).gradient_$$p/spec/gradient_$$p/tt --out build/gradient/compare_$$p.json \
+	    || exit 1; \
+	done
+	$(PYTHON) tools/gradient.py report --model build/gradient/model.json \
+	  --compare build/gradient/compare_cc.json build/gradient/compare_sbs.json \
+	  --md build/gradient/gradient.md --svg build/gradient/gradient_dnl.svg
+
+# doc/gradient.md and doc/gradient_dnl.svg, from a run of the study.
+gradient-doc: gradient
+	$(PYTHON) tools/gradient.py report --model build/gradient/model.json \
+	  --compare build/gradient/compare_cc.json build/gradient/compare_sbs.json \
+	  --md doc/gradient.md --svg doc/gradient_dnl.svg
+
 test-tcl:
 	tclsh tests/tcl/all.tcl
 
@@ -164,6 +205,7 @@ test: test-tcl test-py lib benches examples check-centroid check-rings
 	$(MAKE) --no-print-directory block B=trimdac
 	signoff run signoff/trimdac.toml > build/signoff_trimdac.txt 2>&1; rc=$$?; \
 	  cat build/signoff_trimdac.txt; exit $$rc
+	$(MAKE) --no-print-directory gradient
 	$(MAKE) --no-print-directory pending
 	@echo "verdict of signoff run signoff/sicmatch.toml (build/signoff.txt):"
 	@tail -n 1 build/signoff.txt

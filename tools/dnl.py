@@ -78,8 +78,9 @@ def read_sweep(path, codes):
     return [values[k] for k in range(codes)]
 
 
-def figures(sweep):
-    """{name: value} of the end-point DNL and INL figures of a sweep of N >= 2 codes."""
+def curve(sweep):
+    """(LSB, [DNL_1 .. DNL_N-1], [INL_0 .. INL_N-1]) of a sweep of N >= 2 codes, by the
+    end-point definitions above (also read by tools/gradient.py)."""
     n = len(sweep)
     if n < 2:
         raise CannotRun(f"{n} code: a sweep needs at least 2")
@@ -88,6 +89,13 @@ def figures(sweep):
         raise CannotRun("the full-scale span I[N-1] - I[0] is zero: no LSB")
     dnl = [(sweep[k] - sweep[k - 1]) / lsb - 1 for k in range(1, n)]
     inl = [(sweep[k] - sweep[0]) / lsb - k for k in range(n)]
+    return lsb, dnl, inl
+
+
+def figures(sweep):
+    """{name: value} of the end-point DNL and INL figures of a sweep of N >= 2 codes."""
+    n = len(sweep)
+    lsb, dnl, inl = curve(sweep)
     worst = min(range(len(dnl)), key=lambda i: dnl[i])
     return {
         "dnl_min_lsb": dnl[worst],
