@@ -42,10 +42,10 @@ import json
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gitrev  # noqa: E402  (tools/gitrev.py)
 import points  # noqa: E402  (tools/points.py)
 
 AREA_TOLERANCE = 0.005  # |width x height / area_um2 - 1|
@@ -129,16 +129,10 @@ def gds_box(cell, gds, db):
 
 
 def head_commit(root=ROOT):
-    def git(*args):
-        r = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
-        if r.returncode != 0:
-            raise TableError(f"git {' '.join(args)}: {r.stderr.strip() or 'failed'}; "
-                             f"name the commit with --commit")
-        return r.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--untracked-files=no", "--", *DRAWING):
-        commit += " with uncommitted changes to the drawing"
-    return commit
+    try:
+        return gitrev.head_commit(root, DRAWING)
+    except gitrev.GitError as e:
+        raise TableError(str(e)) from None
 
 
 def table(rows, config, commit, date, verdict):

@@ -5,12 +5,6 @@
 if {[catch {
     source [file join [file dirname [info script]] magic_batch.tcl]
     magic_batch::main -tool extract -dir extdir -each {{cell extdir} {
-        file delete -force [set ext [file join $extdir $cell.ext]]
-        extract path $extdir
-        set said [magic_batch::run -script {extract all}]
-        if {[regexp {(\d+) errors?} $said -> n] && $n > 0} { error "Magic reported $n extraction errors" }
-        if {![file isfile $ext] || [file size $ext] == 0} { error "extraction wrote no $ext" }
-        set n [expr {[regexp {Total of (\d+) warnings?} $said -> n] ? $n : 0}]
-        return [list "$cell -> $ext ($n warnings)"]
+        magic_batch::extract_cell -cell $cell -extdir $extdir
     }}
 } err]} { puts stderr "extract: FAIL $err"; exit 1 }

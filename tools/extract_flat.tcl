@@ -8,16 +8,9 @@
 if {[catch {
     source [file join [file dirname [info script]] magic_batch.tcl]
     magic_batch::main -tool extract_flat -dir extdir -each {{cell extdir} {
-        set flat ${cell}_flat
-        file delete -force [set ext [file join $extdir $flat.ext]]
-        magic_batch::run -script [list flatten $flat]
-        magic_batch::run -script [list load $flat]
+        magic_batch::run -script [list flatten ${cell}_flat]
+        magic_batch::run -script [list load ${cell}_flat]
         select top cell
-        extract path $extdir
-        set said [magic_batch::run -script {extract all}]
-        if {[regexp {(\d+) errors?} $said -> n] && $n > 0} { error "Magic reported $n extraction errors" }
-        if {![file isfile $ext] || [file size $ext] == 0} { error "extraction wrote no $ext" }
-        set n [expr {[regexp {Total of (\d+) warnings?} $said -> n] ? $n : 0}]
-        return [list "$cell -> $ext ($n warnings)"]
+        magic_batch::extract_cell -cell ${cell}_flat -extdir $extdir -name $cell
     }}
 } err]} { puts stderr "extract_flat: FAIL $err"; exit 1 }

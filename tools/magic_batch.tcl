@@ -27,6 +27,23 @@ proc magic_batch::run {args} {
     return $said
 }
 
+# magic_batch::extract_cell -cell CELL -extdir DIR ?-name NAME?: extracts the loaded cell CELL
+# into DIR/CELL.ext; an error on Magic's extraction errors or no file; returns the line
+# "NAME -> FILE (N warnings)" (NAME defaults to CELL). Used by tools/extract.tcl and
+# tools/extract_flat.tcl.
+proc magic_batch::extract_cell {args} {
+    set o [sic::options magic_batch::extract_cell {{cell {} required} {extdir {} required} {name {} any}} $args]
+    dict with o {}
+    if {$name eq ""} { set name $cell }
+    file delete -force [set ext [file join $extdir $cell.ext]]
+    extract path $extdir
+    set said [magic_batch::run -script {extract all}]
+    if {[regexp {(\d+) errors?} $said -> n] && $n > 0} { error "Magic reported $n extraction errors" }
+    if {![file isfile $ext] || [file size $ext] == 0} { error "extraction wrote no $ext" }
+    set n [expr {[regexp {Total of (\d+) warnings?} $said -> n] ? $n : 0}]
+    return [list "$name -> $ext ($n warnings)"]
+}
+
 proc magic_batch::main {args} {
     set o [sic::options magic_batch::main {{tool {} required} {dir {} required} {each {} required}} $args]
     dict with o {}

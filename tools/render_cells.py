@@ -41,9 +41,11 @@ import argparse
 import os
 import pathlib
 import struct
-import subprocess
 import sys
 import zlib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gitrev  # noqa: E402  (tools/gitrev.py)
 
 WIDTH_PX = 800
 MARGIN = 0.02           # of the frame's larger side, on each side
@@ -67,18 +69,10 @@ def layer_properties():
 
 def drawing_commit(root=ROOT):
     """The last commit that changed the drawing, and whether the work tree differs."""
-    def git(*args):
-        r = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
-        if r.returncode != 0:
-            raise RenderError(f"git {' '.join(args)}: {r.stderr.strip() or 'failed'}; "
-                              f"name the commit with --commit")
-        return r.stdout.strip()
-    commit = git("log", "-1", "--format=%h", "--", *DRAWING)
-    if not commit:
-        raise RenderError("no commit changed the drawing; name the commit with --commit")
-    if git("status", "--porcelain", "--untracked-files=no", "--", *DRAWING):
-        commit += " with uncommitted changes to the drawing"
-    return commit
+    try:
+        return gitrev.last_commit(root, DRAWING)
+    except gitrev.GitError as e:
+        raise RenderError(str(e)) from None
 
 
 def klayout_version():

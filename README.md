@@ -12,7 +12,8 @@ What is built, and what is open:
 | irs_amp, the inherent-resistance current-sense amplifier | schematic built (blocks/irs_amp, `make block B=irs_amp`), sized by sizing/size_irs.py; its rows held on the schematic in signoff/irs_amp.toml at 7 corners; layout, trim, bandgap and start-up not built (signoff/pending) |
 | trimdac, its 6-bit trim DAC | built and signed off (signoff/trimdac.toml: SIGNOFF PASS): 64 units of 70 um2 in one sic::mirror of 8 rows, PMOS steering switches, 3.3 V inverters, laid out by blocks/trimdac/layout.tcl with its side-by-side variant trimdac_sbs; dnl on the extracted layout (parasitics "c") at 7 corners x 30 samples; fault dac_msb_open caught (the doc folder's page "trimdac: the 6-bit trim DAC") |
 | the sizing study | built: sizing/size_irs.py, the doc folder's page "Sizing of irs_amp" |
-| the gradient DNL study, make mc, the datasheet | not built; rows in signoff/pending |
+| the gradient study of the trim DAC | built: tools/gradient.py, `make gradient` (in `make test`): a threshold gradient on the units of both extracted DAC layouts, common centroid against side by side, compared with ngspice; the doc folder's page "trimdac: the gradient study" |
+| make mc, the datasheet | not built; rows in signoff/pending |
 
 The library is to be proved by the amplifier with its trim DAC, laid out whole and signed
 off after extraction; the plan is the project's architecture page. signoff/pending lists
@@ -52,7 +53,8 @@ trim and bandgap exist; signoff/trimdac.toml ends SIGNOFF PASS.
                    # check, ring and shield check, signoff run signoff/sicmatch.toml, the
                    # hand comparisons (check-hand), the blocks irs_amp and trimdac and
                    # signoff run signoff/irs_amp.toml and signoff/trimdac.toml,
-                   # signoff/pending, then the three verdict lines
+                   # the gradient study (make gradient), signoff/pending, then the
+                   # three verdict lines
 
 CI runs `.ci/run`, which installs requirements.txt and calls `make test`.
 The bench figures of every primitive at the three corners are in the doc folder's page
@@ -598,6 +600,24 @@ read 0 um for every branch against D0 (make check-centroid, commit c30cd38):
 | mirror_rows_small | D0 D1 D2 | 1.370 | 16 |
 | mirror_rows_mid | D0 D1 D2 D3 | 1.370 | 68 |
 
+## The gradient study
+
+`make gradient` (after `make block B=trimdac`; part of `make test`) runs the gradient study
+of the trim DAC, tools/gradient.py, in build/gradient/:
+
+| step | what |
+|---|---|
+| extraction | tools/extract_flat.tcl: trimdac and trimdac_sbs flattened and extracted by Magic |
+| gm/Id | `signoff sim signoff/trimdac.toml unit`: gm/Id of the units at every corner |
+| model | each unit's position and bit from the extraction; a linear gradient at 0, 45, 90, 135 deg (0.5 to 5 mV per 100 um) and a bowl; DNL and INL over the 64 codes of both layouts |
+| rule | where the side-by-side worst \|DNL\| exceeds 0.01 LSB, the common-centroid one is below it; a failure exits 1 |
+| second simulation | benches gradient_cc and gradient_sbs at tt: ngspice on each extracted netlist with the model's shift on every unit's delvto; the DNL change held to the model's within 0.1 of its largest \|DNL\| plus 0.01 LSB |
+| page | build/gradient/gradient.md and gradient_dnl.svg; `make gradient-doc` writes them to the doc folder ("trimdac: the gradient study") |
+
+A missing or garbled extraction, a unit that reaches no bit or two, units of two sizes,
+counts that are not binary, a unit run without its gm/Id, or no row compared: the study
+cannot run (exit 2, FAIL). The full list is in the script's docstring.
+
 ## Placing the primitives in a parent
 
 Each command writes NAME.sym with the attribute
@@ -786,11 +806,14 @@ ndiff_psub).
                 and symbols; symbols/: the committed views of the block's primitives)
     sizing/     size_irs.py (fits of the kit at 7 corners, the equations, sizes.tcl and
                 the sizing page) and compare_irs.py (its figures against a simulation)
-    tools/      the project's own checks (centroid, rings and shield, hand comparisons) and
-                Magic batch scripts (extraction, GDS)
+    tools/      the project's own checks (centroid, rings and shield, gradient model, DNL
+                post-processing, hand comparisons) and Magic batch scripts (extraction,
+                flat extraction, GDS)
     signoff/    sicmatch.toml, the locked *.limits.toml, pending
     tests/      tcl/ (tcltest), py/ (pytest), cases/ (written here), faults/ (planted patches)
     doc/        review table (review.md), design review cases (design_review.rst), block
                 pages, bench results, hand comparisons, the area table (area.md,
-                generated) and pictures/ (generated PNGs of every cell, make pictures)
+                generated), the gradient study (gradient.md, gradient_dnl.svg, generated
+                by make gradient-doc) and pictures/ (generated PNGs of every cell, make
+                pictures)
     LICENSE     Apache License 2.0

@@ -72,3 +72,16 @@ Runs: `signoff run signoff/trimdac.toml` at commit 0c6fe79 (the schematic netlis
 |---|---|---|---|
 | DR-8 CI budget | runs x seconds per run, reported each landing; the MSB-open fault in trimdac.toml | trimdac: 210 ngspice runs per `signoff run`, 30.2 s of wall time and 120 s of CPU on 8 cores (0.57 CPU-s a run); one nominal run with the sign-off's set-up 1.22 to 1.44 s | measured for trimdac on the schematic; after extraction ("c"): one `signoff run signoff/trimdac.toml` with the fault dac_msb_open (caught: fails spec:dnl) 1 min 21 s wall, 8 min 28 s CPU on 8 cores (lead's run at commit bf5379a) |
 | DR-9 DAC units too small at -40 C | units sized at -40 C: >= 70 um2 NMOS in weak inversion | unit nfet_g5v0d10v5 W 5 L 7, 2 fingers (70 um2) at Iu 18.9 nA, 8 rows of 8 units (sic::mirror -rows 8); gm/Id 22.39 /V at -40 C (unit bench, 3 cold corners); sigma_u 2.195 %, MSB-step sigma 0.174 LSB predicted, 0.183 LSB over 300 samples at tt_cold; row dnl/schematic least -0.4330 LSB (ss_cold sample 5) over 210 runs | met after extraction (parasitics "c"): dnl least -0.358 LSB (ss_cold sample 13) over 210 runs; `make mc` (500 samples) open |
+
+## Issue 13: the gradient study
+
+Run: `make gradient` at commit COMMIT (the doc folder's page "trimdac: the gradient study").
+
+| section | what it asks | answered by | status |
+|---|---|---|---|
+| the model | unit positions and bits from Magic's extraction of both DAC layouts; a linear gradient at 0, 45, 90, 135 deg and a bowl; gm/Id from a unit simulation per corner; DNL and INL over 64 codes | tools/gradient.py model on build/gradient/*_flat.ext (tools/extract_flat.tcl); bits traced from each unit's drain to b0 .. b5; gm/Id from bench unit at 7 corners | met: both layouts 2 reference and 2 4 8 16 32 64 bit fingers |
+| the rule | common centroid below side by side at every angle where side by side exceeds 0.01 LSB | rows of build/gradient/model.json; exit 1 on a failure, 2 when no row is compared | met: 91 compared, 0 failed, 28 not compared (side by side 0 at 90 deg: one row); at 1 mV per 100 um, ss_cold: side by side -3.2751, -2.3165, +2.3147 LSB at 0, 45, 135 deg, common centroid at most 4.62e-04 LSB |
+| hand calculation | a 2-bit case, units at known positions, g given | tests/py/test_gradient.py: row2 at 0, 45, 135 deg and column2 at 90 deg, two corners, against the hand formula; the bowl's shifts by hand | met: 1e-9 LSB |
+| second simulation | ngspice delvto on the extracted netlist at one angle, tight enough for a factor of 2 or a swapped sign | benches gradient_cc, gradient_sbs (command benches of signoff/trimdac.toml, tt, 0 deg, 1 mV per 100 um); tools/gradient.py compare; tests for a factor of 2, 0.5 and -1 and just past the tolerance | met: trimdac_sbs -2.5551 LSB (model) against -2.5614 LSB (ngspice); trimdac +2.81e-04 against +2.89e-04 LSB |
+| tests | just past the rule, both placements in both orders, a unit with no branch, a missing or garbled extraction | tests/py/test_gradient.py with tests/cases/gradient/ (row2_wide 0.2 % wider in both orders; no_branch, two_branches, two_sizes, not_binary, missing_bit, no_reference, garbled, hierarchical, empty, missing; bad unit logs; netlists that do not parse) | met |
+| the plot and the report | DNL against code, both placements, by a make target; worst DNL at 1 mV per 100 um per angle, naming the run | `make gradient-doc`: doc/gradient.md, doc/gradient_dnl.svg (generated, first line says so) | met |
