@@ -146,7 +146,7 @@ area-table: build/pictures/.stamp
 # gradient_sbs (ngspice on each extracted netlist with the model's per-unit delvto, at tt)
 # compared with the model, and the run's page and plot in build/gradient/.
 GRADIENT_RUNS := build/signoff/trimdac.sim
-gradient:
+gradient: benches
 	$(MAKE) --no-print-directory block B=trimdac
 	rm -rf build/gradient && mkdir -p build/gradient
 	$(MAGIC) tools/extract_flat.tcl -libdir build/trimdac -extdir build/gradient trimdac trimdac_sbs \

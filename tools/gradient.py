@@ -302,11 +302,16 @@ def verdict(cc, sbs):
     return "PASS" if abs(cc) < abs(sbs) else "FAIL"
 
 
-def dnl_of(shift, gm_id):
+def curve_of(shift, gm_id):
+    """(DNL list, INL list) in LSB of the code currents from the shifts."""
     try:
-        return dnl.curve(sweep_of(shift, gm_id))[1]
+        return dnl.curve(sweep_of(shift, gm_id))[1:]
     except dnl.CannotRun as e:
         raise CannotRun(str(e)) from None
+
+
+def dnl_of(shift, gm_id):
+    return curve_of(shift, gm_id)[0]
 
 
 def read_gm_id(runs, corners):
@@ -374,8 +379,9 @@ def cmd_model(args):
             row = {"kind": kind, "value": value, "angle": angle, "corner": corner,
                    "gm_id": gm[corner]}
             for p, a in arrays.items():
-                v, code = worst(dnl_of(shifts(a, kind, value, angle or 0.0), gm[corner]))
-                row[p], row[p + "_code"] = v, code
+                d, i = curve_of(shifts(a, kind, value, angle or 0.0), gm[corner])
+                row[p], row[p + "_code"] = worst(d)
+                row[p + "_inl"] = max(abs(v) for v in i)
             row["ratio"] = abs(row["cc"]) / abs(row["sbs"]) if row["sbs"] else None
             row["verdict"] = verdict(row["cc"], row["sbs"])
             failed += row["verdict"] == "FAIL"
@@ -385,7 +391,8 @@ def cmd_model(args):
             ratio = "-" if row["ratio"] is None else f"{row['ratio']:.4f}"
             print(f"gradient: {where}, {corner} (gm/Id {gm[corner]:.3f} /V): cc {row['cc']:+.5f} "
                   f"LSB (code {row['cc_code']}), sbs {row['sbs']:+.5f} LSB (code "
-                  f"{row['sbs_code']}), ratio {ratio}: {row['verdict']}")
+                  f"{row['sbs_code']}), ratio {ratio}; |INL| cc {row['cc_inl']:.5f}, sbs "
+                  f"{row['sbs_inl']:.5f} LSB: {row['verdict']}")
     if not any(r["verdict"] in ("PASS", "FAIL") for r in rows):
         raise CannotRun(f"no row compared: the side-by-side worst |DNL| is at most "
                         f"{COMPARE_FLOOR_LSB} LSB at every gradient, angle and corner")
@@ -670,15 +677,16 @@ def cmd_report(args):
     md += ["", f"## Worst DNL at 1 mV per 100 um", "",
            f"At {hot}, the corner of the largest gm/Id ({gm[hot]:.3f} /V); the bowl: 1 mV at "
            "100 um from the array's centre.", "",
-           "| gradient | common centroid (LSB, code) | side by side (LSB, code) | ratio of abs values | rule |",
-           "|---|---|---|---|---|"]
+           "| gradient | common centroid, worst DNL (LSB, code) | side by side, worst DNL (LSB, code) | ratio of abs values | rule | common centroid, largest abs INL (LSB) | side by side, largest abs INL (LSB) |",
+           "|---|---|---|---|---|---|---|"]
     pick = [r for r in rows if r["corner"] == hot and r["value"] == 1.0]
     if len(pick) < 5:
         raise CannotRun(f"{args.model}: no rows at 1 mV per 100 um and at the bowl of 1 mV at {hot}")
     for r in pick:
         where = f"linear, {r['angle']} deg" if r["kind"] == "linear" else "bowl"
         ratio = "-" if r["ratio"] is None else f"{r['ratio']:.2e}"
-        md.append(f"| {where} | {fmt(r['cc'])} ({r['cc_code']}) | {fmt(r['sbs'])} ({r['sbs_code']}) | {ratio} | {r['verdict']} |")
+        md.append(f"| {where} | {fmt(r['cc'])} ({r['cc_code']}) | {fmt(r['sbs'])} ({r['sbs_code']}) | "
+                  f"{ratio} | {r['verdict']} | {fmt(r['cc_inl'])[1:]} | {fmt(r['sbs_inl'])[1:]} |")
     md += ["", "## Every gradient and corner", "",
            "Largest |worst DNL| over the corners, and the rule's count.", "",
            "| gradient | common centroid (LSB) | side by side (LSB) | PASS | FAIL | not compared |",

@@ -76,6 +76,10 @@ def test_model_against_the_hand_calculation(tmp_path, angle, along):
         assert r["sbs"] == pytest.approx(hand[worst], abs=1e-9)
         assert r["sbs_code"] == worst + 1
         assert r["gm_id"] == gm
+        # INL_k = sum of DNL up to k: 0, DNL_1, DNL_1 + DNL_2, 0 (end points)
+        inl = [0.0, hand[0], hand[0] + hand[1], hand[0] + hand[1] + hand[2]]
+        assert inl[3] == pytest.approx(0.0, abs=1e-12)
+        assert r["sbs_inl"] == pytest.approx(max(map(abs, inl)), abs=1e-9)
 
 
 def test_the_sign_follows_the_gradient_and_the_axis():
