@@ -13,57 +13,71 @@ architecture, section 4; run by `make gradient`.
         --md F --svg F [--commit C] [--date D]
 
 Units and branches. Read from Magic's extraction of the flattened layout (tools/
-extract_flat.tcl; the records parsed by tools/centroid.py's reader), never from the
-planner's numbers:
-  unit       a MOS whose gate is on the array's gate net (--gate, default ibias);
+extract_flat.tcl; the records parsed by tools/centroid.py's reader, the `port` lines read
+here), never from the planner's numbers:
+  unit       a MOS whose gate is on the array's gate net (--gate, default ibias, a port);
              dummies (gate on a body net) have no gate there and take no part. Every unit
-             has one size (l=, w=), else the model cannot run.
+             has one size (l=, w=), else the model cannot run. A MOS record holds a gate and
+             two diffusions, else the model cannot run.
   reference  a unit with a diffusion on the gate net (the mirror's diode, D0).
-  branch     the bit of a unit: from its drain (the diffusion net that is no body net), the
-             nets reached through devices, each step from a net on a device's diffusion to
-             that device's gate net, up to 4 steps, never through a body net or the gate net;
-             the bit is k where a reached net is named b<k> (--bit-prefix). A unit that
-             reaches no bit, or two, cannot be placed, and the model cannot run.
+  switch     a MOS, no unit, with one diffusion on a unit's drain (the diffusion net that is
+             no body net) and the other on an output port (iout_p or iout_n).
+  branch     the bit of a unit: from the gates of its drain's switches, the nets reached
+             through devices, each step from a net on a device's diffusion to that device's
+             gate net, up to 4 steps, never through a unit, a body net, an output or the
+             gate net; the bit is k where a reached net is the port b<k> (--bit-prefix; k a
+             whole number without leading zeros). A unit with no switch, or that reaches no
+             bit or two, cannot be placed, and the model cannot run.
   location   the channel's centre: the record's lower-left corner (x, y) plus (l/2, w/2).
              sic::mirror draws every finger with a vertical gate (channel length along x),
-             so this is one constant offset for every unit.
-The bits found must be b0 .. b<N-1> for N = --bits (default 6).
+             so this is one constant offset for every unit; the record does not say a
+             device's orientation, and a unit turned by 90 degrees would sit ((w - l)/2,
+             (l - w)/2) off (-1, +1 um at W 5 L 7).
+The bits found must be b0 .. b<N-1> for N = --bits (default 6). The two placements must
+have one unit size, one reference count and one count per bit.
 
 The model. For a gradient of g mV per 100 um at angle theta (degrees from +x), about the
 centre c of the units' bounding box, each unit's threshold shifts by
     dVt_i = g * 1e-3 / 100 um * ((x_i - cx) cos theta + (y_i - cy) sin theta)     [V]
 and for a bowl of h mV at 100 um from the centre
     dVt_i = h * 1e-3 * (|r_i - c| / 100 um)^2                                      [V].
-The reference is forced to carry Iu, so the common gate moves by the reference's mean
-shift; each output unit carries, to first order in gm/Id * dVt,
-    I_i / Iu = 1 - gm_id * (dVt_i - mean(dVt_ref))
-with gm/Id read from the unit bench's run at each corner (bench unit of signoff/
-trimdac.toml: gm_id = d ln(I)/dVg of the 63 output units at Iu). Bit k's current is the sum
-over its units; code n's current is the sum over its set bits; DNL and INL over the 2^N
-codes by tools/dnl.py's end-point definitions. The worst DNL is the step of largest |DNL|
-(signed; the lowest code of equal ones).
+Each unit's current at the units' gm/Id, held constant over the shift:
+    I_i / Iu = exp(-gm_id * (dVt_i - V)),  mean over the reference of exp(-gm_id (dVt_r - V)) = 1
+(the reference is forced to carry Iu and sets the common gate shift V; to first order,
+I_i / Iu = 1 - gm_id (dVt_i - mean dVt_ref)). gm/Id is read from the unit bench's run at
+each corner (bench unit of signoff/trimdac.toml: gm_id = d ln(I)/dVg of the 63 output units
+at Iu). Bit k's current is the sum over its units; code n's current is the sum over its set
+bits; DNL and INL over the 2^N codes by tools/dnl.py's end-point definitions. The worst DNL
+is the step of largest |DNL| (signed; the lowest code of equal ones); INL is given as its
+largest magnitude. g and h: finite, at most 1000 mV in magnitude.
 
-The rule. At every g, angle and corner where the side-by-side array's worst |DNL| exceeds
-0.01 LSB, the common-centroid array's worst |DNL| must be below it; where it does not, the
-angle is printed as not compared. The bowl is held to the same rule at each h. A zero
-gradient must give zero DNL (|DNL| < 1e-9 LSB: the branch counts are binary), else the
-model cannot run.
+The rule. At every g, angle, bowl h and corner: where the side-by-side array's worst |DNL|
+exceeds 0.01 LSB, the common-centroid array's worst |DNL| must be below it; where it does
+not, the common-centroid one must be at most 0.01 LSB too, and the row is printed as not
+compared. A zero gradient must give zero DNL (|DNL| < 1e-9 LSB: the branch counts are
+binary), else the model cannot run; so must a run where no row is compared.
 
 The second simulation (sim, compare). The bench gradient_cc or gradient_sbs runs `sim` at
-one corner: it reads the cell's extracted netlist ($SIGNOFF_NETLIST), finds its units and
-their bits by the same tracing on the netlist's devices, gives each unit one threshold shift
-of the model's (--sim-g, --sim-angle; units of one bit in parallel on the same nets are
-interchangeable, so the shifts of the bit are given in the netlist's order), writes a deck
-that sweeps the 2^N codes once as drawn and once with each unit's delvto raised by its
-shift (ngspice `alter`), runs ngspice in $SIGNOFF_DIR and prints the worst DNL of both
-sweeps. `compare` holds the simulated DNL change (with shifts minus as drawn) at every code
-to the model's at the run's corner within 0.1 of the model's largest |DNL| plus 0.01 LSB.
+one corner: it reads the cell's extracted netlist ($SIGNOFF_NETLIST; the subcircuit's pins
+are its ports), finds its units and their bits by the same tracing on the netlist's devices,
+gives each unit one threshold shift of the model's (--sim-g for the side by side,
+--sim-g-cc for the common centroid, whose DNL is of second order only; --sim-angle; units of
+one bit in parallel on the same nets are interchangeable, so the shifts of the bit are given
+in the netlist's order), writes a deck that sweeps the 2^N codes once as drawn and once with
+each unit's delvto raised by its shift (ngspice `alter`, each value read back in the run:
+their differences must sum under 1e-12 V a unit), runs ngspice in $SIGNOFF_DIR and prints
+the worst DNL of both sweeps; a line of ngspice's log with "error" or "no such vector"
+voids the run. `compare` holds the simulated DNL change (with shifts minus as drawn) at
+every code to the model's, at the run's corner, placement and gradient, within 0.05 of the
+model's largest |DNL| plus 0.001 LSB; a model whose largest |DNL| is under 3 x 0.001 LSB
+cannot be resolved, and the comparison cannot run. `report` takes only comparisons of the
+model's own point.
 
 | exit | meaning |
 | ---- | ------- |
-| 0 | model: every compared angle passes the rule; sim: the sweeps ran; compare: every code within the tolerance; report: written |
-| 1 | model: the common-centroid array is not below the side-by-side one at a compared angle; compare: a code past the tolerance |
-| 2 | cannot run, cause on stderr: no row compared; an extraction file missing, empty or garbled (tools/centroid.py's reader), a subcell in it, no unit, units of two sizes, a unit with no branch or two, bits that are not b0 .. b<N-1>, no reference, counts that are not binary; a unit run's log missing or without one gm_id; a netlist without the cell or with a line that does not parse; ngspice failing or a sweep file missing; a model file missing or garbled |
+| 0 | model: every row passes the rule; sim: the sweeps ran; compare: every code within the tolerance; report: written, the run passed |
+| 1 | model: a row fails the rule; compare: a code past the tolerance; report: written, and the run or a comparison failed |
+| 2 | cannot run, cause on stderr: no row compared; an extraction file missing, empty or garbled (tools/centroid.py's reader), a subcell in it, no port line, a MOS record without two diffusions, a gate net or output that is no port, no unit, units of two sizes, a unit with no switch, no branch or two, bits that are not b0 .. b<N-1>, no reference, counts that are not binary, placements that differ in size or counts; a gradient that is no finite number or over 1000 mV; a corner name that is not plain; a unit run's log missing or without one gm_id; a netlist without the cell or with a line that does not parse; ngspice failing, an error in its log, alters not read back, a sweep file missing; a comparison below the resolution, of another placement, corner or gradient; a model file missing or garbled |
 """
 
 import argparse
@@ -87,8 +101,11 @@ ANGLES = (0, 45, 90, 135)
 COMPARE_FLOOR_LSB = 0.01      # the rule compares where the side-by-side worst |DNL| exceeds this
 ZERO_DNL_LSB = 1e-9           # at zero gradient the model must give DNL under this
 TRACE_STEPS = 4
-SIM_REL_TOL = 0.10            # compare: of the model's largest |DNL|
-SIM_ABS_TOL_LSB = 0.01        # compare: plus this
+MAX_SHIFT_MV = 1000.0         # --g, --bowl and --sim-g in mV (per 100 um, at 100 um)
+SIM_REL_TOL = 0.05            # compare: of the model's largest |DNL|
+SIM_ABS_TOL_LSB = 0.001       # compare: plus this
+SIM_RESOLUTION = 3.0          # compare: the model's largest |DNL| must be this many SIM_ABS_TOL_LSB
+ALTER_TOL_V = 1e-12           # sim: each unit's delvto after the alter, against the one asked
 
 
 class CannotRun(Exception):
@@ -105,10 +122,11 @@ class Dev:
 
 
 class Circuit:
-    """MOS devices and the names of each net (a net key maps to the set of its names)."""
+    """MOS devices, the names of each net (a net key maps to the set of its names) and the
+    cell's ports (net keys)."""
 
-    def __init__(self, devs, names, source):
-        self.devs, self.names, self.source = devs, names, source
+    def __init__(self, devs, names, source, ports):
+        self.devs, self.names, self.source, self.ports = devs, names, source, ports
 
 
 def circuit_from_ext(path):
@@ -127,10 +145,22 @@ def circuit_from_ext(path):
 
     for a, b in list(ext.parent.items()):
         key(a), key(b)
+    ports = set()
+    for lineno, line in centroid.logical_lines(pathlib.Path(path).read_text()):
+        argv = centroid.tokens(line, lineno)
+        if argv[0] == "port":
+            if len(argv) < 2:
+                raise CannotRun(f"{path}: line {lineno}: a port line without a name")
+            ports.add(key(argv[1]))
+    if not ports:
+        raise CannotRun(f"{path}: no port line: the cell's ports are not known")
     devs = []
     for d in ext.devices:
         if not d.mos:
             continue
+        if len(d.terms) != 3:
+            raise CannotRun(f"{path}: line {d.lineno}: MOS record with {len(d.terms) - 1} "
+                            "diffusions (two expected)")
         if d.sub is None:
             raise CannotRun(f"{path}: line {d.lineno}: MOS record without a substrate net")
         if "l" not in d.params or "w" not in d.params:
@@ -138,7 +168,7 @@ def circuit_from_ext(path):
         l_um, w_um = int(d.params["l"]) * unit, int(d.params["w"]) * unit
         devs.append(Dev(f"line {d.lineno}", key(d.terms[0]), [key(t) for t in d.terms[1:3]],
                         key(d.sub), w_um, l_um, d.x * unit + l_um / 2, d.y * unit + w_um / 2))
-    return Circuit(devs, names, str(path))
+    return Circuit(devs, names, str(path), ports)
 
 
 SPICE_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -181,7 +211,7 @@ def circuit_from_spice(path, cell):
             if k not in params or not SPICE_NUMBER.match(params[k]):
                 raise CannotRun(f"{path}: {f[0]}: {k}= is missing or not a number")
         for k in ("m", "mult"):
-            if k in params and float(params[k]) != 1:
+            if k in params and (not SPICE_NUMBER.match(params[k]) or float(params[k]) != 1):
                 raise CannotRun(f"{path}: {f[0]}: {k}={params[k]}: one line per unit is needed")
         d, g, src, b = nets[:4]
         for n in (d, g, src, b):
@@ -192,7 +222,9 @@ def circuit_from_spice(path, cell):
         raise CannotRun(f"{path}: no .subckt {cell}")
     if not devs:
         raise CannotRun(f"{path}: .subckt {cell} holds no MOS")
-    return Circuit(devs, names, str(path)), pins
+    for n in pins:
+        names.setdefault(n, set()).add(n)
+    return Circuit(devs, names, str(path), set(pins)), pins
 
 
 def net_named(circuit, name):
@@ -202,30 +234,48 @@ def net_named(circuit, name):
     return keys[0]
 
 
-def bit_of(circuit, net, bit_re):
-    """The set of bits whose port nets are reached from NET (see the module's doc)."""
+def bit_re_of(prefix):
+    """b0, b1, ..., b10: the prefix and a whole number without leading zeros."""
+    return re.compile(r"^" + re.escape(prefix) + r"(0|[1-9][0-9]*)$")
+
+
+def bits_named(circuit, net, bit_re):
+    return {int(m.group(1)) for name in circuit.names.get(net, ())
+            for m in [bit_re.match(name)] if m and net in circuit.ports}
+
+
+def bit_of(circuit, drain, units, gnet, outputs, bit_re):
+    """(bits reached, switches) of a unit's drain net (see the module's doc): the switches
+    are the devices, no unit, with one diffusion on DRAIN and the other on an output; from
+    their gates, each step goes from a net on a device's diffusion to that device's gate,
+    never through a unit, a body net or the gate net GNET."""
     bodies = {d.body for d in circuit.devs}
-    found, seen, frontier = set(), {net}, [net]
+    switches = [d for d in circuit.devs if d not in units and drain in d.diffs
+                and any(o in d.diffs for o in outputs) and drain not in outputs]
+    frontier = list(dict.fromkeys(s.gate for s in switches if s.gate not in bodies))
+    seen = set(frontier) | bodies | {gnet, drain} | set(outputs)
+    found = set().union(*(bits_named(circuit, n, bit_re) for n in frontier))
     for _ in range(TRACE_STEPS):
         nxt = []
         for n in frontier:
             for d in circuit.devs:
-                if n in d.diffs and d.gate not in seen and d.gate not in bodies:
+                if d not in units and n in d.diffs and d.gate not in seen:
                     seen.add(d.gate)
                     nxt.append(d.gate)
         for n in nxt:
-            for name in circuit.names.get(n, ()):
-                m = bit_re.match(name)
-                if m:
-                    found.add(int(m.group(1)))
+            found |= bits_named(circuit, n, bit_re)
         frontier = nxt
-    return found
+    return found, switches
 
 
-def array_of(circuit, gate="ibias", bits=6, bit_prefix="b"):
+def array_of(circuit, gate="ibias", bits=6, bit_prefix="b", outputs=("iout_p", "iout_n")):
     """{'ref': [Dev], 'bits': [[Dev] for bit 0 .. bits-1]}: the units and their branches."""
     gnet = net_named(circuit, gate)
-    bit_re = re.compile(r"^" + re.escape(bit_prefix) + r"(\d+)$")
+    outs = [net_named(circuit, o) for o in outputs]
+    for name, net in [(gate, gnet)] + list(zip(outputs, outs)):
+        if net not in circuit.ports:
+            raise CannotRun(f"{circuit.source}: net {name} is no port of the cell")
+    bit_re = bit_re_of(bit_prefix)
     bodies = {d.body for d in circuit.devs}
     units = [d for d in circuit.devs if d.gate == gnet]
     if not units:
@@ -243,10 +293,11 @@ def array_of(circuit, gate="ibias", bits=6, bit_prefix="b"):
         if len(drains) != 1:
             raise CannotRun(f"{circuit.source}: unit {d.name}: {len(drains)} diffusions off "
                             "the body nets: no drain")
-        found = bit_of(circuit, drains[0], bit_re)
+        found, switches = bit_of(circuit, drains[0], units, gnet, outs, bit_re)
         if len(found) != 1:
-            what = "no branch" if not found else "two branches (" + ", ".join(
-                f"{bit_prefix}{k}" for k in sorted(found)) + ")"
+            what = ("no branch (no switch from its drain to " + " or ".join(outputs) + ")"
+                    if not switches else "no branch" if not found else
+                    "two branches (" + ", ".join(f"{bit_prefix}{k}" for k in sorted(found)) + ")")
             raise CannotRun(f"{circuit.source}: unit {d.name} on net "
                             f"{sorted(circuit.names[drains[0]])[0]}: {what}")
         by_bit.setdefault(found.pop(), []).append(d)
@@ -256,7 +307,7 @@ def array_of(circuit, gate="ibias", bits=6, bit_prefix="b"):
         raise CannotRun(f"{circuit.source}: bits found " + (", ".join(
             f"{bit_prefix}{k}" for k in sorted(by_bit)) or "none")
             + f"; expected {bit_prefix}0 .. {bit_prefix}{bits - 1}")
-    return {"ref": ref, "bits": [by_bit[k] for k in range(bits)]}
+    return {"ref": ref, "bits": [by_bit[k] for k in range(bits)], "size": sizes.pop()}
 
 
 def centre(array):
@@ -296,9 +347,11 @@ def worst(dnl_list):
 
 
 def verdict(cc, sbs):
-    """The rule on one row's worst DNL of both placements."""
+    """The rule on one row's worst DNL of both placements: where the side by side is at
+    most the floor, the common centroid must be at most the floor too (else FAIL) and the
+    row is not compared; above it, the common centroid must be below the side by side."""
     if abs(sbs) <= COMPARE_FLOOR_LSB:
-        return "not compared"
+        return "not compared" if abs(cc) <= COMPARE_FLOOR_LSB else "FAIL"
     return "PASS" if abs(cc) < abs(sbs) else "FAIL"
 
 
@@ -345,6 +398,9 @@ def read_corners(path):
         raise CannotRun(f"{path}: no corner names: {e}") from None
     if not names or len(set(names)) != len(names):
         raise CannotRun(f"{path}: corner names {names}: none, or one given twice")
+    bad = [n for n in names if not (isinstance(n, str) and re.fullmatch(r"[A-Za-z0-9_]+", n))]
+    if bad:
+        raise CannotRun(f"{path}: corner name {bad[0]!r} is not a plain name")
     return names
 
 
@@ -355,6 +411,9 @@ def floats(text, what):
         raise CannotRun(f"{what} {text!r}: not a list of numbers") from None
     if not vals:
         raise CannotRun(f"{what}: empty")
+    bad = [v for v in vals if not (math.isfinite(v) and abs(v) <= MAX_SHIFT_MV)]
+    if bad:
+        raise CannotRun(f"{what} {text!r}: {bad[0]} is no finite number within +-{MAX_SHIFT_MV} mV")
     return vals
 
 
@@ -372,6 +431,10 @@ def cmd_model(args):
         if max(abs(v) for v in zero) >= ZERO_DNL_LSB:
             raise CannotRun(f"{p}: DNL {worst(zero)[0]:.3g} LSB at zero gradient: the branch "
                             f"counts {counts} are not binary")
+    shape = {p: (a["size"], len(a["ref"]), [len(b) for b in a["bits"]]) for p, a in arrays.items()}
+    if shape["cc"] != shape["sbs"]:
+        raise CannotRun("the two placements differ in unit size (w, l um), reference units or "
+                        f"units per bit: cc {shape['cc']}, sbs {shape['sbs']}")
     rows, failed = [], 0
     cases = [("linear", g, a) for g in gs for a in ANGLES] + [("bowl", h, None) for h in hs]
     for kind, value, angle in cases:
@@ -398,14 +461,17 @@ def cmd_model(args):
                         f"{COMPARE_FLOOR_LSB} LSB at every gradient, angle and corner")
     if args.sim_corner not in gm:
         raise CannotRun(f"--sim-corner {args.sim_corner} is not among --corners")
-    sim = {"g": args.sim_g, "angle": args.sim_angle, "corner": args.sim_corner,
+    sim = {"angle": args.sim_angle, "corner": args.sim_corner,
            "gm_id": gm[args.sim_corner], "placements": {}}
-    curves = {}
     for p, a in arrays.items():
-        sh = shifts(a, "linear", args.sim_g, args.sim_angle)
-        sim["placements"][p] = {"shifts": sh, "dnl": dnl_of(sh, gm[args.sim_corner])}
-        curves[p] = sim["placements"][p]["dnl"]
+        g = args.sim_g_cc if p == "cc" else args.sim_g
+        sh = shifts(a, "linear", g, args.sim_angle)
+        sim["placements"][p] = {"g": g, "shifts": sh, "dnl": dnl_of(sh, gm[args.sim_corner])}
+    plot = {"g": args.sim_g, "angle": args.sim_angle, "corner": args.sim_corner,
+            "dnl": {p: dnl_of(shifts(a, "linear", args.sim_g, args.sim_angle), gm[args.sim_corner])
+                    for p, a in arrays.items()}}
     model = {"gate": args.gate, "bits": args.bits, "gm_id": gm, "rows": rows, "sim": sim,
+             "plot": plot,
              "units": {p: {"ref": [[d.x, d.y] for d in a["ref"]],
                            "bits": [[[d.x, d.y] for d in b] for b in a["bits"]]}
                        for p, a in arrays.items()},
@@ -444,11 +510,10 @@ def read_iu(sizes):
 
 def sim_deck(header, netlist, cell, pins, bits, iu, alters):
     """The deck: both sweeps of the codes, as drawn and with the shifts."""
-    node = {"vss": "GND"}
     lines = [f"* gradient: {cell}, the codes as drawn and with per-unit threshold shifts "
              "(written by tools/gradient.py sim)",
              f".include {header}", f".include {netlist}",
-             "xdut " + " ".join(node.get(p, p) for p in pins) + f" {cell}",
+             "xdut " + " ".join("GND" if p.lower() == "vss" else p for p in pins) + f" {cell}",
              "VDD vdd GND {vdd}", "VP iout_p GND 1.8", "VN iout_n GND 1.8",
              f"IBIAS vdd ibias {iu}", "VCODE code GND 0"]
     for k in range(bits):
@@ -460,7 +525,12 @@ def sim_deck(header, netlist, cell, pins, bits, iu, alters):
         dev = f"@m.xdut.{inst.lower()}.m{model.lower()}[delvto]"
         lines += [f"let base{i} = {dev}", f"let new{i} = base{i} + {dv:.9e}",
                   f"alter {dev} = new{i}"]
-    lines += [f"dc VCODE 0 {2 ** bits - 1} 1", "let idiff = i(VN) - i(VP)",
+    lines.append("let alter_err = 0")
+    for i, (inst, model, dv) in enumerate(alters):
+        dev = f"@m.xdut.{inst.lower()}.m{model.lower()}[delvto]"
+        lines.append(f"let alter_err = alter_err + abs({dev} - new{i})")
+    lines += [f"echo alter_units = {len(alters)}", "print alter_err",
+              f"dc VCODE 0 {2 ** bits - 1} 1", "let idiff = i(VN) - i(VP)",
               "wrdata codes_shifted.txt idiff", "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -496,6 +566,21 @@ def cmd_sim(args):
                             stderr=subprocess.STDOUT, timeout=1200).returncode
     if rc != 0:
         raise CannotRun(f"ngspice exited {rc}: {run / 'gradient.log'}")
+    log_text = (run / "gradient.log").read_text(errors="replace")
+    errors = [ln for ln in log_text.splitlines() if re.search(r"\berror\b|no such vector", ln, re.I)]
+    if errors:
+        raise CannotRun(f"{run / 'gradient.log'}: {errors[0].strip()}")
+    checks = re.findall(r"^alter_units = (\d+)\s*$", log_text, re.M)
+    errs = re.findall(r"^alter_err\s*=\s*(\S+)\s*$", log_text, re.M)
+    if checks != [str(len(alters))] or len(errs) != 1:
+        raise CannotRun(f"{run / 'gradient.log'}: no check of the {len(alters)} alters")
+    try:
+        alter_err = float(errs[0])
+    except ValueError:
+        raise CannotRun(f"{run / 'gradient.log'}: alter_err {errs[0]!r} is not a number") from None
+    if not alter_err <= ALTER_TOL_V * len(alters):
+        raise CannotRun(f"{run / 'gradient.log'}: the units' delvto after the alters differ "
+                        f"from the shifts by {alter_err:g} V in all")
     out = {}
     for tag in ("drawn", "shifted"):
         try:
@@ -505,7 +590,8 @@ def cmd_sim(args):
             raise CannotRun(str(e)) from None
     (run / "gradient_sim.json").write_text(json.dumps(
         {"cell": args.cell, "placement": args.placement, "units": len(alters),
-         "corner": os.environ.get("SIGNOFF_CORNER"),
+         "corner": os.environ.get("SIGNOFF_CORNER"), "g": place["g"],
+         "angle": model["sim"]["angle"], "alter_err": alter_err,
          "dnl_drawn": out["drawn"], "dnl_shifted": out["shifted"]}) + "\n")
     for tag in ("drawn", "shifted"):
         v, code = worst(out[tag])
@@ -529,9 +615,19 @@ def cmd_compare(args):
     if sim.get("corner") != model["sim"]["corner"]:
         raise CannotRun(f"{path}: run at corner {sim.get('corner')}, the model's point is at "
                         f"{model['sim']['corner']}")
+    if sim.get("placement") != args.placement:
+        raise CannotRun(f"{path}: a run of placement {sim.get('placement')}, compared as "
+                        f"{args.placement}")
+    if (sim.get("g"), sim.get("angle")) != (place["g"], model["sim"]["angle"]):
+        raise CannotRun(f"{path}: run at {sim.get('g')} mV/100um, {sim.get('angle')} deg; the "
+                        f"model's point is {place['g']} mV/100um, {model['sim']['angle']} deg")
     want = place["dnl"]
     if not (len(drawn) == len(shifted) == len(want)):
         raise CannotRun(f"{path}: {len(shifted)} steps simulated, {len(want)} in the model")
+    if max(abs(v) for v in want) < SIM_RESOLUTION * SIM_ABS_TOL_LSB:
+        raise CannotRun(f"the model's largest |DNL| at this point, {max(abs(v) for v in want):.2e} "
+                        f"LSB, is under {SIM_RESOLUTION:g} x {SIM_ABS_TOL_LSB} LSB: the comparison "
+                        "cannot resolve it (a larger --sim-g)")
     tol = SIM_REL_TOL * max(abs(v) for v in want) + SIM_ABS_TOL_LSB
     diffs = [s - d - w for s, d, w in zip(shifted, drawn, want)]
     k = max(range(len(diffs)), key=lambda i: (abs(diffs[i]), -i))
@@ -539,7 +635,7 @@ def cmd_compare(args):
     mod_worst, mod_code = worst(want)
     ok = abs(diffs[k]) <= tol
     result = {"placement": args.placement, "corner": model["sim"]["corner"],
-              "g": model["sim"]["g"], "angle": model["sim"]["angle"],
+              "g": place["g"], "angle": model["sim"]["angle"],
               "gm_id": model["sim"]["gm_id"], "model_worst": mod_worst, "model_code": mod_code,
               "sim_worst": sim_worst, "sim_code": sim_code, "drawn_worst": worst(drawn)[0],
               "largest_difference": diffs[k], "difference_code": k + 1, "tolerance": tol,
@@ -547,7 +643,7 @@ def cmd_compare(args):
               "verdict": "PASS" if ok else "FAIL", "run": str(args.run)}
     if args.out:
         pathlib.Path(args.out).write_text(json.dumps(result, indent=1) + "\n")
-    print(f"gradient compare {args.placement} ({model['sim']['g']:g} mV/100um at "
+    print(f"gradient compare {args.placement} ({place['g']:g} mV/100um at "
           f"{model['sim']['angle']:g} deg, {model['sim']['corner']}): model worst "
           f"{mod_worst:+.5f} LSB (code {mod_code}), simulated {sim_worst:+.5f} LSB (code "
           f"{sim_code}); largest difference {diffs[k]:+.5f} LSB at code {k + 1}, tolerance "
@@ -561,15 +657,18 @@ PLACEMENT_NAME = {"cc": "common centroid (trimdac)", "sbs": "side by side (trimd
 
 
 def fmt(v):
-    return f"{v:+.2e}" if v and abs(v) < 1e-3 else f"{v:+.4f}"
+    if v and abs(v) < 1e-3:
+        return f"{v:+.2e}"
+    return f"{v:+.5f}" if abs(v) < 0.1 else f"{v:+.4f}"
 
 
 def svg_plot(model, compares, title):
-    """An SVG of DNL against code: the model's curve of each placement at the second
-    simulation's point, and the simulated DNL change as dots."""
+    """An SVG of DNL against code: the model's curve of each placement at one gradient
+    (the model's plot point, that of the side by side's second simulation), and as dots
+    the simulated DNL change of each comparison made at that gradient."""
     W, H, L, R, T, B = 720, 420, 70, 20, 40, 60
-    curves = {p: model["sim"]["placements"][p]["dnl"] for p in ("cc", "sbs")}
-    dots = {c["placement"]: c["sim_dnl"] for c in compares}
+    curves = {p: model["plot"]["dnl"][p] for p in ("cc", "sbs")}
+    dots = {c["placement"]: c["sim_dnl"] for c in compares if c["g"] == model["plot"]["g"]}
     vals = [v for c in list(curves.values()) + list(dots.values()) for v in c]
     lo, hi = min(vals + [0.0]), max(vals + [0.0])
     step = 0.5 if hi - lo <= 5 else 1.0
@@ -612,7 +711,8 @@ def svg_plot(model, compares, title):
     ly = T + 16
     for p in ("cc", "sbs"):
         out.append(f'<line x1="{L + 12}" y1="{ly - 4}" x2="{L + 36}" y2="{ly - 4}" stroke="{colour[p]}" stroke-width="1.5"/>')
-        out.append(f'<text x="{L + 42}" y="{ly}">{PLACEMENT_NAME[p]}: model (line), ngspice (circles)</text>')
+        sim = ", ngspice (circles)" if p in dots else ""
+        out.append(f'<text x="{L + 42}" y="{ly}">{PLACEMENT_NAME[p]}: model (line){sim}</text>')
         ly += 16
     out.append("</svg>")
     return "\n".join(out) + "\n"
@@ -630,6 +730,17 @@ def cmd_report(args):
         compares.append(c)
     if sorted(c["placement"] for c in compares) != ["cc", "sbs"]:
         raise CannotRun("--compare: one comparison of each placement, cc and sbs, is needed")
+    for c, f in zip(compares, args.compare):
+        place = model["sim"]["placements"][c["placement"]]
+        same = (c.get("g"), c.get("angle"), c.get("corner")) == (
+            place["g"], model["sim"]["angle"], model["sim"]["corner"])
+        want = c.get("model_dnl") or []
+        if not (same and len(want) == len(place["dnl"])
+                and all(abs(a - b) <= 1e-12 for a, b in zip(want, place["dnl"]))):
+            raise CannotRun(f"{f}: a comparison of another point than the model's "
+                            f"({place['g']:g} mV/100um, {model['sim']['angle']:g} deg, "
+                            f"{model['sim']['corner']}, its DNL)")
+    nb = model["bits"]
     if args.commit:
         commit = args.commit
     else:
@@ -639,6 +750,8 @@ def cmd_report(args):
             raise CannotRun(str(e)) from None
     date = args.date or time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     rows, gm, sim = model["rows"], model["gm_id"], model["sim"]
+    if "plot" not in model:
+        raise CannotRun(f"{args.model}: no plot section")
     failed = [r for r in rows if r["verdict"] == "FAIL"] + [c for c in compares if c["verdict"] == "FAIL"]
     hot = max(gm, key=lambda c: (gm[c], c))
     md = [f"Generated by tools/gradient.py report (`make gradient-doc`) from the run of "
@@ -653,16 +766,18 @@ def cmd_report(args):
           "(tools/extract_flat.tcl on build/trimdac, drawn by `make block B=trimdac`).",
           "- gm/Id: bench unit of signoff/trimdac.toml on the extracted netlist of trimdac, "
           "at each corner (`signoff sim signoff/trimdac.toml unit`).",
-          "- DNL: end-point LSB over the 64 codes (tools/dnl.py); worst: the step of largest "
+          f"- DNL: end-point LSB over the {2 ** nb} codes (tools/dnl.py); worst: the step of largest "
           "|DNL|, signed, with the code at its upper end.",
           f"- Rule: where the side-by-side worst |DNL| exceeds {COMPARE_FLOOR_LSB} LSB, the "
-          "common-centroid worst |DNL| is below it, at every gradient, angle, bowl and corner.",
+          "common-centroid worst |DNL| is below it; where it does not, the common-centroid one "
+          f"is at most {COMPARE_FLOOR_LSB} LSB too (the row is then not compared); at every "
+          "gradient, angle, bowl and corner.",
           f"- Verdict of this run: {'FAIL' if failed else 'PASS'} ({sum(r['verdict'] in ('PASS', 'FAIL') for r in rows)} "
           f"compared, {len([r for r in rows if r['verdict'] == 'FAIL'])} failed; "
           f"{sum(r['verdict'] == 'not compared' for r in rows)} not compared; second "
           f"simulation {', '.join(c['placement'] + ' ' + c['verdict'] for c in compares)}).", "",
           "## Units read from the extraction", "",
-          "| placement | reference fingers | bit fingers b0 .. b5 | centre x, y (um) | extent x, y (um) |",
+          f"| placement | reference fingers | bit fingers b0 .. b{nb - 1} | centre x, y (um) | extent x, y (um) |",
           "|---|---|---|---|---|"]
     for p in ("cc", "sbs"):
         u = model["units"][p]
@@ -705,24 +820,29 @@ def cmd_report(args):
         md.append(f"| {where} | {fmt(cc)} | {fmt(sbs)} | {n['PASS']} | {n['FAIL']} | {n['not compared']} |")
     md += ["", "## Second simulation", "",
            f"ngspice on each cell's extracted netlist at {sim['corner']} (benches gradient_cc and "
-           f"gradient_sbs of signoff/trimdac.toml): {sim['g']:g} mV per 100 um at {sim['angle']:g} deg, "
-           "each unit's delvto raised by the model's shift; the simulated DNL is the DNL with the "
-           "shifts minus the DNL as drawn, at each code. Tolerance: 0.1 of the model's largest "
-           "|DNL| plus 0.01 LSB, at every code.", "",
-           "| placement | model worst (LSB, code) | simulated worst (LSB, code) | as drawn, worst (LSB) | largest difference (LSB, code) | tolerance (LSB) | verdict |",
-           "|---|---|---|---|---|---|---|"]
+           f"gradient_sbs of signoff/trimdac.toml), a linear gradient at {sim['angle']:g} deg: each "
+           "unit's delvto raised by the model's shift (read back after the alter in the same run); "
+           "the simulated DNL is the DNL with the shifts minus the DNL as drawn, at each code. "
+           f"Tolerance: {SIM_REL_TOL:g} of the model's largest |DNL| plus {SIM_ABS_TOL_LSB:g} LSB, at "
+           f"every code; the model's largest |DNL| must be at least {SIM_RESOLUTION:g} x "
+           f"{SIM_ABS_TOL_LSB:g} LSB. The common centroid is compared at a larger gradient: its DNL "
+           "is of second order only.", "",
+           "| placement | gradient (mV per 100 um) | model worst (LSB, code) | simulated worst (LSB, code) | as drawn, worst (LSB) | largest difference (LSB, code) | tolerance (LSB) | verdict |",
+           "|---|---|---|---|---|---|---|---|"]
     for c in sorted(compares, key=lambda c: c["placement"]):
-        md.append(f"| {PLACEMENT_NAME[c['placement']]} | {fmt(c['model_worst'])} ({c['model_code']}) | "
+        md.append(f"| {PLACEMENT_NAME[c['placement']]} | {c['g']:g} | {fmt(c['model_worst'])} ({c['model_code']}) | "
                   f"{fmt(c['sim_worst'])} ({c['sim_code']}) | {fmt(c['drawn_worst'])} | "
-                  f"{fmt(c['largest_difference'])} ({c['difference_code']}) | {c['tolerance']:.4f} | {c['verdict']} |")
+                  f"{fmt(c['largest_difference'])} ({c['difference_code']}) | {fmt(c['tolerance'])[1:]} | {c['verdict']} |")
     svg_name = pathlib.Path(args.svg).name
+    pl = model["plot"]
+    dotted = [PLACEMENT_NAME[c["placement"]] for c in compares if c["g"] == pl["g"]]
     md += ["", "## DNL against code", "",
-           f"![DNL against code, both placements, {sim['g']:g} mV per 100 um at {sim['angle']:g} deg, "
-           f"{sim['corner']}]({svg_name})", "",
-           f"{svg_name}: the model's DNL of both placements at {sim['g']:g} mV per 100 um along "
-           f"{sim['angle']:g} deg, gm/Id {sim['gm_id']:.3f} /V ({sim['corner']}), and the simulated "
-           f"DNL change; same run.", ""]
-    title = (f"DNL, {sim['g']:g} mV per 100 um at {sim['angle']:g} deg, {sim['corner']}; "
+           f"![DNL against code, both placements, {pl['g']:g} mV per 100 um at {pl['angle']:g} deg, "
+           f"{pl['corner']}]({svg_name})", "",
+           f"{svg_name}: the model's DNL of both placements at {pl['g']:g} mV per 100 um along "
+           f"{pl['angle']:g} deg, gm/Id {gm[pl['corner']]:.3f} /V ({pl['corner']}); circles: the "
+           f"simulated DNL change of {', '.join(dotted) or 'no placement'} at that gradient; same run.", ""]
+    title = (f"DNL, {pl['g']:g} mV per 100 um at {pl['angle']:g} deg, {pl['corner']}; "
              f"commit {commit}")
     pathlib.Path(args.md).write_text("\n".join(md))
     pathlib.Path(args.svg).write_text(
@@ -744,7 +864,10 @@ def main(argv=None):
     m.add_argument("--bits", type=int, default=6)
     m.add_argument("--g", default="0.5,1,2,5", help="linear gradients, mV per 100 um")
     m.add_argument("--bowl", default="1", help="bowls, mV at 100 um from the centre")
-    m.add_argument("--sim-g", type=float, default=1.0)
+    m.add_argument("--sim-g", type=float, default=1.0,
+                   help="the second simulation's gradient for the side by side, mV per 100 um")
+    m.add_argument("--sim-g-cc", type=float, default=5.0,
+                   help="the same for the common centroid, whose DNL is second order only")
     m.add_argument("--sim-angle", type=float, default=0.0)
     m.add_argument("--sim-corner", default="tt")
     m.add_argument("--out", required=True, help="folder of model.json")
@@ -767,12 +890,18 @@ def main(argv=None):
     r.add_argument("--date", help="the date of the run (default: now, UTC)")
     args = ap.parse_args(argv)
     try:
-        if args.cmd == "model" and args.bits < 1:
-            raise CannotRun(f"--bits {args.bits}: at least 1")
+        if args.cmd == "model":
+            if args.bits < 1:
+                raise CannotRun(f"--bits {args.bits}: at least 1")
+            for opt in ("sim_g", "sim_g_cc", "sim_angle"):
+                floats(repr(getattr(args, opt)), "--" + opt.replace("_", "-"))
         return {"model": cmd_model, "sim": cmd_sim, "compare": cmd_compare,
                 "report": cmd_report}[args.cmd](args)
     except CannotRun as e:
         print(f"gradient: {e}: FAIL", file=sys.stderr)
+        return 2
+    except (OverflowError, ZeroDivisionError) as e:
+        print(f"gradient: the model's arithmetic failed ({e}): FAIL", file=sys.stderr)
         return 2
 
 

@@ -114,7 +114,7 @@ def test_bowl_by_hand():
 # --- the rule -----------------------------------------------------------------------
 
 def test_common_centroid_passes_against_the_row(tmp_path):
-    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "10,100", "--bowl", "1000")
+    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "10", "--bowl", "1000")
     # the 2-bit point-symmetric array loses on the bowl (it has no second-order symmetry):
     # the rule fails there and only there
     assert p.returncode == 1, p.stderr
@@ -125,7 +125,7 @@ def test_common_centroid_passes_against_the_row(tmp_path):
 
 
 def test_linear_only_passes(tmp_path):
-    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "10,100", "--bowl", "0")
+    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "10", "--bowl", "0")
     assert p.returncode == 0, p.stdout + p.stderr
     assert "FAIL" not in p.stdout
     assert p.stdout.rstrip().endswith("PASS")
@@ -151,10 +151,23 @@ def test_equal_placements_fail():
 
 
 def test_the_compare_floor_just_past_and_just_under():
-    assert gradient.verdict(0.02, 0.0101) == "FAIL"
-    assert gradient.verdict(0.02, -0.0101) == "FAIL"
-    assert gradient.verdict(0.02, 0.0099) == "not compared"
-    assert gradient.verdict(0.02, 0.01) == "not compared"
+    assert gradient.verdict(0.005, 0.0101) == "PASS"
+    assert gradient.verdict(0.005, -0.0101) == "PASS"
+    assert gradient.verdict(0.005, 0.0099) == "not compared"
+    assert gradient.verdict(0.005, 0.01) == "not compared"
+    # under the floor of the side by side, the common centroid is held to the floor
+    assert gradient.verdict(0.0101, 0.0099) == "FAIL"
+    assert gradient.verdict(-0.0101, 0.0) == "FAIL"
+    assert gradient.verdict(0.0099, 0.0) == "not compared"
+
+
+def test_a_common_centroid_over_the_floor_where_the_row_is_flat_fails(tmp_path):
+    # cc2 at 100 mV/100um along y: +0.026 LSB (tt), +0.041 LSB (cold), second order of its
+    # b1 pair; row2 at 90 deg: 0 (one row)
+    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "100", "--bowl", "0")
+    assert p.returncode == 1, p.stdout + p.stderr
+    failed = [(r["angle"], r["corner"]) for r in rows(tmp_path) if r["verdict"] == "FAIL"]
+    assert failed == [(90, "tt"), (90, "cold")]
 
 
 def test_nothing_compared_cannot_pass(tmp_path):
@@ -246,9 +259,10 @@ def test_a_netlist_without_the_cell_cannot_run():
 
 
 def sim_model(tmp_path, g=100):
-    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", str(g), "--bowl", "0",
-              "--sim-g", str(g))
-    assert p.returncode == 0, p.stderr
+    # rows at 10 mV/100um (the rule passes); the second simulation's point at G for both
+    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "10", "--bowl", "0",
+              "--sim-g", str(g), "--sim-g-cc", str(g))
+    assert p.returncode == 0, p.stdout + p.stderr
     return tmp_path / "model.json"
 
 
@@ -298,25 +312,25 @@ def test_sim_with_unequal_counts_cannot_run(tmp_path):
 
 # --- compare ------------------------------------------------------------------------------
 
-def write_sim(tmp_path, dnl, corner="tt"):
+def write_sim(tmp_path, dnl, corner="tt", placement="sbs", g=100.0, angle=0.0):
     run_dir = tmp_path / "run"
     run_dir.mkdir(exist_ok=True)
     drawn = [0.001, -0.002, 0.001]
     (run_dir / "gradient_sim.json").write_text(json.dumps(
-        {"corner": corner, "dnl_drawn": drawn,
-         "dnl_shifted": [d + v for d, v in zip(drawn, dnl)]}))
+        {"corner": corner, "placement": placement, "g": g, "angle": angle,
+         "dnl_drawn": drawn, "dnl_shifted": [d + v for d, v in zip(drawn, dnl)]}))
     return run_dir
 
 
-def compare(tmp_path, m, dnl, corner="tt"):
+def compare(tmp_path, m, dnl, corner="tt", g=100.0):
     return run("compare", "--model", m, "--placement", "sbs", "--run",
-               write_sim(tmp_path, dnl, corner), "--out", tmp_path / "c.json")
+               write_sim(tmp_path, dnl, corner, g=g), "--out", tmp_path / "c.json")
 
 
 def test_compare_just_past_and_just_under_the_tolerance(tmp_path):
     m = sim_model(tmp_path)
     want = json.loads(m.read_text())["sim"]["placements"]["sbs"]["dnl"]
-    tol = 0.1 * max(map(abs, want)) + 0.01
+    tol = gradient.SIM_REL_TOL * max(map(abs, want)) + gradient.SIM_ABS_TOL_LSB
     k = 1
     just_under = [v + (0.99 * tol if i == k else 0) for i, v in enumerate(want)]
     just_past = [v + (1.01 * tol if i == k else 0) for i, v in enumerate(want)]
@@ -340,6 +354,8 @@ def test_compare_of_another_corner_or_no_run_cannot_run(tmp_path):
     want = json.loads(m.read_text())["sim"]["placements"]["sbs"]["dnl"]
     p = compare(tmp_path, m, want, corner="cold")
     assert p.returncode == 2 and "run at corner cold" in p.stderr
+    p = compare(tmp_path, m, want, g=50.0)
+    assert p.returncode == 2 and "run at 50.0 mV/100um" in p.stderr
     p = run("compare", "--model", m, "--placement", "sbs", "--run", tmp_path / "nothing")
     assert p.returncode == 2 and "no simulation result" in p.stderr
     bad = tmp_path / "bad.json"
@@ -358,7 +374,7 @@ def test_report_writes_the_page_and_the_plot(tmp_path):
         want = data["sim"]["placements"][p]["dnl"]
         d = tmp_path / p
         d.mkdir()
-        w = write_sim(d, want)
+        w = write_sim(d, want, placement=p)
         out = tmp_path / f"c_{p}.json"
         r = run("compare", "--model", m, "--placement", p, "--run", w, "--out", out)
         assert r.returncode == 0, r.stdout + r.stderr
@@ -368,7 +384,8 @@ def test_report_writes_the_page_and_the_plot(tmp_path):
     r = run("report", "--model", m, "--compare", *outs, "--md", md, "--svg", svg,
             "--commit", "abc1234", "--date", "2026-12-23 06:00 UTC")
     assert r.returncode == 2 and "no rows at 1 mV per 100 um" in r.stderr
-    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "1,100", "--bowl", "1,1000", "--sim-g", "100")
+    p = model(tmp_path, "cc2.ext", "row2.ext", "--g", "1,10", "--bowl", "1,1000", "--sim-g", "100",
+              "--sim-g-cc", "100")
     assert p.returncode == 1  # the bowl row fails (see above)
     r = run("report", "--model", m, "--compare", *outs, "--md", md, "--svg", svg,
             "--commit", "abc1234", "--date", "2026-12-23 06:00 UTC")

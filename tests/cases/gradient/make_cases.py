@@ -7,8 +7,9 @@ trimdac (tools/extract_flat.tcl): `scale 1000 1 500000` (0.005 um a unit), MOS r
 class msubckt with l= w= in units, a substrate net, then gate and diffusion triples. Each
 DAC has units of nfet_g5v0d10v5 W 5 L 7 (l=1400 w=1000) with their gates on ibias, one
 reference unit (a diffusion on ibias), the bits' units on drains d0, d1, ..., and for bit k
-one PMOS switch from dk to iout_p with its gate on bk. A unit's channel centre is its
-record's lower-left corner plus (3.5, 2.5) um.
+one PMOS switch from dk to iout_p with its gate on bk; port lines name iout_p, iout_n, b0,
+b1, ibias, vdd and vss. A unit's channel centre is its record's lower-left corner plus
+(3.5, 2.5) um.
 
 | case | what |
 |---|---|
@@ -44,6 +45,13 @@ version 8.3
 tech sky130A
 style ngspice()
 scale 1000 1 500000
+port "iout_p" 1 0 9000 80 9080 m3
+port "iout_n" 2 0 9200 80 9280 m3
+port "b0" 3 0 9400 80 9480 m3
+port "b1" 4 0 9600 80 9680 m3
+port "ibias" 5 0 9800 80 9880 m3
+port "vdd" 6 0 10000 80 10080 m3
+port "vss" 7 0 10200 80 10280 m3
 """
 
 

@@ -5,7 +5,8 @@ python3 tests/cases/gradient_probe/make_cases.py
 The form is that of tests/cases/gradient/make_cases.py: flat cells as Magic 8.3 extracts the
 sky130A trimdac (`scale 1000 1 500000`, 0.005 um a unit), units of nfet_g5v0d10v5 W 5 L 7
 (l=1400 w=1000) with their gates on ibias, one reference unit, the bits' units on drains
-d0, d1, and for bit k one PMOS switch from dk to iout_p. Row2: reference, b0, b1, b1 at
+d0, d1, and for bit k one PMOS switch from dk to iout_p; port lines name iout_p, iout_n, b0,
+b1, ibias, vdd and vss (all but b1 in port_b1_missing.ext). Row2: reference, b0, b1, b1 at
 x = 0, 10, 20, 30 um, y = 0. The unit runs and limits are those of tests/cases/gradient/.
 
 | case | what | expected of tools/gradient.py |
@@ -35,11 +36,17 @@ scale 1000 1 500000
 """
 
 PORTS_NO_B1 = """port "iout_p" 1 30090 7566 30170 7646 m3
+port "iout_n" 2 30250 8554 30330 8634 m3
 port "b0" 3 31924 7442 32004 7522 m3
 port "ibias" 9 27428 15638 27508 15718 m3
 port "vdd" 10 29930 28552 30010 28632 m3
 port "vss" 11 27268 28392 27348 28472 m3
 """
+
+
+PORTS = PORTS_NO_B1 + 'port "b1" 4 31924 11168 32004 11248 m3\n'
+BARE = HEAD
+HEAD = BARE + PORTS
 
 
 def unit(x_um, y_um, drain, gate="ibias", l_units=1400):
@@ -94,7 +101,7 @@ def main():
                                              (30, 0, "d1")]),
         "switch_open.ext": dac(switches=[(50, "d0", "b0"), (60, "d1", "b1", "nc1")]),
         "ibias_pulldown.ext": dac(extra=pulldown(70, "ibias", "b1")),
-        "port_b1_missing.ext": dac(head=HEAD + PORTS_NO_B1),
+        "port_b1_missing.ext": dac(head=BARE + PORTS_NO_B1),
         "b01.ext": dac(switches=[(50, "d0", "b0"), (60, "d1", "b01")]),
         "three_diffusions.ext": dac().replace(
             unit(10, 0, "d0"), unit(10, 0, "d0").rstrip("\n") + ' "d1" 1000 37000,1074\n'),

@@ -610,13 +610,16 @@ of the trim DAC, tools/gradient.py, in build/gradient/:
 | extraction | tools/extract_flat.tcl: trimdac and trimdac_sbs flattened and extracted by Magic |
 | gm/Id | `signoff sim signoff/trimdac.toml unit`: gm/Id of the units at every corner |
 | model | each unit's position and bit from the extraction; a linear gradient at 0, 45, 90, 135 deg (0.5 to 5 mV per 100 um) and a bowl; DNL and INL over the 64 codes of both layouts |
-| rule | where the side-by-side worst \|DNL\| exceeds 0.01 LSB, the common-centroid one is below it; a failure exits 1 |
-| second simulation | benches gradient_cc and gradient_sbs at tt: ngspice on each extracted netlist with the model's shift on every unit's delvto; the DNL change held to the model's within 0.1 of its largest \|DNL\| plus 0.01 LSB |
+| rule | where the side-by-side worst \|DNL\| exceeds 0.01 LSB, the common-centroid one is below it; where it does not, the common-centroid one is at most 0.01 LSB; a failure exits 1 |
+| second simulation | benches gradient_sbs (1 mV per 100 um) and gradient_cc (5 mV per 100 um) at tt, 0 deg: ngspice on each extracted netlist with the model's shift on every unit's delvto; the DNL change held to the model's within 0.05 of its largest \|DNL\| plus 0.001 LSB at every code |
 | page | build/gradient/gradient.md and gradient_dnl.svg; `make gradient-doc` writes them to the doc folder ("trimdac: the gradient study") |
 
-A missing or garbled extraction, a unit that reaches no bit or two, units of two sizes,
-counts that are not binary, a unit run without its gm/Id, or no row compared: the study
-cannot run (exit 2, FAIL). The full list is in the script's docstring.
+A missing or garbled extraction, a unit with no switch to an output or that reaches no bit
+port or two, units of two sizes, counts that are not binary or that differ between the two
+layouts, a unit run without its gm/Id, an ngspice error or an alter not read back, a
+comparison too small to resolve, or no row compared: the study cannot run (exit 2, FAIL).
+The full list is in the script's docstring. The fault gradient_cc_side_by_side of
+signoff/trimdac.toml draws the block's unit array side by side; `make gradient` fails on it.
 
 ## Placing the primitives in a parent
 

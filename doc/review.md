@@ -79,9 +79,9 @@ Run: `make gradient` at commit COMMIT (the doc folder's page "trimdac: the gradi
 
 | section | what it asks | answered by | status |
 |---|---|---|---|
-| the model | unit positions and bits from Magic's extraction of both DAC layouts; a linear gradient at 0, 45, 90, 135 deg and a bowl; gm/Id from a unit simulation per corner; DNL and INL over 64 codes | tools/gradient.py model on build/gradient/*_flat.ext (tools/extract_flat.tcl); bits traced from each unit's drain to b0 .. b5; gm/Id from bench unit at 7 corners | met: both layouts 2 reference and 2 4 8 16 32 64 bit fingers |
-| the rule | common centroid below side by side at every angle where side by side exceeds 0.01 LSB | rows of build/gradient/model.json; exit 1 on a failure, 2 when no row is compared | met: 91 compared, 0 failed, 28 not compared (side by side 0 at 90 deg: one row); at 1 mV per 100 um, ss_cold: side by side -3.2751, -2.3165, +2.3147 LSB at 0, 45, 135 deg, common centroid at most 4.62e-04 LSB |
-| hand calculation | a 2-bit case, units at known positions, g given | tests/py/test_gradient.py: row2 at 0, 45, 135 deg and column2 at 90 deg, two corners, against the hand formula; the bowl's shifts by hand | met: 1e-9 LSB |
-| second simulation | ngspice delvto on the extracted netlist at one angle, tight enough for a factor of 2 or a swapped sign | benches gradient_cc, gradient_sbs (command benches of signoff/trimdac.toml, tt, 0 deg, 1 mV per 100 um); tools/gradient.py compare; tests for a factor of 2, 0.5 and -1 and just past the tolerance | met: trimdac_sbs -2.5551 LSB (model) against -2.5614 LSB (ngspice); trimdac +2.81e-04 against +2.89e-04 LSB |
-| tests | just past the rule, both placements in both orders, a unit with no branch, a missing or garbled extraction | tests/py/test_gradient.py with tests/cases/gradient/ (row2_wide 0.2 % wider in both orders; no_branch, two_branches, two_sizes, not_binary, missing_bit, no_reference, garbled, hierarchical, empty, missing; bad unit logs; netlists that do not parse) | met |
+| the model | unit positions and bits from Magic's extraction of both DAC layouts; a linear gradient at 0, 45, 90, 135 deg and a bowl; gm/Id from a unit simulation per corner; DNL and INL over 64 codes | tools/gradient.py model on build/gradient/*_flat.ext (tools/extract_flat.tcl); bits traced from each unit's drain through its switch to an output and from the switch's gate to the port b0 .. b5; gm/Id from bench unit at 7 corners | met: both layouts 2 reference and 2 4 8 16 32 64 bit fingers |
+| the rule | common centroid below side by side at every angle where side by side exceeds 0.01 LSB | rows of build/gradient/model.json (and, where side by side is under 0.01 LSB, common centroid at most 0.01 LSB); exit 1 on a failure, 2 when no row is compared; fault gradient_cc_side_by_side (signoff/trimdac.toml) | met: 91 compared, 0 failed, 28 not compared (side by side 0 at 90 deg: one row); at 1 mV per 100 um, ss_cold: side by side -3.2751, -2.3165, +2.3147 LSB at 0, 45, 135 deg, common centroid at most 4.62e-04 LSB; the fault caught |
+| hand calculation | a 2-bit case, units at known positions, g given | tests/py/test_gradient.py: row2 at 0, 45, 135 deg and column2 at 90 deg, two corners, DNL and INL against the hand formula; the bowl's shifts by hand | met: 1e-9 LSB |
+| second simulation | ngspice delvto on the extracted netlist at one angle, tight enough for a factor of 2 or a swapped sign | benches gradient_sbs (1 mV per 100 um) and gradient_cc (5 mV per 100 um), command benches of signoff/trimdac.toml at tt, 0 deg; each alter read back; tools/gradient.py compare (0.05 of the model's largest \|DNL\| plus 0.001 LSB); tests of a factor 2, 0.5 and -1, just past the tolerance, under the resolution, another placement or point | met: trimdac_sbs -2.5551 LSB (model) against -2.5614 LSB (ngspice); trimdac +0.00702 against +0.00723 LSB |
+| tests | just past the rule, both placements in both orders, a unit with no branch, a missing or garbled extraction | tests/py/test_gradient.py with tests/cases/gradient/ (row2_wide 0.2 % wider in both orders; no_branch, two_branches, two_sizes, not_binary, missing_bit, no_reference, garbled, hierarchical, empty, missing; bad unit logs; netlists that do not parse); tests/py/test_gradient_probe.py with tests/cases/gradient_probe/ (15 cases of a probe of the first version: a drain on a switch's gate, a switch to no output, a third diffusion, a bit net that is no port, b01, two unit sizes between the layouts, the floor, non-finite gradients, compare's resolution and placement, ngspice errors, report of another point, the bits' names) | met |
 | the plot and the report | DNL against code, both placements, by a make target; worst DNL at 1 mV per 100 um per angle, naming the run | `make gradient-doc`: doc/gradient.md, doc/gradient_dnl.svg (generated, first line says so) | met |
