@@ -75,7 +75,7 @@ Runs: `signoff run signoff/trimdac.toml` at commit 0c6fe79 (the schematic netlis
 
 ## Issue 13: the gradient study
 
-Run: `make gradient` at commit COMMIT (the doc folder's page "trimdac: the gradient study").
+Run: `make gradient` at commit beebc02 (the doc folder's page "trimdac: the gradient study").
 
 | section | what it asks | answered by | status |
 |---|---|---|---|

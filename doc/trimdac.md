@@ -199,7 +199,7 @@ page "trimdac: the gradient study" in this folder holds every table of the run a
   `signoff run signoff/trimdac.toml --only faults` (149 s with dac_msb_open, 8 cores).
 
 Worst DNL at 1 mV per 100 um, ss_cold (gm/Id 22.406 /V), run of `make gradient` at commit
-COMMIT:
+beebc02:
 
 | gradient | common centroid, worst DNL (LSB) | side by side, worst DNL (LSB, code) | rule | common centroid, largest abs INL (LSB) | side by side, largest abs INL (LSB) |
 |---|---|---|---|---|---|
