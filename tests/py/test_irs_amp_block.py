@@ -18,6 +18,8 @@ import sys
 
 import pytest
 
+import blockkit
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "blocks" / "irs_amp"
 SIZES = BLOCK / "sizes.tcl"
@@ -34,48 +36,27 @@ SIZE_REF = re.compile(r"^tcleval\(\$irs::size\((\w+)\)\)$")
 
 
 def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH: the irs_amp block tests cannot run"
-    return path
+    return blockkit.tool(name, "irs_amp")
 
 
 def read_sizes(path=SIZES):
     """{NAME: VALUE} of irs::size, as Tcl reads the file."""
-    script = (f"source {{{path}}}\n"
-              "foreach k [lsort [array names irs::size]] {puts \"$k\\t$irs::size($k)\"}\n")
-    proc = subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True,
-                          timeout=60)
-    assert proc.returncode == 0, proc.stderr
-    return dict(line.split("\t", 1) for line in proc.stdout.splitlines())
+    return blockkit.read_sizes(path, "irs", "irs_amp")
 
 
 def draw(outdir, points=POINTS):
-    """points.tcl in tclsh into outdir: the .sym and .spice views (the script beside outdir)."""
-    outdir.mkdir(parents=True, exist_ok=True)
-    script = outdir.parent / f"draw_{outdir.name}.tcl"
-    script.write_text(f"lappend auto_path {{{ROOT / 'lib'}}}\npackage require sicmatch\n"
-                      f"sic::outdir {{{outdir}}}\nsource {{{points}}}\n")
-    # tclsh FILE exits 1 on an error (from stdin it would go on and exit 0)
-    return subprocess.run([tool("tclsh"), str(script)], capture_output=True, text=True,
-                          timeout=120)
+    return blockkit.draw(outdir, points, "irs_amp")
 
 
 def netlist(out, block=BLOCK, name="irs_amp"):
-    tool("xschem")
-    env = {**os.environ, "HOME": str(out / "home")}
-    return subprocess.run([str(ROOT / "tools" / "netlist.sh"), str(block / "xschemrc"),
-                           str(out), str(block / f"{name}.sch")],
-                          capture_output=True, text=True, env=env, cwd=ROOT, timeout=120)
+    return blockkit.netlist(out, block, name, "irs_amp")
 
 
-def subckts(text):
-    """{name: (pins, [device lines])} of a netlist, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    out = {}
-    for m in re.finditer(r"^\.subckt (\S+)([^\n]*)\n(.*?)^\.ends", joined, re.M | re.S):
-        lines = [ln for ln in m.group(3).splitlines() if ln.strip() and not ln.startswith("*")]
-        out[m.group(1)] = (m.group(2).split(), lines)
-    return out
+def without(src, dst, entry):
+    blockkit.without(src, dst, "irs", entry)
+
+
+subckts = blockkit.subckts
 
 
 def kit_instances():
@@ -190,14 +171,6 @@ def test_committed_symbols_equal_the_drawn_views(tmp_path):
     assert len(drawn) == 24
     for name in drawn:
         assert (views / name).read_text() == (BLOCK / "symbols" / name).read_text(), name
-
-
-def without(src, dst, entry):
-    """sizes.tcl copied to dst without the line of entry."""
-    lines = [ln for ln in src.read_text().splitlines(keepends=True)
-             if not ln.startswith(f"set irs::size({entry}) ")]
-    assert len(lines) == len(src.read_text().splitlines()) - 1
-    dst.write_text("".join(lines))
 
 
 def test_missing_entry_fails_the_points(tmp_path):

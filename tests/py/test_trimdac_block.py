@@ -10,7 +10,6 @@ They run tclsh (the library writes .sym and .spice without Magic) and xschem
 (tools/netlist.sh); each fails when its tool is not on PATH.
 """
 
-import os
 import pathlib
 import re
 import shutil
@@ -18,6 +17,8 @@ import subprocess
 import sys
 
 import pytest
+
+import blockkit
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "blocks" / "trimdac"
@@ -30,47 +31,27 @@ SIZE_REF = re.compile(r"^tcleval\(\$trimdac::size\((\w+)\)\)$")
 
 
 def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH: the trimdac block tests cannot run"
-    return path
+    return blockkit.tool(name, "trimdac")
 
 
 def read_sizes(path=SIZES):
     """{NAME: VALUE} of trimdac::size, as Tcl reads the file."""
-    script = (f"source {{{path}}}\n"
-              "foreach k [lsort [array names trimdac::size]] {puts \"$k\\t$trimdac::size($k)\"}\n")
-    proc = subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True,
-                          timeout=60)
-    assert proc.returncode == 0, proc.stderr
-    return dict(line.split("\t", 1) for line in proc.stdout.splitlines())
+    return blockkit.read_sizes(path, "trimdac", "trimdac")
 
 
 def draw(outdir, points=POINTS):
-    """points.tcl in tclsh into outdir: the .sym and .spice views (the script beside outdir)."""
-    outdir.mkdir(parents=True, exist_ok=True)
-    script = outdir.parent / f"draw_{outdir.name}.tcl"
-    script.write_text(f"lappend auto_path {{{ROOT / 'lib'}}}\npackage require sicmatch\n"
-                      f"sic::outdir {{{outdir}}}\nsource {{{points}}}\n")
-    return subprocess.run([tool("tclsh"), str(script)], capture_output=True, text=True,
-                          timeout=120)
+    return blockkit.draw(outdir, points, "trimdac")
 
 
-def netlist(out, block=BLOCK):
-    tool("xschem")
-    env = {**os.environ, "HOME": str(out / "home")}
-    return subprocess.run([str(ROOT / "tools" / "netlist.sh"), str(block / "xschemrc"),
-                           str(out), str(block / "trimdac.sch")],
-                          capture_output=True, text=True, env=env, cwd=ROOT, timeout=120)
+def netlist(out, block=BLOCK, name="trimdac"):
+    return blockkit.netlist(out, block, name, "trimdac")
 
 
-def subckts(text):
-    """{name: (pins, [device lines])} of a netlist, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    out = {}
-    for m in re.finditer(r"^\.subckt (\S+)([^\n]*)\n(.*?)^\.ends", joined, re.M | re.S):
-        lines = [ln for ln in m.group(3).splitlines() if ln.strip() and not ln.startswith("*")]
-        out[m.group(1)] = (m.group(2).split(), lines)
-    return out
+def without(src, dst, entry):
+    blockkit.without(src, dst, "trimdac", entry)
+
+
+subckts = blockkit.subckts
 
 
 def kit_instances():
@@ -196,14 +177,6 @@ def test_committed_symbols_equal_the_drawn_views(tmp_path):
     assert drawn == committed == ["trimdac_units.spice", "trimdac_units.sym"]
     for name in drawn:
         assert (views / name).read_text() == (BLOCK / "symbols" / name).read_text(), name
-
-
-def without(src, dst, entry):
-    """sizes.tcl copied to dst without the line of entry."""
-    lines = [ln for ln in src.read_text().splitlines(keepends=True)
-             if not ln.startswith(f"set trimdac::size({entry}) ")]
-    assert len(lines) == len(src.read_text().splitlines()) - 1
-    dst.write_text("".join(lines))
 
 
 def test_missing_entry_fails_the_points(tmp_path):

@@ -40,12 +40,13 @@ import pathlib
 HERE = pathlib.Path(__file__).resolve().parent
 UM = 200  # units per um (0.005 um a unit)
 
-HEAD = """timestamp 0
+BARE = """timestamp 0
 version 8.3
 tech sky130A
 style ngspice()
 scale 1000 1 500000
-port "iout_p" 1 0 9000 80 9080 m3
+"""
+HEAD = BARE + """port "iout_p" 1 0 9000 80 9080 m3
 port "iout_n" 2 0 9200 80 9280 m3
 port "b0" 3 0 9400 80 9480 m3
 port "b1" 4 0 9600 80 9680 m3
@@ -62,10 +63,10 @@ def unit(x_um, y_um, drain, gate="ibias", l_units=1400):
             f'"vss" 1000 37000,1074\n')
 
 
-def switch(x_um, drain, gate):
+def switch(x_um, drain, gate, out="iout_p"):
     x = round(x_um * UM)
     return (f'device msubckt sky130_fd_pr__pfet_g5v0d10v5 {x} 4000 {x + 1} 4001 l=100 w=200 '
-            f'"vdd" "{gate}" 200 0 "{drain}" 200 3700,374 "iout_p" 200 3700,374\n')
+            f'"vdd" "{gate}" 200 0 "{drain}" 200 3700,374 "{out}" 200 3700,374\n')
 
 
 def dac(units, switches=((50, "d0", "b0"), (60, "d1", "b1")), extra=""):

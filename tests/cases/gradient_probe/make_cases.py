@@ -23,17 +23,15 @@ x = 0, 10, 20, 30 um, y = 0. The unit runs and limits are those of tests/cases/g
 | fake_ngspice/ngspice | a stand-in for ngspice (no simulator runs): prints the error of an `alter` on a vector that does not exist, writes codes_drawn.txt and codes_shifted.txt of one straight 4-code sweep (0, 1, 2, 3 nA), exits 0 | sim cannot run: the shifts were not applied |
 """
 
+import importlib.util
 import pathlib
 
 HERE = pathlib.Path(__file__).resolve().parent
-UM = 200  # units per um (0.005 um a unit)
-
-HEAD = """timestamp 0
-version 8.3
-tech sky130A
-style ngspice()
-scale 1000 1 500000
-"""
+# the record writers of tests/cases/gradient/make_cases.py
+_spec = importlib.util.spec_from_file_location("gradient_cases", HERE.parent / "gradient" / "make_cases.py")
+base = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(base)
+UM, unit, switch = base.UM, base.unit, base.switch
 
 PORTS_NO_B1 = """port "iout_p" 1 30090 7566 30170 7646 m3
 port "iout_n" 2 30250 8554 30330 8634 m3
@@ -45,21 +43,8 @@ port "vss" 11 27268 28392 27348 28472 m3
 
 
 PORTS = PORTS_NO_B1 + 'port "b1" 4 31924 11168 32004 11248 m3\n'
-BARE = HEAD
+BARE = base.BARE
 HEAD = BARE + PORTS
-
-
-def unit(x_um, y_um, drain, gate="ibias", l_units=1400):
-    x, y = round(x_um * UM), round(y_um * UM)
-    return (f'device msubckt sky130_fd_pr__nfet_g5v0d10v5 {x} {y} {x + 1} {y + 1} '
-            f'l={l_units} w=1000 "vss" "{gate}" 2800 0 "{drain}" 1000 37000,1074 '
-            f'"vss" 1000 37000,1074\n')
-
-
-def switch(x_um, drain, gate, out="iout_p"):
-    x = round(x_um * UM)
-    return (f'device msubckt sky130_fd_pr__pfet_g5v0d10v5 {x} 4000 {x + 1} 4001 l=100 w=200 '
-            f'"vdd" "{gate}" 200 0 "{drain}" 200 3700,374 "{out}" 200 3700,374\n')
 
 
 def pulldown(x_um, drain, gate):
