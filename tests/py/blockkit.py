@@ -62,3 +62,28 @@ def without(src, dst, ns, entry):
              if not ln.startswith(f"set {ns}::size({entry}) ")]
     assert len(lines) == len(src.read_text().splitlines()) - 1
     dst.write_text("".join(lines))
+
+
+class Block:
+    """The helpers above bound to one block: tests/py/test_NAME_block.py takes them as
+    module names (tool, read_sizes, draw, netlist, without)."""
+
+    def __init__(self, block, ns, top, sizes, points, folder):
+        self.block, self.ns, self.top = block, ns, top
+        self.sizes, self.points, self.folder = sizes, points, folder
+
+    def tool(self, name):
+        return tool(name, self.block)
+
+    def read_sizes(self, path=None):
+        """{NAME: VALUE} of NS::size, as Tcl reads the file (default: the block's)."""
+        return read_sizes(path or self.sizes, self.ns, self.block)
+
+    def draw(self, outdir, points=None):
+        return draw(outdir, points or self.points, self.block)
+
+    def netlist(self, out, block=None, name=None):
+        return netlist(out, block or self.folder, name or self.top, self.block)
+
+    def without(self, src, dst, entry):
+        without(src, dst, self.ns, entry)

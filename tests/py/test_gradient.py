@@ -8,23 +8,15 @@ netlists. The study on the drawn trimdac runs in `make gradient`.
 import json
 import math
 import os
-import pathlib
-import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-CASES = ROOT / "tests" / "cases" / "gradient"
-TOOL = ROOT / "tools" / "gradient.py"
+from gradientkit import CASES, ROOT, run
+
 sys.path.insert(0, str(ROOT / "tools"))
 import gradient  # noqa: E402
-
-
-def run(*args, env=None):
-    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True,
-                          text=True, timeout=120, env=env, cwd=ROOT)
 
 
 def model(tmp_path, cc, sbs, *extra, runs="runs", limits="limits.toml"):

@@ -9,23 +9,15 @@ them); the unit runs, limits and row2 cases are those of tests/cases/gradient/.
 
 import json
 import os
-import pathlib
-import subprocess
 import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-BASE = ROOT / "tests" / "cases" / "gradient"
+from gradientkit import CASES as BASE, ROOT, run
+
 CASES = ROOT / "tests" / "cases" / "gradient_probe"
-TOOL = ROOT / "tools" / "gradient.py"
 sys.path.insert(0, str(ROOT / "tools"))
 import gradient  # noqa: E402
-
-
-def run(*args, env=None):
-    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True,
-                          text=True, timeout=120, cwd=ROOT, env=env)
 
 
 def model(out, cc, sbs, *extra):

@@ -35,27 +35,9 @@ KIT_SYMBOL = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{(.*?)
 SIZE_REF = re.compile(r"^tcleval\(\$irs::size\((\w+)\)\)$")
 
 
-def tool(name):
-    return blockkit.tool(name, "irs_amp")
-
-
-def read_sizes(path=SIZES):
-    """{NAME: VALUE} of irs::size, as Tcl reads the file."""
-    return blockkit.read_sizes(path, "irs", "irs_amp")
-
-
-def draw(outdir, points=POINTS):
-    return blockkit.draw(outdir, points, "irs_amp")
-
-
-def netlist(out, block=BLOCK, name="irs_amp"):
-    return blockkit.netlist(out, block, name, "irs_amp")
-
-
-def without(src, dst, entry):
-    blockkit.without(src, dst, "irs", entry)
-
-
+_block = blockkit.Block("irs_amp", "irs", "irs_amp", SIZES, POINTS, BLOCK)
+tool, read_sizes, draw = _block.tool, _block.read_sizes, _block.draw
+netlist, without = _block.netlist, _block.without
 subckts = blockkit.subckts
 
 

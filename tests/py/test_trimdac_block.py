@@ -30,27 +30,9 @@ KIT_SYMBOL = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{(.*?)
 SIZE_REF = re.compile(r"^tcleval\(\$trimdac::size\((\w+)\)\)$")
 
 
-def tool(name):
-    return blockkit.tool(name, "trimdac")
-
-
-def read_sizes(path=SIZES):
-    """{NAME: VALUE} of trimdac::size, as Tcl reads the file."""
-    return blockkit.read_sizes(path, "trimdac", "trimdac")
-
-
-def draw(outdir, points=POINTS):
-    return blockkit.draw(outdir, points, "trimdac")
-
-
-def netlist(out, block=BLOCK, name="trimdac"):
-    return blockkit.netlist(out, block, name, "trimdac")
-
-
-def without(src, dst, entry):
-    blockkit.without(src, dst, "trimdac", entry)
-
-
+_block = blockkit.Block("trimdac", "trimdac", "trimdac", SIZES, POINTS, BLOCK)
+tool, read_sizes, draw = _block.tool, _block.read_sizes, _block.draw
+netlist, without = _block.netlist, _block.without
 subckts = blockkit.subckts
 
 
