@@ -8,7 +8,7 @@ T {tb_irs_ac: differential bandwidth and peaking of irs_amp, 2 pF from each outp
 T {H(f) = Vod / d, d AC 1 V split as Y1 = VCM + d/2, Y2 = VCM - d/2; VCM 1.60, 1.80, 1.98 V; 1 kHz to 1 GHz, 50 points a decade; one run} 40 -860 0 0 0.3 0.3 {}
 T {bw_mhz: the least over VCM of the frequency where |H| first falls 3 dB under |H(1 kHz)|} 40 -830 0 0 0.3 0.3 {}
 T {peaking_db: the largest over VCM of max |H| - |H(1 kHz)|, in dB} 40 -800 0 0 0.3 0.3 {}
-T {Trim pins iout_p (X1) and iout_n (X2) at zero current: the trim DAC is not built} 40 -770 0 0 0.3 0.3 {}
+T {Trim pins iout_p (X1) and iout_n (X2) at zero current: the trim DAC is not placed in the block} 40 -770 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 460 -420 0 0 {name=p2 sig_type=std_logic lab=y2}

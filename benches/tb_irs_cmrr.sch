@@ -7,7 +7,7 @@ E {}
 T {tb_irs_cmrr: common-mode rejection of irs_amp at 10 kHz, 2 pF from each output to ground} 40 -900 0 0 0.4 0.4 {}
 T {At each VCM of 1.60 to 1.98 V in 20 mV steps (20 points, one run): Adm = |Vod| with d AC 1 (Y1 = VCM + d/2, Y2 = VCM - d/2), Acm = |Vod| with VCM AC 1} 40 -860 0 0 0.3 0.3 {}
 T {cmrr_db: the least over VCM of 20 log10(Adm / Acm); Acm is floored at 1e-9 (a ceiling of about 206 dB), since a run without mismatch gives Acm near 0} 40 -830 0 0 0.3 0.3 {}
-T {Trim pins iout_p (X1) and iout_n (X2) at zero current: the trim DAC is not built} 40 -800 0 0 0.3 0.3 {}
+T {Trim pins iout_p (X1) and iout_n (X2) at zero current: the trim DAC is not placed in the block} 40 -800 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 460 -420 0 0 {name=p2 sig_type=std_logic lab=y2}

@@ -7,7 +7,7 @@ E {}
 T {tb_irs_gain: incremental differential gain of irs_amp} 40 -900 0 0 0.4 0.4 {}
 T {gain(VCM, d) = (Vod(d) - Vod(0)) / d, Vod = outp - outn; VCM 1.60, 1.70, 1.80, 1.90, 1.98 V x d 1, 2, 5, 10, 20, 50 mV; one run} 40 -860 0 0 0.3 0.3 {}
 T {d is applied as Y1 = VCM + d/2, Y2 = VCM - d/2 (E1, E2): the common mode stays at VCM} 40 -830 0 0 0.3 0.3 {}
-T {Trim pins iout_p (X1) and iout_n (X2) at zero current (ITRIMP, ITRIMN): the trim DAC is not built} 40 -800 0 0 0.3 0.3 {}
+T {Trim pins iout_p (X1) and iout_n (X2) at zero current (ITRIMP, ITRIMN): the trim DAC is not placed in the block} 40 -800 0 0 0.3 0.3 {}
 T {gain_min, gain_max: the least and the greatest of the 30 points, with the VCM (V) and d (mV) where each falls} 40 -770 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}

@@ -8,7 +8,7 @@ T {tb_irs_noise: input-referred noise density of irs_amp at 100 kHz, VCM 1.80 V,
 T {.noise of Vod = outp - outn against the source VD of d (Y1 = VCM + d/2, Y2 = VCM - d/2); the bench's sources are ideal and noiseless} 40 -860 0 0 0.3 0.3 {}
 T {vn_nv: inoise at 100 kHz in nV/rtHz; vout_nv: onoise of Vod at 100 kHz} 40 -830 0 0 0.3 0.3 {}
 T {noise_contrib.txt: every generator's output density (plot noise1), read by tools/noise_contrib.py: a nan or negative generator fails row noise_generators} 40 -800 0 0 0.3 0.3 {}
-T {Trim pins iout_p (X1) and iout_n (X2) at zero current: the trim DAC is not built} 40 -770 0 0 0.3 0.3 {}
+T {Trim pins iout_p (X1) and iout_n (X2) at zero current: the trim DAC is not placed in the block} 40 -770 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 460 -420 0 0 {name=p2 sig_type=std_logic lab=y2}

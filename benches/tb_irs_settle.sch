@@ -8,7 +8,7 @@ T {tb_irs_settle: X1, X2, outp and outn settle after small steps of d and of the
 T {VCM 1.80 V; d steps 0 to 10 mV at 100 ns (edge 1 ns); VCM steps 1.80 to 1.82 V at 1.1 us (edge 1 ns), d held at 10 mV; Y1 = VCM + d/2, Y2 = VCM - d/2} 40 -860 0 0 0.3 0.3 {}
 T {Time: 10 time constants of the bw row's 5 MHz, 10 / (2 pi 5 MHz) = 318.3 ns after each step; each net is then watched to the end of its window (1.1 us, 2.1 us)} 40 -830 0 0 0.3 0.3 {}
 T {Band: 1 % of the net's step. d step: X1, X2 5 mV (band 50 uV), outp, outn 100 mV at the gain of 20 (band 1 mV). VCM step: X1, X2 20 mV (band 200 uV); outp, outn 0 (band 1 mV, as for the d step)} 40 -800 0 0 0.3 0.3 {}
-T {X1 and X2 are read at the trim pins iout_p and iout_n (held at zero current: the trim DAC is not built, so trim codes 0 and 63 are not run)} 40 -770 0 0 0.3 0.3 {}
+T {X1 and X2 are read at the trim pins iout_p and iout_n (held at zero current: the trim DAC is not placed in the block, so trim codes 0 and 63 are not run)} 40 -770 0 0 0.3 0.3 {}
 T {dev: the largest distance from the window's end value after the settling time; settled = 1 when dev / band <= 1 for all 8 (net, step) windows; dev_band_max = the largest dev / band} 40 -740 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}

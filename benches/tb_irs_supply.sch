@@ -6,7 +6,7 @@ S {}
 E {}
 T {tb_irs_supply: supply current of irs_amp} 40 -900 0 0 0.4 0.4 {}
 T {idd_ua: the greatest current drawn from VDD over VCM 1.60, 1.98 V x d 0, 50 mV (Y1 = VCM + d/2, Y2 = VCM - d/2); four operating points in one run} 40 -860 0 0 0.3 0.3 {}
-T {Trim codes 0 and 63 are not built: the trim pins iout_p (X1) and iout_n (X2) are held at zero current} 40 -830 0 0 0.3 0.3 {}
+T {Trim codes 0 and 63 are not run (the trim DAC is not placed in the block): the trim pins iout_p (X1) and iout_n (X2) are held at zero current} 40 -830 0 0 0.3 0.3 {}
 C {irs_amp.sym} 600 -400 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=p1 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 460 -420 0 0 {name=p2 sig_type=std_logic lab=y2}

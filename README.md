@@ -9,7 +9,7 @@ What is built, and what is open:
 | part | state |
 |---|---|
 | the six commands (sic::pair, mirror, resarray, caparray, pnparray, guardring) and the placing commands (sic::pins, bbox, parent) | built; 22 parameter points and one example parent cell signed off in signoff/sicmatch.toml (DRC, LVS, extraction, one bench per primitive at 3 corners) |
-| irs_amp, the inherent-resistance current-sense amplifier | schematic built (blocks/irs_amp, `make block B=irs_amp`), sized by sizing/size_irs.py; its rows held on the schematic in signoff/irs_amp.toml at 7 corners; layout, trim, bandgap and start-up not built (signoff/pending) |
+| irs_amp, the inherent-resistance current-sense amplifier | schematic built (blocks/irs_amp, `make block B=irs_amp`), sized by sizing/size_irs.py; its rows held on the schematic in signoff/irs_amp.toml at 7 corners (primitives' schematic subcircuits, trim pins at 0 A); with the trim DAC on X1 and X2 the gain row fails at ss_cold and the cmrr row fails at codes away from mid-scale, and with the primitives' extracted netlists the peaking row fails at every corner; layout, bandgap and start-up not built, the trim DAC not placed in the block (signoff/pending) |
 | trimdac, its 6-bit trim DAC | built and signed off (signoff/trimdac.toml: SIGNOFF PASS): 64 units of 70 um2 in one sic::mirror of 8 rows, PMOS steering switches, 3.3 V inverters, laid out by blocks/trimdac/layout.tcl with its side-by-side variant trimdac_sbs; dnl on the extracted layout (parasitics "c") at 7 corners x 30 samples; fault dac_msb_open caught (the doc folder's page "trimdac: the 6-bit trim DAC") |
 | the sizing study | built: sizing/size_irs.py, the doc folder's page "Sizing of irs_amp" |
 | the gradient study of the trim DAC | built: tools/gradient.py, `make gradient` (in `make test`): a threshold gradient on the units of both extracted DAC layouts, common centroid against side by side, compared with ngspice; the doc folder's page "trimdac: the gradient study" |

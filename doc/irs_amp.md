@@ -2,9 +2,9 @@
 
 The inherent-resistance current-sense amplifier with its trim DAC, as the plan
 (sicmatch: architecture, section 3) sets it out. Built: the signal path at schematic level
-(section Circuit). Not built: the trim DAC, the bandgap, the layout. This page holds the
-rules the block must keep beyond the locked rows, each added from a review case, and the
-circuit.
+(section Circuit). Not built: the bandgap and the layout; the trim DAC is built as its own
+block and not yet placed here. This page holds the rules the block must keep beyond the
+locked rows, each added from a review case, and the circuit.
 
 | rule | bench and figure | condition | from |
 |---|---|---|---|
@@ -23,8 +23,8 @@ the schematics place the primitives' symbols (committed in blocks/irs_amp/symbol
 the kit devices' sizes through tcleval attributes. `make block B=irs_amp` draws the
 primitives in Magic into build/irs_amp/, netlists the four schematics there and checks
 build/irs_amp/irs_amp.spice with tools/block_netlist.py: no '?', and inside .subckt irs_amp
-only the block's subcircuits and the kit's devices (no ideal element). The trim DAC and the
-bandgap are not built; the bias is a beta multiplier.
+only the block's subcircuits and the kit's devices (no ideal element). The bandgap is not
+built; the bias is a beta multiplier.
 
 ### Pins
 
@@ -39,7 +39,7 @@ bandgap are not built; the bias is a beta multiplier.
 |---|---|
 | y1, y2 | the Kelvin taps: Y of conveyor 1 and 2; VCM 1.60-1.98 V |
 | outp, outn | the outputs, around VOCM = VDD/2; Vod = outp - outn = 20 (y1 - y2) |
-| iout_p, iout_n | X1 and X2 (the nets carry the pins' names): the trim DAC's currents enter here; the benches hold them at 0 A until the DAC lands |
+| iout_p, iout_n | X1 and X2 (the nets carry the pins' names): the trim DAC's currents enter here; the benches hold them at 0 A while the DAC is not placed in the block |
 | vdd, vss | 3.3 V supply, ground and substrate |
 
 ### Topology
@@ -53,6 +53,9 @@ bandgap are not built; the bias is a beta multiplier.
   5 units into X; N sinks 10 units at f; the common-gate MCG (gate vcg) carries MX's own
   drain current from f to Z; P sources 5 units into Z. Z carries the X output device's own
   current (design review LR-6).
+  The X stage is class A. At ss_cold, the drop's current through R1 and the trim DAC's sink
+  together exceed its 5 P units at codes away from mid-scale, so MX cuts off and the gain
+  row fails.
 - Compensation of o: MIM cap CO in series with res_high_po_0p35 RC to ground.
 - Cascode gates: vcp from the PMOS diode MDP fed by N; vcn and vcg from the NMOS diodes MDN,
   MDG fed by P.

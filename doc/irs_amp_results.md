@@ -23,7 +23,7 @@ the circuit's prototype (commit c4fc452); the figures below are the block's.
 - The drop d is applied as Y1 = VCM + d/2, Y2 = VCM - d/2 (two ideal voltage-controlled
   sources): the common mode stays at VCM.
 - The trim pins iout_p (X1) and iout_n (X2) are held at zero current by ideal 0 A sources.
-  The trim DAC is not built: trim codes 0 and 63 of rows idd and settle are not run.
+  The trim DAC is not placed in the block, so these benches run no trim code.
 - ac, cmrr, noise and settle load each output with 2 pF to ground; gain, supply and
   untrimmed have no load (DC).
 - Each bench ends with exit code 1 and no figure when the part does not respond: gain under
@@ -56,6 +56,13 @@ Where the worst falls, at every corner: gain_min at VCM 1.60 V, d 50 mV; gain_ma
 1.98 V, d 1 mV; bw at VCM 1.60 V; idd at d = 0, VCM 1.98 V (tt, tt_hot, ss_hot, ff_hot) or
 1.60 V (tt_cold, ss_cold, ff_cold). The noise stretch row is missed at 6 of 7 corners (met at tt_cold and ff_cold only: 49.88
 and 45.82 nV/rtHz).
+
+These figures are on the primitives' schematic subcircuits with the trim pins at 0 A. With
+the trim DAC on X1 and X2, gain_lo fails at ss_cold (and at the crossing ff_cold with res and
+cap high) away from mid-scale and sits at its limit at ss_cold at mid-scale; cmrr fails
+without mismatch at codes away from mid-scale; the settle rule fails at codes 0, 32 and 63.
+With the primitives' extracted netlists, peaking exceeds 1 dB at every corner and the settle
+rule fails at tt.
 
 Rows under mismatch (30 fixed-seed samples; sample k has the same seed at each corner, so
 the worst sample is the same one at every corner):
@@ -172,7 +179,7 @@ of CPU on 8 cores shared with other jobs: at 2 cores that CPU time is 11.5 minut
 | row | state |
 |---|---|
 | gain_lo ... noise_generators, the rows themselves | need the extracted layout: pending; each held by its ROW/schematic item above |
-| offset, offset_sys, dnl, offset_fixed | no trim bench: the trim DAC is not built |
+| offset, offset_sys, dnl, offset_fixed | no trim bench: the trim DAC is not placed in the block |
 | startup | no startup bench: the bandgap is not built (second review, case 2) |
 | area | stretch; needs the layout |
-| trim codes 0 and 63 in idd and settle | the trim DAC is not built; the trim pins carry zero current |
+| trim codes 0 and 63 in idd and settle | The trim DAC is not placed in the block, so these benches run no trim code. |

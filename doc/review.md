@@ -85,3 +85,11 @@ Run: `make gradient` at commit beebc02 (the doc folder's page "trimdac: the grad
 | second simulation | ngspice delvto on the extracted netlist at one angle, tight enough for a factor of 2 or a swapped sign | benches gradient_sbs (1 mV per 100 um) and gradient_cc (5 mV per 100 um), command benches of signoff/trimdac.toml at tt, 0 deg; each alter read back; tools/gradient.py compare (0.05 of the model's largest \|DNL\| plus 0.001 LSB); tests of a factor 2, 0.5 and -1, just past the tolerance, under the resolution, another placement or point | met: trimdac_sbs -2.5551 LSB (model) against -2.5614 LSB (ngspice); trimdac +0.00702 against +0.00723 LSB |
 | tests | just past the rule, both placements in both orders, a unit with no branch, a missing or garbled extraction | tests/py/test_gradient.py with tests/cases/gradient/ (row2_wide 0.2 % wider in both orders; no_branch, two_branches, two_sizes, not_binary, missing_bit, no_reference, garbled, hierarchical, empty, missing; bad unit logs; netlists that do not parse); tests/py/test_gradient_probe.py with tests/cases/gradient_probe/ (15 cases of a probe of the first version: a drain on a switch's gate, a switch to no output, a third diffusion, a bit net that is no port, b01, two unit sizes between the layouts, the floor, non-finite gradients, compare's resolution and placement, ngspice errors, report of another point, the bits' names) | met |
 | the plot and the report | DNL against code, both placements, by a make target; worst DNL at 1 mV per 100 um per angle, naming the run | `make gradient-doc`: doc/gradient.md, doc/gradient_dnl.svg (generated, first line says so) | met |
+
+## Issue 20: irs_amp rows that the built parts fail
+
+Run: none; documents only. The failures are the issue's own runs, not repeated here.
+
+| finding | what it asks | answered by | status |
+|---|---|---|---|
+| built parts fail irs_amp rows | the documents say so | README; irs_amp, results and trimdac pages; signoff/pending | open: with the trim DAC, gain_lo (ss_cold), cmrr and settle fail; with extracted primitives, peaking fails |

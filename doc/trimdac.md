@@ -28,7 +28,9 @@ signoff/trimdac.toml dnl --schematic --corner C --samples 0` and `... unit --sch
   codes to the printed 0.1 nA (1205.5 to 1208.3 nA over the 7 corners, mismatch-free).
 - PMOS switches: the kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise power
   (architecture, section 3, known risks), and the DAC sits on X1 and X2 of irs_amp, whose
-  noise bench counts such generators (row noise_generators).
+  noise bench counts such generators (row noise_generators). There the common mode on X1
+  and X2 couples through the units' drain-gate capacitance into the shared gate net, so at
+  codes away from mid-scale irs_amp's CMRR at 10 kHz falls under its 55 dB row.
 - Pins, in order: iout_p iout_n b0 b1 b2 b3 b4 b5 ibias vdd vss. b[5:0] are 3.3 V logic.
 - No ideal element: tools/block_netlist.py on build/trimdac/trimdac.spice (2 subcircuits,
   45 device lines: 20 nfet_g5v0d10v5, 24 pfet_g5v0d10v5 lines; the array's branches are one
